@@ -1,0 +1,66 @@
+lufhr8 cbuf bench: one buffer pair with the bias block, .op / .ac / .noise
+* Schematic bench. The switch core is stood in for by an AC current source with 1 pF at each
+* input (no DC: the switch core is AC-coupled). The TCA header at itca is stood in for by a
+* diode-connected PMOS of the kind the TCA uses (W=4u L=1u) until the TCA netlist exists.
+* Figures: rin_ohm (4 MHz), rin_2flo_ohm (800 MHz), vin_dc_v, vout_cm_v, gain_ohm (differential
+* transimpedance at 4 MHz), pole_mhz (-3 dB), vn_in_nv (noise voltage at inp at 1 MHz, the
+* buffer's own noise, flicker included), icb_ua (CG current), p_cb_mw (4 pairs), p_bias_mw.
+.include netlist/cbpair.spice
+
+Vdd  vdd  0 {vdd}
+Vddb vddb 0 {vdd}
+Ven  en   0 {vdd}
+* bias block on its own supply, so its power is read apart
+XB   en itca vbn vbp vbpc vbref vcmref vddb 0 bias
+* TCA header stand-in: diode PMOS at itca
+XMh  hd hd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Vit  hd itca 0
+* the pair; differential AC current: +1 into inp, -1 into inn
+XP   inp inn outp outn vbn vbp vbpc vbref vcmref vdd 0 cbpair
+Iinp 0 inp dc 0 ac 1
+Iinn 0 inn dc 0 ac 1 180
+Cinp inp 0 1p
+Cinn inn 0 1p
+
+.control
+set num_threads=1
+op
+let vin_dc = v(inp)
+let vout_cm = (v(outp)+v(outn))/2
+let icb = @n.xp.x1.xmcg.nsg13_lv_nmos[ids]
+* pair power: the pair's share of vdd (the header stand-in current itca is subtracted); 4 pairs
+let pcb = 4*(-i(vdd) - i(vit))*{vdd}
+let pb = -i(vddb)*{vdd}
+echo "vin_dc_v = $&vin_dc"
+echo "vout_cm_v = $&vout_cm"
+let icb_u = icb*1e6
+echo "icb_ua = $&icb_u"
+let pcb_m = pcb*1e3
+let pb_m = pb*1e3
+echo "p_cb_mw = $&pcb_m"
+echo "p_bias_mw = $&pb_m"
+ac dec 40 1e5 2e9
+let zd = (v(outp)-v(outn))
+let zdm = mag(zd)
+meas ac gain_ohm find zdm at=4e6
+meas ac rin_ohm find vm(inp) at=4e6
+meas ac rin_2flo_ohm find vm(inp) at=800e6
+meas ac zlf find zdm at=1e5
+let z3 = zdm/zlf
+meas ac pole_hz when z3=0.70711 fall=1
+let pole_m = pole_hz/1e6
+echo "pole_mhz = $&pole_m"
+* input noise: the differential noise v(inp,inn) over sqrt(2) is one buffer's own noise
+* (bias-line noise is common to all eight inputs and drives no current round the switch ring);
+* the single-ended v(inp) noise, bias lines included, is printed for information.
+* The sweep has 10 points a decade from 100 kHz: index 10 is 1 MHz.
+noise v(inp,inn) Iinp dec 10 1e5 1e8
+let vn_nv = noise1.onoise_spectrum[10]*1e9/sqrt(2)
+let f10 = noise1.frequency[10]
+echo "vn_in_nv = $&vn_nv"
+echo "noise read at $&f10 Hz"
+noise v(inp) Iinp dec 10 1e5 1e8
+let vse_nv = noise3.onoise_spectrum[10]*1e9
+echo "single-ended v(inp) noise with the bias lines: $&vse_nv nV/rtHz"
+.endc
+.end

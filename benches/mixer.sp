@@ -1,0 +1,80 @@
+lufhr8 mixer bench: the whole IP, three tones in one transient
+* Wanted tone 403.5 MHz (IF 4 MHz), 3fLO + 8 MHz = 1206.5 MHz (IF 8 MHz), 5fLO + 12 MHz = 2009.5 MHz
+* (IF 12 MHz), all driven at once from 50 ohm per side through the bench balun (ideal antiphase halves of
+* each tone). fLO = 399.5 MHz from a 1.598 GHz differential clock, 40 ps edges, 50 ohm per side.
+* The deck starts from a .op with lo_rst held (only lo7 on), releases lo_rst at 2 ns, settles, and
+* writes the pins, the outputs and the LO lines over a window of 250 ns (whole periods of 4, 8 and
+* 12 MHz). benches/mixer_post.py reads them: pin tones by least-squares fit at their own frequencies,
+* outputs by DFT bins, the buffers' response H(4, 8, 12 MHz) from the .ac below, and the guards.
+* Cost: about 400 MOS over 280 ns.
+.include netlist/tca.spice
+.include netlist/cbpair.spice
+.include netlist/divider.spice
+.include netlist/retimer.spice
+.include netlist/phasegen.spice
+.include netlist/hrmcore.spice
+.include netlist/lufhr8.spice
+
+.param tclk = {1/1.598e9}
+.param arf = 4m        $ differential amplitude of each tone at the source (open circuit)
+.param tstart = 30n    $ window start: LO released at 2 ns, running from ~4 ns; baseband (4 ns) and CMFB settled by then
+.param tstop = 280n   $ 250 ns window: whole periods of 4, 8 and 12 MHz
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+* lo_rst held high through the .op, released at 2 ns with a 50 ps edge (through 1 kohm, a logic pin)
+Vrst rst_s 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
+Rrst rst_s lo_rst 1k
+
+* Clock: complementary squares 0..vdd, 40 ps edges, 50 ohm per side
+Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p {tclk/2-40p} {tclk})
+Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p {tclk/2-40p} {tclk})
+Rckp ckp_s clkp 50
+Rckn ckn_s clkn 50
+
+* RF: bench balun, 50 ohm per side; each side carries half of each tone, in antiphase
+Vw_p s1p 0 SIN(0 {arf/2} 403.5e6 0 0 0)
+V3_p s2p s1p SIN(0 {arf/2} 1206.5e6 0 0 0)
+V5_p s3p s2p SIN(0 {arf/2} 2009.5e6 0 0 0)
+Rs_p s3p rfp 50
+Vw_n s1n 0 SIN(0 {arf/2} 403.5e6 0 0 180)
+V3_n s2n s1n SIN(0 {arf/2} 1206.5e6 0 0 180)
+V5_n s3n s2n SIN(0 {arf/2} 2009.5e6 0 0 180)
+Rs_n s3n rfn 50
+
+Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
+
+* Outputs loaded by the next stage's input: 200 fF per pin (baseband filter input, estimate)
+Cl_ip ip 0 200f
+Cl_in in 0 200f
+Cl_qp qp 0 200f
+Cl_qn qn 0 200f
+Cl_45p o45p 0 200f
+Cl_45n o45n 0 200f
+Cl_135p o135p 0 200f
+Cl_135n o135n 0 200f
+
+* AC-only probe currents into the I buffers' inputs (zero in the transient): the buffers' response H(f)
+Iac_p 0 xdut.xcore.b0 dc 0 ac 0.5u
+Iac_n 0 xdut.xcore.b4 dc 0 ac -0.5u
+
+.save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn) i(vdd)
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iq_op = -i(vdd)*1e3
+echo "iq_op_ma = $&iq_op" > guard_op.txt
+ac lin 3 4e6 12e6
+wrdata hbuf.txt real(v(ip)-v(in)) imag(v(ip)-v(in))
+tran 5p 280n 0 5p
+rusage all
+linearize
+wrdata pins.txt v(rfp) v(rfn)
+wrdata outs.txt v(ip) v(in) v(qp) v(qn)
+wrdata los.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+wrdata supply.txt -i(vdd)
+.endc
+.end

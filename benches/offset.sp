@@ -1,0 +1,60 @@
+lufhr8 offset bench: baseband differential output offset of one mismatch sample, LO running
+* The whole IP with the RF pins at rest (50 ohm per side to ground through the bench balun), the LO running
+* from a 1.598 GHz differential clock (40 ps edges, 50 ohm per side). Starts from a .op with lo_rst held
+* (only lo7 on), releases lo_rst at 2 ns; the outputs settle within 80 ns; the DC of each of the four
+* output pairs is averaged over 8 LO cycles (80 to 100.03 ns). benches/offset_post.py prints each pair's
+* offset and offset_mv, the worst magnitude of the four, after the guards of every whole-IP deck.
+* One run is one mismatch sample (the row's samples = 20 draws them). Cost: about 500 MOS over 100 ns.
+.include netlist/tca.spice
+.include netlist/cbpair.spice
+.include netlist/divider.spice
+.include netlist/retimer.spice
+.include netlist/phasegen.spice
+.include netlist/hrmcore.spice
+.include netlist/lufhr8.spice
+
+.param tclk = {1/1.598e9}
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vrst rst_s 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
+Rrst rst_s lo_rst 1k
+Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p {tclk/2-40p} {tclk})
+Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p {tclk/2-40p} {tclk})
+Rckp ckp_s clkp 50
+Rckn ckn_s clkn 50
+* RF source at rest: 50 ohm per side
+Rs_p rfp 0 50
+Rs_n rfn 0 50
+
+Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
+
+* Outputs loaded by the next stage's input: 200 fF per pin (estimate, as in the mixer bench)
+Cl_ip ip 0 200f
+Cl_in in 0 200f
+Cl_qp qp 0 200f
+Cl_qn qn 0 200f
+Cl_45p o45p 0 200f
+Cl_45n o45n 0 200f
+Cl_135p o135p 0 200f
+Cl_135n o135n 0 200f
+
+.save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) i(vdd)
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+
+.control
+set wr_singlescale
+set wr_vecnames
+* settled by tsettle; the DC is averaged over the 8 LO cycles after it (offset_post.py reads window.txt)
+let tsettle = 80e-9
+let tstop = tsettle + 8 / 399.5e6 + 0.1e-9
+echo "$&tsettle $&tstop" > window.txt
+op
+let iq_op = -i(vdd)*1e3
+echo "iq_op_ma = $&iq_op" > guard_op.txt
+tran 5p $&tstop 0 5p
+linearize
+wrdata outs.txt v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n)
+wrdata los.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+.endc
+.end

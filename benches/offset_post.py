@@ -1,0 +1,55 @@
+"""Figures of the offset bench from the files its deck wrote in $SIGNOFF_DIR: the DC of each output pair
+averaged over 8 LO cycles after settling, in mV (offset_i_mv, offset_45_mv, offset_q_mv, offset_135_mv), and
+offset_mv, the largest magnitude of the four; after the guards of every whole-IP deck (meas/guards.py)."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas import guards  # noqa: E402
+
+PAIRS = ("i", "45", "q", "135")
+FAILING = {f"offset_{name}_mv": 999 for name in PAIRS} | {"offset_mv": 999}
+
+
+def window(folder):
+    """[start, stop] of the average: from the settling time that the deck wrote, 8 LO cycles long."""
+    words = (folder / "window.txt").read_text().split()
+    if len(words) != 2:
+        raise ValueError(f"window.txt: expected the settling and stop times, got {words!r}")
+    start = float(words[0])
+    return start, start + 8 / guards.F_LO
+
+
+def offsets(t, outs, start, stop):
+    """Mean of each pair's difference over [start, stop], in mV, by trapezoids on the time points."""
+    keep = (t >= start) & (t <= stop)
+    if keep.sum() < 16 or t[keep][-1] - t[keep][0] < 0.99 * (stop - start):
+        raise ValueError("the record does not cover the averaging window")
+    found = {}
+    for name, (p, n) in zip(PAIRS, outs):
+        diff = (p - n)[keep]
+        found[f"offset_{name}_mv"] = float(np.trapezoid(diff, t[keep]) / (t[keep][-1] - t[keep][0])) * 1e3
+    found["offset_mv"] = max(abs(value) for value in found.values())
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = np.loadtxt(folder / "outs.txt", skiprows=1, ndmin=2)
+    los = np.loadtxt(folder / "los.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 9 or los.shape[1] != 9:
+        raise ValueError("outs.txt and los.txt need time and eight columns")
+    t = data[:, 0]
+    outs = [(data[:, 1 + 2 * k], data[:, 2 + 2 * k]) for k in range(4)]
+    start, stop = window(folder)
+    found = offsets(t, outs, start, stop)
+    checks = guards.check(guards.read_op(folder / "guard_op.txt"), los[:, 0], outs, los[:, 1:].T, start, stop)
+    guards.report(checks, found, FAILING)
+
+
+if __name__ == "__main__":
+    main()

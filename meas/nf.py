@@ -1,0 +1,66 @@
+"""DSB noise figure estimate of the mixer from frozen-switch .noise runs (ngspice has no periodic noise).
+
+With the switches frozen in phase k, node k feeds b0 and node k+4 feeds b4, and the output noise is that of a
+time-invariant circuit.  Averaged over the eight phases it is the time average of the running mixer's
+cyclostationary output noise, which holds every harmonic's folded share (Parseval).  The DSB reference is the
+source noise that converts at the wanted harmonic only: the frozen average of the source's own share divided by
+the folding factor K = pi^2 / (N^2 sin^2(pi/N)) (the white-noise paper, section 3).  So
+
+    F = K (S_total / S_source) + (S_ring + S_switch) / (S_source / K)
+
+where the extra terms are output noise densities that frozen switches can't show: the CB input noise carried
+round the switch ring (its gain measured with the LO running), and the paper's switch terms.  Baseband noise is
+inside S_total and so takes the factor K too, which overstates it by K (0.22 dB at N = 8).
+"""
+
+import math
+
+import numpy as np
+
+from model.hrm import noise_ratio
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def tca_term(gamma, g_tot, r_source=100.0):
+    """Noise factor of the TCAs alone, 1 + gamma G_tot / (8 R_s G_c^2) with G_c = 0.093 G_tot: the I output
+    takes node k's noise only in phases k and k + 4 (review finding R2)."""
+    if not (gamma > 0 and g_tot > 0 and r_source > 0):
+        raise ValueError("gamma, G_tot and R_s must be positive")
+    g_c = 0.093 * g_tot
+    return 1 + gamma * g_tot / (8 * r_source * g_c ** 2)
+
+
+def _positive(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"{name} must hold positive finite noise densities, got {values!r}")
+    return values
+
+
+def frozen_nf_db(total, source, n=8, extra=0.0):
+    """DSB NF in dB from the per-phase output noise densities (V^2/Hz) with everything noisy (total) and the
+    source's own share (source), one value per frozen phase, plus extra output density (V^2/Hz) from terms that
+    frozen switches can't show."""
+    total, source = _positive("total", total), _positive("source", source)
+    if total.shape != (n,) or source.shape != (n,):
+        raise ValueError(f"need one value per phase: {n} of each")
+    if np.any(source > total * (1 + 1e-9)):
+        raise ValueError("the source's share exceeds the total noise")
+    if not (math.isfinite(extra) and extra >= 0):
+        raise ValueError("extra noise must be a finite density, 0 or more")
+    k = noise_ratio(n)
+    reference = source.mean() / k  # the source's noise converted at the wanted harmonic alone, both sidebands
+    return 10 * math.log10((total.mean() + extra) / reference)
+
+
+def ring_density(cb_input_density, gains_to_pairs):
+    """Output density at one pair from the eight CB inputs' voltage noise (V^2/Hz each), given the measured
+    gains (V/V) from one CB input's DC error to the four output pairs, with the LO running.  By the ring's
+    rotation each pair sees every gain twice (from CB j and CB j + 4)."""
+    if not (math.isfinite(cb_input_density) and cb_input_density >= 0):
+        raise ValueError("the CB input density must be finite and 0 or more")
+    gains = np.asarray(gains_to_pairs, dtype=float)
+    if gains.shape != (4,) or not np.all(np.isfinite(gains)):
+        raise ValueError("need the gains to the four output pairs")
+    return 2 * float(np.sum(gains ** 2)) * cb_input_density

@@ -1,0 +1,49 @@
+* bias -- constant-gm bias with start-up for lufhr8 (IHP SG13G2, sg13_lv MOS, rsil, cap_cmim)
+*
+* Ports: en     enable (high: on; low: every current off, start-up idle)
+*        itca   sinks I_ref = 25 uA out of the TCA header's diode PMOS (~0.5 V below vdd)
+*        vbn    NMOS bias line: the sink unit W=16u L=3u carries 25 uA (CB sinks, CMFB tails)
+*        vbp    PMOS bias line: the unit W=2u L=1u carries 5 uA (gm-boost tails)
+*        vbpc   PMOS cascode bias line (CB loads)
+*        vbref  CB input reference, ~0.3 V (DC level of the b nodes)
+*        vcmref output common-mode reference, ~0.6 V
+*        vdd vss
+*
+* Core: beta multiplier, M1 (diode, 1 unit) and M2 (4 units) with R_B (rsil) under M2; the
+* PMOS mirror M3/M4 (5 units each, M4 diode) makes both branches equal: gm1 = 1/R_B, so the
+* TCA gm tracks 1/R_B and the gain tracks R_L/R_B (both rsil).
+* Start-up: while vbn is low, Mxn is off and the weak Mxp pulls x high; Msu then pulls vbp
+* down and current flows. Once running, Mxn holds x near vss and Msu is off.
+* Enable: en low turns Mxp off, holds x low (Mxd), vbp at vdd (Moffp) and vbn at vss (Moffn).
+* Reference leg: 4 PMOS units (20 uA) into 2 x 15 kohm of rsil: vcmref 0.6 V, vbref 0.3 V,
+* both I R / R_B ratios, so they hold over process.
+* Layout intent: one finger per 4 um of width; junctions from the kit (as/ad = 0).
+* MOS count: 16.
+.subckt bias en itca vbn vbp vbpc vbref vcmref vdd vss
+* enable inverter
+XMi1  enb  en  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMi2  enb  en  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* core: 25 uA per branch
+XM1   vbn  vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
+XM2   vbp  vbn rb  vss sg13_lv_nmos w=16u l=3u ng=4 m=4
+XRB   rb   vss vss rsil w=1u l=140u b=3
+XM3   vbn  vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5
+XM4   vbp  vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5
+* start-up: Msu injects only while the core is off
+XMsu  vbp  x   vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMxp  x    enb vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+XMxn  x    vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XMxd  x    enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* disable switches
+XMoffp vbp en  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* outputs
+XMit  itca vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
+XMr   vcmref vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
+XRr1  vcmref vbref vss rsil w=0.5u l=112u b=9
+XRr2  vbref  vss   vss rsil w=0.5u l=112u b=9
+XCr1  vbref  vss cap_cmim w=58u l=58u
+XCr2  vcmref vss cap_cmim w=36u l=36u
+XMc   vbpc vbn vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
+XMpc  vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
+.ends bias

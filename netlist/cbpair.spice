@@ -1,0 +1,20 @@
+* cbpair -- one differential buffer pair of lufhr8: two cbuf, 2 R_L with centre tap, C_L, cmfb
+* (IHP SG13G2; rsil, cap_cmim). Includes none of its children: a deck includes cbuf and cmfb
+* (leaf cells listed in the sign-off configuration) and this file.
+*
+* Ports: inp inn    buffer inputs (switch-core nodes b_j and b_j+4)
+*        outp outn  differential output (baseband)
+*        vbn vbp vbpc vbref vcmref   bias lines from the bias block
+*        vdd vss
+*
+* R_L = 5.1 kohm per side (10.2 kohm across): rsil w=1u, 10 segments of 72 um (~730 squares)
+* C_L = 0.73 pF per side to vss: R_L C_L pole near 40 MHz (with ~50 fF of device parasitics)
+.subckt cbpair inp inn outp outn vbn vbp vbpc vbref vcmref vdd vss
+X1    inp outp vcp vbn vbp vbpc vbref vdd vss cbuf
+X2    inn outn vcp vbn vbp vbpc vbref vdd vss cbuf
+XRLp  outp ct vss rsil w=1u l=72u b=9
+XRLn  outn ct vss rsil w=1u l=72u b=9
+XCLp  outp vss cap_cmim w=22u l=22u
+XCLn  outn vss cap_cmim w=22u l=22u
+XCM   ct vcmref vcp vbn vdd vss cmfb
+.ends cbpair

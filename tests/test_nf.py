@@ -1,0 +1,54 @@
+"""The NF estimate's sums against known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import nf
+from model.hrm import noise_ratio
+
+
+def test_tca_term_known_answer():
+    # 1 + gamma / (8 x 0.093^2 x 100 ohm x G_tot) = 1 + gamma / (6.92 ohm x G_tot)
+    assert nf.tca_term(1.0, 31e-3) == pytest.approx(1 + 1 / (8 * 0.093 ** 2 * 100 * 31e-3), rel=1e-9)
+    assert nf.tca_term(1.0, 31e-3) == pytest.approx(1 + 1 / (6.92 * 31e-3), rel=2e-3)
+    # twice the gm: the excess halves
+    assert nf.tca_term(1.0, 62e-3) - 1 == pytest.approx((nf.tca_term(1.0, 31e-3) - 1) / 2)
+
+
+def test_noiseless_mixer_reads_the_folding_factor_alone():
+    source = np.array([1, 2, 3, 4, 1, 2, 3, 4]) * 1e-16
+    assert nf.frozen_nf_db(source, source) == pytest.approx(10 * math.log10(noise_ratio(8)), abs=1e-9)
+    assert nf.frozen_nf_db(source, source) == pytest.approx(0.22, abs=0.01)
+
+
+def test_double_total_adds_3_db():
+    source = np.full(8, 1e-16)
+    assert nf.frozen_nf_db(2 * source, source) - nf.frozen_nf_db(source, source) == pytest.approx(10 * math.log10(2))
+
+
+def test_extra_density_adds_on_the_dsb_reference():
+    source = np.full(8, 1e-16)
+    k = noise_ratio(8)
+    # extra equal to the DSB reference (source / K) adds exactly 1 to F
+    assert nf.frozen_nf_db(source, source, extra=1e-16 / k) == pytest.approx(10 * math.log10(k + 1), abs=1e-9)
+
+
+def test_ring_density_counts_each_gain_twice():
+    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18)
+    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18)
+
+
+@pytest.mark.parametrize("total,source", [([1e-16] * 7, [1e-16] * 7), ([1e-16] * 8, [2e-16] * 8),
+                                          ([1e-16] * 7 + [float("nan")], [1e-16] * 8), ([0.0] * 8, [0.0] * 8)])
+def test_garbled_noise_raises(total, source):
+    with pytest.raises(ValueError):
+        nf.frozen_nf_db(total, source)
+
+
+def test_garbled_ring_raises():
+    with pytest.raises(ValueError):
+        nf.ring_density(1e-18, [1, 2, 3])
+    with pytest.raises(ValueError):
+        nf.ring_density(float("nan"), [1, 2, 3, 4])

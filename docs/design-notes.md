@@ -1,0 +1,64 @@
+# Design notes
+
+Each design failure met while building lufhr8, with its cause and fix. Figures are from schematic runs
+(`signoff sim signoff/lufhr8.toml BENCH --corner CORNER`) unless a note says otherwise.
+
+## Transconductors (tca, tca_array, tca_unit)
+
+- **A gm/ID 12 unit does not fit under the header.** The gm/ID tables (`make tables`, L = 0.25 um) give
+  VGS,n + VSG,p = 0.975 V at tt for gm/ID 12, more than the 0.96 V that the rail may take at ss_cold 1.08 V
+  with 0.12 V across the header. Fix: the unit runs at gm/ID ~20 (NMOS 4/0.25 um, PMOS 12/0.25 um,
+  7.62 uA): vt 0.77 V at tt, 0.92 V at ss_cold. Cost: wide devices, whose output capacitance now dominates
+  sum(C_t) (below).
+- **12:29 ratio error of 15% at 403.5 MHz.** R_f was 240 kohm per unit with one rsil width on every node;
+  the rsil's distributed plate capacitance was then about equal on the 12- and 29-unit nodes and loaded the
+  12-unit gates more (0.05% with ideal resistors). Fix: R_f = 60 kohm per unit, equal lengths, width in
+  proportion to n_i, so the plate capacitance scales with the node like its conductance: 1.08% at tt.
+- **Switch on-resistance did not scale with width.** 6 um as 2 fingers gave 205 ohm against 229 ohm
+  expected from the 2.48 um switch: unequal finger widths. Fix: 6 um as 5 fingers of 1.2 um beside the
+  2.48 um switch's fingers of 1.24 um (230 against 229 ohm).
+- **Open: sum(C_t) is 2.26 pF against 0.65 pF** (tca bench, tt). The inverters' own drain capacitance
+  (15-20 fF per unit) reaches t_i through Cout, which is much larger than it; the architecture's per-unit
+  budget left this path out. Listed in signoff/pending (tca_ring_cap).
+- **gm/ID tables came out constant.** `alterparam` with `reset` dropped the saved device vectors. Fix: one
+  device per length in a single sweep.
+- **The tables deck found no models.** The shell's PDK variable named another kit. Fix: the script writes
+  its own .spiceinit with absolute paths to the kit's compiled device models.
+
+## Current buffers, CMFB and bias (cbuf, cbpair, cmfb, bias)
+
+- **Common-gate device at minimum length.** At L = 0.13 um its threshold rose (short-channel) to ~0.47 V,
+  the gate sat at 0.76 V and pushed the boost pair's input device into triode. Fix: L = 0.6 um, W = 24 um;
+  the gate sits ~0.62 V.
+- **The gm-boost loop had two low poles** (phase margin ~25 deg, then 52 deg): the Cb pole and the
+  amplifier's output pole, with the mirror halving the gain above its pole. Fix: an Rc-Cc lead zero on the
+  Cb pole, a capacitor from the tail node to vdd, and a shorter, wider mirror (10/4 um): 53 deg at tt.
+- **rsil `b` misread.** `l` is per segment, so l = 1000u, b = 9 gave 140 kohm, not 14 kohm. Fix: l = 100u.
+- **PMOS load with ~0.45 V overdrive** starved the cascode and the output fell to 0.09 V. Fix: load
+  10/1 um, cascode 16/0.5 um, vbpc from a 1/2 um diode at 6.25 uA.
+- **Open: ss_cold.** vcmref falls to 0.45 V (rsil wcs and a weaker core) and the NMOS-input CMFB's tail
+  collapses; the buffer inputs then sit at 0.08 V and start-up misses the 25% current check. Likely fix: make
+  vcmref and vbref independent of R_B^2, or a PMOS-input CMFB. Corners are the next step of the plan.
+- **Open: buffer input noise 12.5 nV/rtHz against 5** (cbuf bench, tt). Meeting 5 needs ~1.2 mS per boost
+  pair device, ~120 uA per buffer, ~1.2 mW for the eight: against the 0.5 mW budget. Listed in pending.
+- **A zero-volt ammeter in the start-up leg** was an ideal source inside the bias block. Fix: removed; the
+  start-up bench reads the start-up device's own drain current.
+
+## LO phase generator (clkbuf, dff, divider, retimer, shaper, lodrv, phasegen)
+
+- **Reset state wrong at the operating point.** The ckb hop flop had no reset: at the .op its slave was
+  transparent (ckb high), rbB came up high, divider B ran inside the reset and lo1, lo4 and lo6 were on at
+  t = 0. Fix: the hop flop is reset from rst too; its release is not timed by that reset (the reset lets go
+  1-2 clocks before its input rises, while it already holds 0).
+- **LO edges of 58 ps at tt**: final driver stage 5/10 um. Fix: 10/20 um, 39 ps at tt.
+- **Overlap of 75 ps at tt**: the shaper's b-input inverter (0.3/0.6 um) too weak. Fix: 0.85/1.7 um and a
+  3 um NAND PMOS on that input: 18 ps.
+- **Release points missed the flop's sampling window**: a 0.5/1 um rst inverter drove six reset gates, so
+  the flip instant sat ~270 ps before the ck edge. Fix: 2/4 um, release points at the bisected flip instant.
+- **Slow clock edges** (clkbuf 2/4 um: 64 ps edges, 44 ps delay). Fix: 4/8 um.
+- **Open: 308 MOS against the 170 planned**, and 51 ps switch-gate edges at ss_cold against 40 ps.
+
+## Integration (hrmcore, lufhr8, benches)
+
+- **The planted start-up fault first removed the device that the bench probes**, which would make the
+  bench crash rather than fail. Fix: the fault wires the start-up device's drain to the wrong core line.
