@@ -2,15 +2,14 @@
 #   make sim     the whole mixer at typical (three-tone transient): gain, HR3, HR5
 #   make test    unit tests of the measurement code and model, then the whole sign-off
 #   make tables  gm/ID tables of the kit's sg13_lv devices (sizing), and docs/gmid.png
-#   make record-ss-cold-bcs   the mixer at ss, 1.08 V, -20 C with rsil bcs (outside the four corners)
 PYTHON ?= python3
 CONFIG := signoff/lufhr8.toml
-PIP_PINS := scipy==1.16.3 pytest==8.3.4 matplotlib==3.10.8
+PIP_PINS := numpy==2.4.6 pytest==8.3.4 matplotlib==3.10.8
 
-.PHONY: deps sim test unit signoff tables lock record-ss-cold-bcs
+.PHONY: deps sim test unit signoff tables lock
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q $(PIP_PINS)
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q $(PIP_PINS)
 
 sim: deps
 	signoff sim $(CONFIG) mixer --corner tt

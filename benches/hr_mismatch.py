@@ -114,6 +114,8 @@ def main():
     gains = hrm.signed(gm)
     ratio = [abs(gm[j] / gm[i] * 12 / 29 - 1) * 100 for i in (0, 3, 4, 7) for j in (1, 2, 5, 6)]  # 29 over 12 units
     step = np.diff(np.concatenate([rise, [rise[0] + T_LO]]))
+    for i, g in enumerate(gm):  # node gm magnitudes: their spread over the samples falls as 1/sqrt(n_i)
+        print(f"gm_node{i}_ms = {abs(g) * 1e3:.6g}")
     print(f"gm_ratio_err_pct = {max(ratio):.4g}")
     print(f"edge_spacing_err_ps = {np.max(np.abs(step - T_LO / 8)) * 1e12:.4g}")
     following = np.concatenate([rise[1:], [rise[0] + T_LO]])  # the rise of phase k + 1 after phase k

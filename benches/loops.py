@@ -26,7 +26,9 @@ sys.path.insert(0, str(ROOT))
 from meas.loopgain import LoopDataError, loop_figures, read_wrdata, worst_pm  # noqa: E402
 
 MIN_DCGAIN_DB = 20.0
-NGSPICE_ERR = re.compile(r"^\s*(error|fatal)\b|no convergence|timestep too small|singular matrix",
+# A 'singular matrix' warning on the first Newton attempt, followed by a completed gmin stepping, is ngspice's
+# normal recovery; a stepping that fails ends in one of these.
+NGSPICE_ERR = re.compile(r"^\s*(error|fatal)\b|no convergence|timestep too small|stepping failed",
                          re.I | re.M)
 
 

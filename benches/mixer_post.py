@@ -67,7 +67,8 @@ def figures(folder):
     if not math.isfinite(result["power_mw"]):
         raise ValueError("SIGNOFF_VDD is not set: no supply power")
     iq = guards.read_op(folder / "guard_op.txt")
-    return result, guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, START, STOP)
+    res = os.environ.get("SIGNOFF_RES", "typ")
+    return result, guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, START, STOP, res)
 
 
 def main():

@@ -47,7 +47,8 @@ def main():
     outs = [(data[:, 1 + 2 * k], data[:, 2 + 2 * k]) for k in range(4)]
     start, stop = window(folder)
     found = offsets(t, outs, start, stop)
-    checks = guards.check(guards.read_op(folder / "guard_op.txt"), los[:, 0], outs, los[:, 1:].T, start, stop)
+    checks = guards.check(guards.read_op(folder / "guard_op.txt"), los[:, 0], outs, los[:, 1:].T, start, stop,
+                          os.environ.get("SIGNOFF_RES", "typ"))
     guards.report(checks, found, FAILING)
 
 

@@ -15,9 +15,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas import guards  # noqa: E402
 from meas.settle import settle_time  # noqa: E402
 
-I_HAND = 25e-6          # itca hand value (and the core branch current)
+# itca hand value (and the core branch current): 25 uA at typical rsil; the constant-gm core's current goes as
+# 1/R_B^2, so the hand value at a corner follows the rsil sheet resistance of that corner (meas/guards.py)
+I_HAND = 25e-6 * guards.hand_iq_ma(os.environ.get("SIGNOFF_RES", "typ")) / guards.IQ_HAND_MA
 FAIL_US = 4.0
 # (name, measurement start, window end) in seconds
 EVENTS = [("ramp", 0.0, 4.0e-6), ("en", 5.0e-6, 8.0e-6), ("reen", 8.05e-6, 11.0e-6)]
@@ -60,7 +63,7 @@ def main():
         su_end = abs(float(np.mean(isu[w][-5:])))
         if abs(itca_final - I_HAND) > 0.25 * I_HAND:
             failed.append(f"{name}: final itca {itca_final * 1e6:.2f} uA is more than 25 % off "
-                          f"{I_HAND * 1e6:.0f} uA")
+                          f"{I_HAND * 1e6:.1f} uA")
         if su_end > 1e-3 * I_HAND:
             failed.append(f"{name}: start-up leg still carries {su_end * 1e9:.2f} nA")
         s_us = max(times) * 1e6 if len(times) == 2 else FAIL_US

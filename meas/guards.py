@@ -1,7 +1,8 @@
 """Guards of every whole-IP deck (review finding R9): a bench that measures a dead bias or a stopped LO must
 print failing figures, never a pass and never nothing.
 
-- quiescent supply current with lo_rst held (bias, buffers and TCA on) within 25% of the hand value;
+- quiescent supply current with lo_rst held (bias, buffers and TCA on) within 25% of the hand value at the
+  corner's rsil;
 - output common mode in its window over the measuring window;
 - lo0..lo7 rising in order, 312.9 ps +- 10% apart, over the measuring window.
 """
@@ -13,7 +14,20 @@ import numpy as np
 from meas import edges
 
 F_LO = 1.598e9 / 4
-IQ_HAND_MA = 1.8            # TCA 1.25 mA + 8 buffers and 4 CMFB ~0.45 mA + bias ~0.08 mA, lo_rst held
+# Quiescent current by hand, lo_rst held, typical rsil: TCA header 50 x 25 uA + its 25 uA reference = 1.275 mA;
+# 8 buffers x (25 uA sink + 60 uA boost tail) = 0.68 mA; 4 CMFB tails x 25 uA = 0.10 mA; bias core, reference
+# leg and cascode diode ~0.08 mA. Sum 2.14 mA. Every current is a copy of the constant-gm core's, which goes
+# as 1/R_B^2: the hand value at a corner scales with the rsil sheet resistance of that corner (about 7 ohm/sq,
+# bcs 6.02, wcs 7.98).
+IQ_HAND_MA = 2.14
+RSIL_OHM_SQ = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
+
+
+def hand_iq_ma(res="typ"):
+    """The hand value of the quiescent current at the rsil corner res."""
+    if res not in RSIL_OHM_SQ:
+        raise ValueError(f"no rsil corner {res!r}")
+    return IQ_HAND_MA * (RSIL_OHM_SQ["typ"] / RSIL_OHM_SQ[res]) ** 2
 VCM_WINDOW = (0.45, 0.70)   # output common mode, V (CMFB reference 0.6 V, ~0.57 V measured at tt)
 LO_THRESHOLD = 0.8          # switch threshold: b node (0.3 V) + Vth
 
@@ -27,9 +41,10 @@ def read_op(path):
     return float(value)
 
 
-def check(iq_op_ma, t, outs, los, start, stop):
-    """Each guard as (name, value, ok). outs holds (p, n) pairs of output waveforms on time t."""
-    found = [("iq_op_ma", iq_op_ma, abs(iq_op_ma / IQ_HAND_MA - 1) <= 0.25)]
+def check(iq_op_ma, t, outs, los, start, stop, res="typ"):
+    """Each guard as (name, value, ok). outs holds (p, n) pairs of output waveforms on time t; res is the
+    corner's rsil section (typ, bcs, wcs)."""
+    found = [("iq_op_ma", iq_op_ma, abs(iq_op_ma / hand_iq_ma(res) - 1) <= 0.25)]
     t = np.asarray(t, dtype=float)
     keep = (t >= start) & (t <= stop)
     if not keep.any():

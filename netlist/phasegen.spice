@@ -8,17 +8,16 @@
 * p_k = S_k AND NOT S_(k+1 mod 8). In reset S0..S3 = 0 and S4..S7 = 1, so only p7 is on: every
 * switch-core node keeps one closed path. After release A counts first, B half a clock later, and
 * lo0, lo1, ... rise 312.9 ps apart whatever the release instant (synchroniser, then a half-clock hop).
-* Parent block: clkbuf, dff, shaper, lodrv cells and the divider and retimer files are supplied by
-* the including deck.
+* Clock load: ck and ckb carry two divider flops each plus the three retimer flops (dffr), which load
+* both lines alike, so the two clock lines are equally loaded with no dummy gates.
+* 243 MOS: clkbuf 8, dividers 2 x 2 x 23, retimer 47, shapers 8 x 8, drivers 8 x 4.
+* Parent block: clkbuf, dff, dffr, shaper, lodrv cells and the divider and retimer files are supplied
+* by the including deck.
 .subckt phasegen clkp clkn lo_rst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss
 Xcb clkp clkn ck ckb vdd vss clkbuf
 Xrt lo_rst ck ckb rbA rbB vdd vss retimer
 XdA ck rbA S0 S2 S4 S6 vdd vss divider
 XdB ckb rbB S1 S3 S5 S7 vdd vss divider
-* ck carries 4 flop clock pins (A and the synchroniser), ckb 3 (B and the hop): a MOS-gate pair of
-* one flop's clock-pin size on ckb keeps the two loads equal
-XMdn vss ckb vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
-XMdp vdd ckb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 Xsh0 S0 S1 p0 vdd vss shaper
 Xsh1 S1 S2 p1 vdd vss shaper
 Xsh2 S2 S3 p2 vdd vss shaper

@@ -13,6 +13,8 @@
 * Fingers of one width on both sizes, so the on-resistance scales with W: 2.48 um as ng = 2 (1.24 um),
 * 6 um as ng = 5 (1.2 um). Measured at 403.5 MHz (tt, gate 1.2 V, b at 0.3 V, hand .ac): 554 ohm and
 * 230 ohm, i.e. 229 vs 230 ohm scaled to 6 um; with 6 um as ng = 2 (3 um fingers) it was 205 ohm, 11% off.
+* Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
+* layout formula for the finger count given).
 .subckt swcore t0 t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 b7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vss
 * node t0 (12 units): W = 2.48u
 XMS00 t0 lo0 b0 vss sg13_lv_nmos w=2.48u l=0.13u ng=2

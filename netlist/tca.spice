@@ -23,6 +23,8 @@
 *            against the unit's output resistance ~ 80 kohm; bottom plate on o_i, top plate (Metal3)
 *            on t_i, so its plate parasitic stays off the ring (sum C_t)
 * rsil 0.5 um wide: R = 18 ohm + 13.46 ohm/um x l (kit model, tt, measured by .op).
+* Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
+* layout formula for the finger count given).
 .param tca_cin_w = 8.11u
 .param tca_cout_w = 5.6u
 .param tca_rf_l = 370.1u

@@ -7,6 +7,8 @@
 * weights, 164 units). Schematic: per node ONE sg13_lv_nmos and ONE sg13_lv_pmos carrying the kit's
 * m = n_i with the unit's w/l/ng (tca_unit), so the kit's mismatch sigma falls as 1/sqrt(n_i) as for n_i
 * drawn units. 16 MOS. The unit sizes and their reasons are in tca_unit; keep both files equal.
+* Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
+* layout formula for the finger count given).
 .subckt tca_array g0 g1 g2 g3 g4 g5 g6 g7 o0 o1 o2 o3 o4 o5 o6 o7 vt vss
 * node 0: 12 units
 XMN0 o0 g0 vss vss sg13_lv_nmos w=4u l=0.25u ng=2 m=12

@@ -10,6 +10,8 @@
 * device (table at L = 0.25 um: gm/ID 18 at ID/W 2.62 uA/um nmos, 0.98 uA/um pmos): vt 0.76 V tt,
 * 0.92 V ss -20 C (unit .op at 7.62 uA), gm (n + p) ~ 300 uS, gm/gds ~ 25, Cgg ~ 15 fF.
 * ng as the layout draws it: nmos 2 fingers of 2 um, pmos 4 fingers of 3 um.
+* Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
+* layout formula for the finger count given).
 .subckt tca_unit in out vt vss
 * nmos: 4 um / 0.25 um -> ID/W 1.9 uA/um (gm/ID ~ 20); L = 0.25 not 0.13: lower VGS (0.43 vs 0.52 V at
 * gm/ID 14 in the table) and gm/gds 19 vs 15

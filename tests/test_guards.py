@@ -38,7 +38,7 @@ def test_healthy_ip_passes_every_guard():
 
 def test_dead_bias_trips():
     assert tripped(guards.check(0.02, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == ["iq_op_ma"]
-    assert tripped(guards.check(2.5, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == ["iq_op_ma"]
+    assert tripped(guards.check(2.9, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == ["iq_op_ma"]
 
 
 def test_stopped_lo_trips():
@@ -88,3 +88,14 @@ def test_offset_deck_with_the_bias_forced_off_prints_failing_figures(tmp_path):
     text = done.stdout + done.stderr
     assert "iq_op_ma" in text, text[-2000:]
     assert "offset_mv=999" in text.replace(" ", ""), text[-2000:]
+
+
+def test_hand_current_follows_the_rsil_corner():
+    assert guards.hand_iq_ma("typ") == pytest.approx(2.14)
+    assert guards.hand_iq_ma("bcs") == pytest.approx(2.14 * (7.0 / 6.02) ** 2)
+    assert guards.hand_iq_ma("wcs") < guards.hand_iq_ma("typ") < guards.hand_iq_ma("bcs")
+    # 3.0 mA is a healthy core at least rsil, an overdriven one at typical
+    assert tripped(guards.check(3.0, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "bcs")) == []
+    assert tripped(guards.check(3.0, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "typ")) == ["iq_op_ma"]
+    with pytest.raises(ValueError):
+        guards.hand_iq_ma("nominal")

@@ -15,10 +15,9 @@ def two_pole(f, a0, p1, p2):
 
 
 def analytic_pm(a0, p1, p2):
-    # |T(fc)| = 1 solved exactly for the two-pole loop
-    from scipy.optimize import brentq
-    g = lambda f: a0 / math.sqrt((1 + (f / p1) ** 2) * (1 + (f / p2) ** 2)) - 1
-    fc = brentq(g, p1, 1e3 * p2)
+    # |T(fc)| = 1 solved exactly for the two-pole loop: (1 + x/p1^2)(1 + x/p2^2) = a0^2 with x = fc^2
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    fc = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     return 180 - math.degrees(math.atan(fc / p1)) - math.degrees(math.atan(fc / p2)), fc
 
 

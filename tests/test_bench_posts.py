@@ -1,0 +1,96 @@
+"""The mixer and offset post scripts on run folders with known answers (synthetic files in tmp_path)."""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+F_LO = 1.598e9 / 4
+T_LO = 1 / F_LO
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+mixer_post = load("mixer_post")
+offset_post = load("offset_post")
+
+
+def lo_waves(t):
+    waves = []
+    for k in range(8):
+        phase = (t / T_LO - k / 8) % 1.0
+        waves.append(np.where((phase < 1 / 8 + 9e-12 / T_LO) | (phase > 1 - 9e-12 / T_LO), 1.2, 0.0))
+    return waves
+
+
+def write(path, t, *columns, header="time"):
+    np.savetxt(path, np.column_stack([t, *columns]), header=header, comments="")
+
+
+def mixer_folder(folder, g_i, g_q, g3, g5, h=(1.0, 1.1, 1.25), amp=4e-3):
+    t = np.arange(0, 281e-9, 2e-12)
+    pin = amp * (np.cos(2 * np.pi * 403.5e6 * t) + np.cos(2 * np.pi * 1206.5e6 * t + 0.7) + np.cos(2 * np.pi * 2009.5e6 * t - 1.1))
+    write(folder / "pins.txt", t, pin / 2, -pin / 2)
+    out_i = amp * (g_i * np.cos(2 * np.pi * 4e6 * t + 0.3) + g3 * np.cos(2 * np.pi * 8e6 * t) + g5 * np.cos(2 * np.pi * 12e6 * t))
+    out_q = amp * g_q * np.sin(2 * np.pi * 4e6 * t + 0.3)   # Q lags I by 90 degrees
+    write(folder / "outs.txt", t, 0.57 + out_i / 2, 0.57 - out_i / 2, 0.57 + out_q / 2, 0.57 - out_q / 2)
+    write(folder / "los.txt", t, *lo_waves(t))
+    write(folder / "supply.txt", t, np.full_like(t, 3.3e-3))
+    write(folder / "hbuf.txt", np.array([4e6, 8e6, 12e6]), np.array(h), np.zeros(3), header="frequency")
+    (folder / "guard_op.txt").write_text("iq_op_ma = 1.9\n")
+
+
+def test_mixer_post_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    mixer_folder(tmp_path, g_i=12.0, g_q=11.0, g3=12.0 / 200, g5=12.0 / 400)
+    result, checks = mixer_post.figures(tmp_path)
+    assert all(ok for _, _, ok in checks)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(12.0), abs=0.02)
+    assert result["q_gain_db"] == pytest.approx(20 * math.log10(11.0), abs=0.02)
+    # each rejection is referred to the buffers' response at its own IF: 200 x 1.1 and 400 x 1.25
+    assert result["hr3_db"] == pytest.approx(20 * math.log10(200 * 1.1), abs=0.05)
+    assert result["hr5_db"] == pytest.approx(20 * math.log10(400 * 1.25), abs=0.05)
+    assert result["iq_phase_err_deg"] == pytest.approx(0, abs=0.05)
+    assert result["power_mw"] == pytest.approx(3.96, rel=1e-3)
+
+
+@pytest.mark.parametrize("g_i,g_q", [(12.0, 9.0), (9.0, 12.0)])
+def test_mixer_post_takes_the_lesser_gain_in_both_orders(tmp_path, monkeypatch, g_i, g_q):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    mixer_folder(tmp_path, g_i=g_i, g_q=g_q, g3=0.05, g5=0.02)
+    result, _ = mixer_post.figures(tmp_path)
+    assert result["gain_min_db"] == pytest.approx(20 * math.log10(9.0), abs=0.02)
+
+
+def test_mixer_post_refuses_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    mixer_folder(tmp_path, g_i=12.0, g_q=12.0, g3=0.05, g5=0.02)
+    (tmp_path / "hbuf.txt").unlink()
+    with pytest.raises(OSError):
+        mixer_post.figures(tmp_path)
+
+
+def pair_waves(t, offsets_mv):
+    return [(0.57 + np.full_like(t, mv / 2e3), 0.57 - np.full_like(t, mv / 2e3)) for mv in offsets_mv]
+
+
+@pytest.mark.parametrize("values", [(3.0, -5.0, 1.0, 2.0), (2.0, 1.0, -5.0, 3.0)])
+def test_offset_takes_the_largest_magnitude_in_both_orders(values):
+    t = np.arange(0, 121e-9, 5e-12)
+    found = offset_post.offsets(t, pair_waves(t, values), 80e-9, 80e-9 + 8 * T_LO)
+    assert found["offset_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert [found[f"offset_{name}_mv"] for name in ("i", "45", "q", "135")] == pytest.approx(list(values), rel=1e-6)
+
+
+def test_offset_refuses_a_record_that_ends_early():
+    t = np.arange(0, 90e-9, 5e-12)
+    with pytest.raises(ValueError):
+        offset_post.offsets(t, pair_waves(t, (1, 1, 1, 1)), 80e-9, 80e-9 + 8 * T_LO)

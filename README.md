@@ -42,7 +42,26 @@ measurement code is in `meas/`, the model of harmonic rejection and noise foldin
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (no block is drawn yet), simulated in ngspice with the kit's
+models. Typical corner: 1.2 V, 27 C. Each names its bench; `signoff sim signoff/lufhr8.toml BENCH --corner tt`
+reproduces it. Rows the specification binds at every corner are in signoff/pending where any corner misses.
+
+| figure | limit | tt | bench (run) |
+|---|---|---|---|
+| conversion gain, RF pins to I (Q) | >= 18 dB | 21.8 (21.7) dB | mixer, three-tone transient |
+| HR3, tone at 3fLO + 8 MHz | >= 35 dB | 45.7 dB | mixer |
+| HR5, tone at 5fLO + 12 MHz | >= 35 dB | 47.9 dB | mixer |
+| I/Q phase error | < 1 deg (stretch) | 0.17 deg | mixer |
+| supply power, LO running | <= 5 mW | 3.92 mW | mixer |
+| HR3, worst of 20 mismatch samples | >= 32 dB (40 stretch) | 40.6 dB | hr_mismatch, run at the previous phase generator |
+| output offset, worst of 20 samples | <= 12 mV | 17.4 mV (missed) | offset, run at the previous phase generator |
+| DSB NF at 1 MHz (estimate) | <= 12 dB | 15.9 dB (missed) | noise: frozen switches 10.4 dB + ring 5.5 dB |
+| bias start-up | <= 2 us | 1.47 us | startup |
+| least loop phase margin | >= 45 deg | 53.1 deg (gm boost) | loops |
+
+The tt mixer run (`signoff sim signoff/lufhr8.toml mixer --corner tt`, 433 MOS, 280 ns): 67,349 timepoints
+(241 per ns), 245,962 Newton iterations (3.65 per timepoint), 1,247 s (20.8 minutes) of analysis on one
+thread: 11.8 us per MOS per iteration.
 
 ## Documents
 

@@ -62,3 +62,14 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
 
 - **The planted start-up fault first removed the device that the bench probes**, which would make the
   bench crash rather than fail. Fix: the fault wires the start-up device's drain to the wrong core line.
+- **The phase generator cost most of every whole-IP transient** (308 of ~500 MOS; the tt mixer run took
+  23 minutes). Fix: a lighter divider flop (half-dynamic slave, twin output inverters: 28 to 23 MOS) and a
+  15-MOS retimer flop (dffr, regenerative master, one output): 243 MOS, with order, spacing, overlap and
+  power held at the four corners (phasegen bench). The 200-MOS aim was missed: see the next note.
+- **A NAND shaper with a one-inverter driver (195 MOS in all) failed the overlap window**: the overlap
+  became the difference of two gate delays and scaled with the corner, 30-43 ps at ss_cold and 11-15 ps at
+  ff_cold (single-release runs), with 7-13 ps spread from unequal loads on the squares. Fix: kept the
+  8-MOS shaper, whose extra inverter times both edges of a transition from the same square edge.
+- **Unmatched drive in the new divider flop**: a 1 um NAND PMOS against the 2 um PMOS of mc made s rise
+  late, and overlaps timed by q falling were ~17 ps larger than those timed by q rising. Fix: 2 um.
+- **Open: switch-gate edges of 51-55 ps at ss_cold and ss_hot** against 40 ps (lodrv unchanged).
