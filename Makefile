@@ -1,7 +1,7 @@
 # lufhr8: I/Q harmonic-rejection down-conversion mixer, IHP SG13G2.
 #   make sim     the whole mixer at typical (three-tone transient): gain, HR3, HR5
 #   make test    unit tests of the measurement code and model, then the whole sign-off
-#   make tables  gm/ID tables of the kit's sg13_lv devices (sizing), and docs/gmid.png
+#   make tables  gm/ID and inverter delay tables of the kit's sg13_lv devices (sizing), and docs/gmid.png
 PYTHON ?= python3
 CONFIG := signoff/lufhr8.toml
 PIP_PINS := numpy==2.4.6 pytest==8.3.4 matplotlib==3.10.8
@@ -24,6 +24,7 @@ test: unit signoff
 
 tables: deps
 	$(PYTHON) tools/gmid_tables.py
+	$(PYTHON) tools/delay_tables.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

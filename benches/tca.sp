@@ -47,6 +47,17 @@ vb4 b4 0 0.3
 vb5 b5 0 0.3
 vb6 b6 0 0.3
 vb7 b7 0 0.3
+* t nodes held at their working DC (0.3 V, as through the switches) by 1 Gohm each, so that the C_t run
+* with every switch off has a defined operating point (1 Gohm is 1e-6 of the node's reactance there)
+rdc0 t0 vtd 1g
+rdc1 t1 vtd 1g
+rdc2 t2 vtd 1g
+rdc3 t3 vtd 1g
+rdc4 t4 vtd 1g
+rdc5 t5 vtd 1g
+rdc6 t6 vtd 1g
+rdc7 t7 vtd 1g
+vtd vtd 0 0.3
 * AC probes for C_t (off in the gm runs)
 it0 0 t0 dc 0 ac 0
 it1 0 t1 dc 0 ac 0

@@ -46,4 +46,7 @@ XCr1  vbref  vss cap_cmim w=58u l=58u
 XCr2  vcmref vss cap_cmim w=36u l=36u
 XMc   vbpc vbn vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
 XMpc  vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
+* The core has a zero-current state as well as its on-state: every operating point starts from the on-state
+* (core lines at tt), so a .op never settles in the dead state; the start-up device covers power-up in time
+.nodeset v(vbn)=0.37 v(vbp)={vdd-0.58}
 .ends bias

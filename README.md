@@ -42,26 +42,46 @@ measurement code is in `meas/`, the model of harmonic rejection and noise foldin
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet), simulated in ngspice with the kit's
-models. Typical corner: 1.2 V, 27 C. Each names its bench; `signoff sim signoff/lufhr8.toml BENCH --corner tt`
-reproduces it. Rows the specification binds at every corner are in signoff/pending where any corner misses.
+All figures are from the schematic netlists (no block is drawn yet), simulated in ngspice with the kit's models,
+from the clean-clone CI run (`.ci/run`, which calls `make test`: `signoff run signoff/lufhr8.toml`) of commit 9c6dfd1.
+tt is 1.2 V 27 C; ss_hot ss 1.08 V 85 C; ss_cold ss 1.08 V -20 C; ff_cold ff 1.32 V -20 C (rsil and cap_cmim
+corners as in signoff/lufhr8.limits.toml). Mismatch rows: 20 fixed-seed samples at tt. A row missed at any corner
+stands in signoff/pending with its figures; `signoff sim signoff/lufhr8.toml BENCH --corner C` reruns one.
 
-| figure | limit | tt | bench (run) |
-|---|---|---|---|
-| conversion gain, RF pins to I (Q) | >= 18 dB | 21.8 (21.7) dB | mixer, three-tone transient |
-| HR3, tone at 3fLO + 8 MHz | >= 35 dB | 45.7 dB | mixer |
-| HR5, tone at 5fLO + 12 MHz | >= 35 dB | 47.9 dB | mixer |
-| I/Q phase error | < 1 deg (stretch) | 0.17 deg | mixer |
-| supply power, LO running | <= 5 mW | 3.92 mW | mixer |
-| HR3, worst of 20 mismatch samples | >= 32 dB (40 stretch) | 40.6 dB | hr_mismatch, run at the previous phase generator |
-| output offset, worst of 20 samples | <= 12 mV | 17.4 mV (missed) | offset, run at the previous phase generator |
-| DSB NF at 1 MHz (estimate) | <= 12 dB | 15.9 dB (missed) | noise: frozen switches 10.4 dB + ring 5.5 dB |
-| bias start-up | <= 2 us | 1.47 us | startup |
-| least loop phase margin | >= 45 deg | 53.1 deg (gm boost) | loops |
+| figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 21.8, 21.7 | 18.4, 18.4 | missed: buffers collapse | 22.0, 21.9 |
+| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 45.7 | 43.5 | missed | 41.5 |
+| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 47.9 | 55.7 | missed | 59.1 |
+| I/Q phase error (mixer) | < 1 deg, stretch | 0.17 | 0.10 | missed | 0.01 |
+| supply power, LO running (mixer) | <= 5 mW at tt | 3.92 | 3.55 | - | 5.62 |
+| HR3 worst of 20 samples (hr_mismatch) | >= 32 dB (40 stretch) | 40.8 | | | |
+| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 10.8 | | | |
+| DSB NF at 1 MHz, estimate (noise) | <= 12 dB | 15.8 | 15.8 | not measured | 14.6 |
+| ring share of that NF (noise) | <= 1 dB | 5.4 | 4.3 | not measured | 4.7 |
+| bias start-up, worst of 3 events (startup) | <= 2 us | 1.47 | 1.75 | 2.98 | 1.16 |
+| least loop phase margin (loops) | >= 45 deg | 53.1 | 53.8 | 0: CMFB dead | 48.9 |
+| 12:29 node gm ratio error (tca) | <= 1.5 % | 1.08 | 1.23 | 1.09 | 1.13 |
+| sum(C_t) at the TCA nodes (tca) | <= 0.65 pF | 2.26 | 2.10 | 2.30 | 2.44 |
+| buffer input resistance at 4 MHz (cbuf) | <= 200 ohm | 207 | 255 | 2397 | 109 |
+| buffer input noise at 1 MHz (cbuf) | <= 5 nV/rtHz | 12.5 | 14.0 | 10.6 | 10.2 |
+| LO order errors, 8 release points (phasegen) | 0 | 0 | 0 | 0 | 0 |
+| LO spacing error (phasegen) | <= 31.3 ps | 2.4 | 3.9 | 3.9 | 1.5 |
+| LO overlap at 0.8 V, min-max (phasegen) | 10-30 ps | 16.6-17.0 | 15.8-16.4 | 16.0-16.5 | 13.9-14.2 |
 
-The tt mixer run (`signoff sim signoff/lufhr8.toml mixer --corner tt`, 433 MOS, 280 ns): 67,349 timepoints
-(241 per ns), 245,962 Newton iterations (3.65 per timepoint), 1,247 s (20.8 minutes) of analysis on one
-thread: 11.8 us per MOS per iteration.
+At ss_cold the buffers' common-mode loop collapses (vcmref falls with rsil wcs and starves the NMOS-input
+CMFB; docs/design-notes.md): the mixer's guards then print failing figures. Closing the corners and mismatch is
+the next step of the plan, with the buffer input noise and sum(C_t) that set the noise figure.
+
+The node gm spread over the 20 hr_mismatch samples is 1.11% on the 12-unit nodes and 0.76% on the 29-unit
+nodes, a ratio of 1.45 against sqrt(29/12) = 1.55: the kit's mismatch reaches each node through its m = n_i
+(a single unit's spread would be about 3.8%).
+
+Simulation cost (R10): the tt mixer run (433 MOS over 280 ns) took 67,349 timepoints (241 per ns), 245,962
+Newton iterations (3.65 per timepoint) and 1,247 s of analysis on one thread, 11.8 us per MOS per iteration
+(`signoff sim signoff/lufhr8.toml mixer --corner tt`, schematic). The slowest corner, ff_cold, took 1,428 s.
+One whole `.ci/run` on a clean clone with 8 cores took 43.6 minutes of wall time and 312 CPU-minutes; the
+largest parts are the 20 whole-IP offset runs and the four mixer runs.
 
 ## Documents
 

@@ -73,3 +73,26 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
 - **Unmatched drive in the new divider flop**: a 1 um NAND PMOS against the 2 um PMOS of mc made s rise
   late, and overlaps timed by q falling were ~17 ps larger than those timed by q rising. Fix: 2 um.
 - **Open: switch-gate edges of 51-55 ps at ss_cold and ss_hot** against 40 ps (lodrv unchanged).
+- **Frozen-switch .noise at 1 MHz saw no RF noise.** The TCA nodes are AC-coupled (Cin, Cout), so with the
+  switches frozen the source's and the transconductors' noise at 1 MHz never reaches the buffers: the first
+  estimate read the baseband noise against a source share 60 dB too small. Fix: the noise bench reads the RF
+  part at 403.5 MHz, as the differential current into b0 - b4 (virtual grounds), and multiplies it by the
+  buffers' transimpedance at 1 MHz; the baseband part comes from .noise at 1 MHz on the whole core.
+- **The ring takes the noise figure over its limit.** The gains from one buffer's input error to the
+  outputs, measured with the LO running, are 5.3 (I), 2.0, 0.28 and 0.25 at tt: with 12.5 nV/rtHz at each
+  buffer input the ring adds 5.5 dB, and the estimate reads 15.9 dB against 12 dB. Open: the buffer input
+  noise (5 nV/rtHz budget) and sum(C_t) (0.65 pF budget) are the causes, both listed in pending.
+- **The quiescent-current guard tripped at healthy corners.** Its hand value (1.8 mA) had left out the
+  boost amplifiers' tails (8 x 60 uA), and a constant-gm bias's currents go as 1/R_B^2, +35% at rsil bcs:
+  ss_hot and ff_cold printed failing figures with the IP working. Fix: the hand value is the sum of the
+  design's currents, 2.14 mA, scaled by the corner's rsil sheet resistance squared; the start-up bench's
+  25 uA hand value likewise. The 25% window is unchanged.
+- **The loops bench failed on a warning.** ngspice's 'singular matrix' on the first Newton attempt,
+  followed by a completed gmin stepping, stopped the CMFB and boost loop runs at ss_hot and ff_cold. Fix: the
+  bench fails on errors, no convergence, a failed stepping and 'timestep too small', not on the recovered
+  warning.
+- **A whole-IP operating point could rest in the bias's zero state.** Fix: the bias cell carries a .nodeset
+  of its core lines to the on-state, so every .op starts there (the start-up bench runs from zero with uic).
+- **The tca bench's C_t run had floating nodes.** With every switch off, the AC-coupled t nodes had no DC
+  path and ngspice fell back to a transient operating point at every corner. Fix: each t node is held at its
+  working 0.3 V through 1 Gohm (a millionth of its reactance at 403.5 MHz): sum(C_t) 2.26 pF at tt as before.
