@@ -43,7 +43,7 @@ measurement code is in `meas/`, the model of harmonic rejection and noise foldin
 ## Results
 
 All figures are from the schematic netlists (no block is drawn yet), simulated in ngspice with the kit's models,
-from the clean-clone CI run (`.ci/run`, which calls `make test`: `signoff run signoff/lufhr8.toml`) of commit 9c6dfd1.
+from the clean-clone CI run (`.ci/run`, which calls `make test`: `signoff run signoff/lufhr8.toml`) of commit 809df6c.
 tt is 1.2 V 27 C; ss_hot ss 1.08 V 85 C; ss_cold ss 1.08 V -20 C; ff_cold ff 1.32 V -20 C (rsil and cap_cmim
 corners as in signoff/lufhr8.limits.toml). Mismatch rows: 20 fixed-seed samples at tt. A row missed at any corner
 stands in signoff/pending with its figures; `signoff sim signoff/lufhr8.toml BENCH --corner C` reruns one.
@@ -80,8 +80,8 @@ nodes, a ratio of 1.45 against sqrt(29/12) = 1.55: the kit's mismatch reaches ea
 Simulation cost (R10): the tt mixer run (433 MOS over 280 ns) took 67,349 timepoints (241 per ns), 245,962
 Newton iterations (3.65 per timepoint) and 1,247 s of analysis on one thread, 11.8 us per MOS per iteration
 (`signoff sim signoff/lufhr8.toml mixer --corner tt`, schematic). The slowest corner, ff_cold, took 1,428 s.
-One whole `.ci/run` on a clean clone with 8 cores took 43.6 minutes of wall time and 312 CPU-minutes; the
-largest parts are the 20 whole-IP offset runs and the four mixer runs.
+One whole `.ci/run` on a clean clone with 8 cores (commit 809df6c) took 43.7 minutes of wall time and 310 CPU-minutes, over the aim of 40 minutes and the budget of 300
+CPU-minutes; the largest parts are the 20 whole-IP offset runs and the four mixer runs (ff_cold 24 minutes).
 
 ## Documents
 
