@@ -12,7 +12,6 @@ Then model.hrm.hr_db combines them. Prints hr3_db, hr5_db and what they rest on.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import edges  # noqa: E402
+from meas import deck, edges  # noqa: E402
 from model import hrm  # noqa: E402
 
 F_CLK = 1.598e9
@@ -71,22 +70,6 @@ wrdata los.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
 """
 
 
-def run(folder, name, body):
-    """Write a deck of the header, the cells, the parents and body; run ngspice; fail on any error."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    includes = "".join(f'.include "{ROOT / "netlist" / (p + ".spice")}"\n' for p in PARENTS)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* hr_mismatch: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{includes}{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {name}.sp: {bad[:2] or done.returncode}")
-
-
 def node_gm(folder):
     data = np.loadtxt(folder / "gm.txt", ndmin=2)
     if data.shape != (1, 17):
@@ -107,8 +90,8 @@ def lo_edges(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    run(folder, "gm", GM_DECK)
-    run(folder, "edges", EDGE_DECK)
+    deck.run(folder, "gm", GM_DECK, PARENTS)
+    deck.run(folder, "edges", EDGE_DECK, PARENTS)
     gm = node_gm(folder)
     rise, fall = lo_edges(folder)
     gains = hrm.signed(gm)

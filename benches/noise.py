@@ -24,7 +24,6 @@ Prints nf_db and its parts.
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -32,7 +31,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import nf  # noqa: E402
+from meas import deck, nf  # noqa: E402
 
 F_IF = 1e6
 F_RF = 403.5e6
@@ -117,21 +116,6 @@ wrdata ring.txt v(ip)-v(in) v(o45p)-v(o45n) v(qp)-v(qn) v(o135p)-v(o135n) v(xdut
 """
 
 
-def run(folder, name, body):
-    """Write a deck of the header, the cells, the parents and body; run ngspice; fail on any error."""
-    includes = "".join(f'.include "{ROOT / "netlist" / (p + ".spice")}"\n' for p in PARENTS)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* noise: {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n"
-                    f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n{includes}{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-           or "timestep too small" in line.lower() or "not available" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {name}.sp: {bad[:2] or done.returncode}")
-
-
 def scalar(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape != (1, 2) or not np.all(np.isfinite(data)):
@@ -143,10 +127,10 @@ def frozen(folder, k, kelvin):
     """(total, source) output noise density at the I output in phase k, and S_v,CB."""
     lo = "\n".join(f"Vlo{j} lo{j} 0 {'{vdd}' if j == k else 0}" for j in range(8))
     grounds = "\n".join(f"Rg{j} b{j} g{j} 1 noisy=0\nVg{j} g{j} 0 0.3" for j in range(8))
-    run(folder, f"rf{k}", RF.format(lo=lo, grounds=grounds, f=F_RF))
+    deck.run(folder, f"rf{k}", RF.format(lo=lo, grounds=grounds, f=F_RF), PARENTS)
     h_rf = scalar(folder / "h.txt")                # ohm: 1 ohm sense, so V per A of i(b0) - i(b4)
     s_rf = scalar(folder / "out.txt") ** 2         # (V/ohm)^2/Hz: current noise density of i(b0) - i(b4)
-    run(folder, f"bb{k}", BB.format(lo=lo, f=F_IF, loads=LOADS))
+    deck.run(folder, f"bb{k}", BB.format(lo=lo, f=F_IF, loads=LOADS), PARENTS)
     z_t = scalar(folder / "z.txt")
     s_bb = scalar(folder / "out.txt") ** 2
     s_cb = scalar(folder / "cb.txt") ** 2 / 2       # one buffer's share of the b0 - b4 noise
@@ -184,7 +168,7 @@ def main():
         sources.append(source)
         cbs.append(cb)
         bbs.append(bb)
-    run(folder, "ring", RING.format(step=STEP_UA, loads=LOADS))
+    deck.run(folder, "ring", RING.format(step=STEP_UA, loads=LOADS), PARENTS)
     gains, step = ring_gains(folder)
     s_cb = float(np.mean(cbs))
     s_ring = nf.ring_density(s_cb, gains)
