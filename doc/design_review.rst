@@ -17,6 +17,6 @@ transient of the whole IP steps buffer 0's reference up and buffer 4's down (a s
 buffer's local reference filter) and reads the DC step of the four output pairs over that of b0 - b4.
 At tt (schematic, ``signoff sim signoff/lufhr8.toml noise --corner tt``) the gains from one buffer input
 are 5.3 (I), 2.0 (45), 0.28 (Q) and 0.25 (135); with the buffer's input noise of 12.5 nV/rtHz the ring
-adds 5.5 dB, and the estimate reads 15.9 dB against the 12 dB limit. The case held. The measured gains
+adds 5.4 dB, and the estimate reads 15.8 dB against the 12 dB limit. The case held. The measured gains
 replace 2 G_ring R_L in nf_db, the ring's share is the project's row ``nf_ring`` (at most 1 dB), and both
 rows stand in signoff/pending until the buffer noise and sum(C_t) come down.

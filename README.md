@@ -80,8 +80,9 @@ nodes, a ratio of 1.45 against sqrt(29/12) = 1.55: the kit's mismatch reaches ea
 Simulation cost (R10): the tt mixer run (433 MOS over 280 ns) took 67,349 timepoints (241 per ns), 245,962
 Newton iterations (3.65 per timepoint) and 1,247 s of analysis on one thread, 11.8 us per MOS per iteration
 (`signoff sim signoff/lufhr8.toml mixer --corner tt`, schematic). The slowest corner, ff_cold, took 1,428 s.
-One whole `.ci/run` on a clean clone with 8 cores (commit 809df6c) took 43.7 minutes of wall time and 310 CPU-minutes, over the aim of 40 minutes and the budget of 300
-CPU-minutes; the largest parts are the 20 whole-IP offset runs and the four mixer runs (ff_cold 24 minutes).
+One whole `.ci/run` on a clean clone with 8 cores took 43.7 minutes of wall time and 310 CPU-minutes (commit 809df6c)
+and 42.7 minutes and 300 CPU-minutes (commit e6d49dc, the same figures), over the aim of 40 minutes and at the
+budget of 300 CPU-minutes; the largest parts are the 20 whole-IP offset runs and the four mixer runs (ff_cold 24 minutes).
 
 ## Documents
 

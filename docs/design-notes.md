@@ -80,7 +80,7 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   buffers' transimpedance at 1 MHz; the baseband part comes from .noise at 1 MHz on the whole core.
 - **The ring takes the noise figure over its limit.** The gains from one buffer's input error to the
   outputs, measured with the LO running, are 5.3 (I), 2.0, 0.28 and 0.25 at tt: with 12.5 nV/rtHz at each
-  buffer input the ring adds 5.5 dB, and the estimate reads 15.9 dB against 12 dB. Open: the buffer input
+  buffer input the ring adds 5.4 dB, and the estimate reads 15.8 dB against 12 dB. Open: the buffer input
   noise (5 nV/rtHz budget) and sum(C_t) (0.65 pF budget) are the causes, both listed in pending.
 - **The quiescent-current guard tripped at healthy corners.** Its hand value (1.8 mA) had left out the
   boost amplifiers' tails (8 x 60 uA), and a constant-gm bias's currents go as 1/R_B^2, +35% at rsil bcs:

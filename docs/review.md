@@ -15,4 +15,4 @@ unless the row says otherwise.
 | R7 divider B late, LO order lost | retimer: two ck flops then a ckb hop; phasegen bench releases lo_rst at 8 points (two +-2 ps from the ck edge, two +-2 ps from the synchroniser's flip instant); rows `phasegen_order`, `phasegen_spacing`; every whole-IP deck checks LO order | 0 order errors at the four corners; spacing error 2.4 ps at tt, 3.9 ps at ss_cold (phasegen bench, each corner) |
 | R8 start-up bench could pass a dead bias | startup bench: three events, final current within 25% of the hand value (25 uA at typical rsil, scaled as 1/R_B^2 at the corner), start-up leg below 0.1%, 4 us printed when it never settles; planted fault `no_startup` (start-up device on the wrong core line) | 1.47 us tt, 1.75 ss_hot, 1.16 ff_cold, 2.98 ss_cold (missed, pending); the fault's copy prints 4 us at tt (itca 0.005 uA); the fault entry is pending while ss_cold misses without it |
 | R9 whole-IP benches could pass a dead bias or a stopped LO | bias cell .nodeset to its on-state; meas/guards.py in the mixer and offset benches: quiescent current within 25% of the hand value, output CM window, LO order and spacing; a tripped guard prints failing figures; `tests/test_guards.py` runs the offset deck (shortened) with the bias forced off and sees failing figures | the test passes (the guards trip on the quiescent current and print offset_mv = 999); at ss_cold the guards caught the buffers' collapse in the mixer bench |
-| R10 CI time did not add up | timepoints, iterations and minutes of the tt mixer run, and the CI wall time, recorded in the README | tt mixer run: 241 timepoints per ns, 3.65 iterations each, 11.8 us per MOS per iteration; .ci/run 43.7 min wall, 310 CPU-min on 8 cores (README) |
+| R10 CI time did not add up | timepoints, iterations and minutes of the tt mixer run, and the CI wall time, recorded in the README | tt mixer run: 241 timepoints per ns, 3.65 iterations each, 11.8 us per MOS per iteration; .ci/run 42.7-43.7 min wall, 300-310 CPU-min on 8 cores (README) |
