@@ -5,8 +5,8 @@ $SIGNOFF_DIR. For each of the three events (supply ramp from 0 s, en rising at 5
 re-rising at 8.05 us after 50 ns low) it finds the time to stay within 1 % of the final value of
 both the itca current and the pairs' supply current (meas/settle.py). Failing figures:
 settle_us = 4 when any event does not settle, when a final itca is more than 25 % off the hand
-value (25 uA), or when the start-up leg still carries more than 0.1 % of the core current
-(25 uA) at the end of an event window.
+value (25 uA at typical rsil, scaled as 1/R_B^2 at the corner), or when the start-up leg still
+carries more than 0.1 % of that core current at the end of an event window.
 """
 import os
 import sys
@@ -20,7 +20,7 @@ from meas.settle import settle_time  # noqa: E402
 
 # itca hand value (and the core branch current): 25 uA at typical rsil; the constant-gm core's current goes as
 # 1/R_B^2, so the hand value at a corner follows the rsil sheet resistance of that corner (meas/guards.py)
-I_HAND = 25e-6 * guards.hand_iq_ma(os.environ.get("SIGNOFF_RES", "typ")) / guards.IQ_HAND_MA
+I_HAND = 25e-6 * guards.rsil_scale(os.environ.get("SIGNOFF_RES", "typ"))
 FAIL_US = 4.0
 # (name, measurement start, window end) in seconds
 EVENTS = [("ramp", 0.0, 4.0e-6), ("en", 5.0e-6, 8.0e-6), ("reen", 8.05e-6, 11.0e-6)]

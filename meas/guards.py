@@ -21,15 +21,20 @@ F_LO = 1.598e9 / 4
 # bcs 6.02, wcs 7.98).
 IQ_HAND_MA = 2.14
 RSIL_OHM_SQ = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
+VCM_WINDOW = (0.45, 0.70)   # output common mode, V (CMFB reference 0.6 V, ~0.57 V measured at tt)
+LO_THRESHOLD = 0.8          # switch threshold: b node (0.3 V) + Vth
+
+
+def rsil_scale(res="typ"):
+    """How a constant-gm current at the rsil corner res compares with typical: (R_typ / R_res)^2."""
+    if res not in RSIL_OHM_SQ:
+        raise ValueError(f"no rsil corner {res!r}")
+    return (RSIL_OHM_SQ["typ"] / RSIL_OHM_SQ[res]) ** 2
 
 
 def hand_iq_ma(res="typ"):
     """The hand value of the quiescent current at the rsil corner res."""
-    if res not in RSIL_OHM_SQ:
-        raise ValueError(f"no rsil corner {res!r}")
-    return IQ_HAND_MA * (RSIL_OHM_SQ["typ"] / RSIL_OHM_SQ[res]) ** 2
-VCM_WINDOW = (0.45, 0.70)   # output common mode, V (CMFB reference 0.6 V, ~0.57 V measured at tt)
-LO_THRESHOLD = 0.8          # switch threshold: b node (0.3 V) + Vth
+    return IQ_HAND_MA * rsil_scale(res)
 
 
 def read_op(path):
