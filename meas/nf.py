@@ -11,6 +11,9 @@ the folding factor K = pi^2 / (N^2 sin^2(pi/N)) (the white-noise paper, section 
 where the extra terms are output noise densities that frozen switches can't show: the CB input noise carried
 round the switch ring (its gain measured with the LO running), and the paper's switch terms.  Baseband noise is
 inside S_total and so takes the factor K too, which overstates it by K (0.22 dB at N = 8).
+
+A noise figure is referred to T0 = 290 K: a run at another temperature T holds the source's noise at T, so the
+source's share is taken out of S_total and put back scaled by T0 / T, and the reference is scaled likewise.
 """
 
 import math
@@ -20,6 +23,7 @@ import numpy as np
 from model.hrm import noise_ratio
 
 K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
 
 
 def tca_term(gamma, g_tot, r_source=100.0):
@@ -38,20 +42,39 @@ def _positive(name, values):
     return values
 
 
-def frozen_nf_db(total, source, n=8, extra=0.0):
-    """DSB NF in dB from the per-phase output noise densities (V^2/Hz) with everything noisy (total) and the
-    source's own share (source), one value per frozen phase, plus extra output density (V^2/Hz) from terms that
-    frozen switches can't show."""
+def _checked(total, source, n, extras, kelvin):
     total, source = _positive("total", total), _positive("source", source)
     if total.shape != (n,) or source.shape != (n,):
         raise ValueError(f"need one value per phase: {n} of each")
     if np.any(source > total * (1 + 1e-9)):
         raise ValueError("the source's share exceeds the total noise")
-    if not (math.isfinite(extra) and extra >= 0):
-        raise ValueError("extra noise must be a finite density, 0 or more")
+    for value in extras:
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError("extra noise must be a finite density, 0 or more")
+    if not (math.isfinite(kelvin) and kelvin > 0):
+        raise ValueError("the run's temperature must be a positive number of kelvin")
+    return total, source
+
+
+def factor_parts(total, source, n=8, extras=None, kelvin=T0):
+    """The noise factor split into its parts, referred to T0 = 290 K: {'source': K, 'added': the frozen runs'
+    own noise, NAME: each extra output density (V^2/Hz) that frozen switches can't show}.  total and source are
+    per-phase output densities (V^2/Hz) of a run at `kelvin`, everything noisy and the source's share alone."""
+    extras = dict(extras or {})
+    total, source = _checked(total, source, n, extras.values(), kelvin)
     k = noise_ratio(n)
-    reference = source.mean() / k  # the source's noise converted at the wanted harmonic alone, both sidebands
-    return 10 * math.log10((total.mean() + extra) / reference)
+    source_t0 = source * (T0 / kelvin)
+    reference = source_t0.mean() / k  # the source's noise converted at the wanted harmonic alone, both sidebands
+    parts = {"source": source_t0.mean() / reference, "added": (total - source).mean() / reference}
+    parts.update({name: value / reference for name, value in extras.items()})
+    return parts
+
+
+def frozen_nf_db(total, source, n=8, extra=0.0, kelvin=T0):
+    """DSB NF in dB, referred to 290 K, from the per-phase output noise densities (V^2/Hz) with everything noisy
+    (total) and the source's own share (source), one value per frozen phase, of a run at `kelvin`, plus extra
+    output density (V^2/Hz) from terms that frozen switches can't show."""
+    return 10 * math.log10(sum(factor_parts(total, source, n, {"extra": extra}, kelvin).values()))
 
 
 def ring_density(cb_input_density, gains_to_pairs):

@@ -52,3 +52,36 @@ def test_garbled_ring_raises():
         nf.ring_density(1e-18, [1, 2, 3])
     with pytest.raises(ValueError):
         nf.ring_density(float("nan"), [1, 2, 3, 4])
+
+
+def test_referred_to_290_kelvin_at_two_temperatures():
+    # added noise equal to the source's share at 290 K: F = K (1 + 1) at 290 K
+    source = np.full(8, 1e-16)
+    k = noise_ratio(8)
+    assert nf.frozen_nf_db(2 * source, source, kelvin=290.0) == pytest.approx(10 * math.log10(2 * k))
+    # the same added noise in a run at 358.15 K, whose source share is 358.15/290 larger: F = K (1 + 358.15/290)
+    hot = source * 358.15 / 290
+    assert nf.frozen_nf_db(hot + source * 358.15 / 290, hot, kelvin=358.15) == pytest.approx(
+        10 * math.log10(k * (1 + 358.15 / 290)))
+    # at 253.15 K (-20 C): F = K (1 + 253.15/290), below the reading at the run's own temperature
+    cold = source * 253.15 / 290
+    assert nf.frozen_nf_db(2 * cold, cold, kelvin=253.15) == pytest.approx(10 * math.log10(k * (1 + 253.15 / 290)))
+
+
+def test_factor_parts_add_up_and_name_each_extra():
+    source = np.arange(1, 9) * 1e-16
+    parts = nf.factor_parts(3 * source, source, extras={"ring": source.mean(), "switch": 0.0})
+    k = noise_ratio(8)
+    assert parts["source"] == pytest.approx(k)
+    assert parts["added"] == pytest.approx(2 * k)
+    assert parts["ring"] == pytest.approx(k)
+    assert parts["switch"] == 0.0
+    assert 10 * math.log10(sum(parts.values())) == pytest.approx(
+        nf.frozen_nf_db(3 * source, source, extra=source.mean()))
+
+
+def test_bad_temperature_fails():
+    source = np.full(8, 1e-16)
+    for bad in (0.0, -10.0, float("nan")):
+        with pytest.raises(ValueError):
+            nf.frozen_nf_db(source, source, kelvin=bad)
