@@ -39,6 +39,103 @@ let pcb_m = pcb*1e3
 let pb_m = pb*1e3
 echo "p_cb_mw = $&pcb_m"
 echo "p_bias_mw = $&pb_m"
+* saturation margin Vds - Vdsat (PSP op parameters vds, vdss, both as magnitudes) of every device of
+* the stack that must stay saturated: sinks, CG devices, boost pairs, tails and mirror outputs, PMOS
+* loads and cascodes, CMFB tail and pair (diodes are saturated by construction); the least is the figure
+let sm_x1_xmsk = (@n.xp.x1.xmsk.nsg13_lv_nmos[vds]-@n.xp.x1.xmsk.nsg13_lv_nmos[vdss])*1e3
+let smin = sm_x1_xmsk
+echo "margin x1.xmsk: $&sm_x1_xmsk mV"
+let sm_x1_xmcg = (@n.xp.x1.xmcg.nsg13_lv_nmos[vds]-@n.xp.x1.xmcg.nsg13_lv_nmos[vdss])*1e3
+if sm_x1_xmcg < smin
+  let smin = sm_x1_xmcg
+end
+echo "margin x1.xmcg: $&sm_x1_xmcg mV"
+let sm_x1_xmp1 = (@n.xp.x1.xmp1.nsg13_lv_pmos[vds]-@n.xp.x1.xmp1.nsg13_lv_pmos[vdss])*1e3
+if sm_x1_xmp1 < smin
+  let smin = sm_x1_xmp1
+end
+echo "margin x1.xmp1: $&sm_x1_xmp1 mV"
+let sm_x1_xmp2 = (@n.xp.x1.xmp2.nsg13_lv_pmos[vds]-@n.xp.x1.xmp2.nsg13_lv_pmos[vdss])*1e3
+if sm_x1_xmp2 < smin
+  let smin = sm_x1_xmp2
+end
+echo "margin x1.xmp2: $&sm_x1_xmp2 mV"
+let sm_x1_xmt = (@n.xp.x1.xmt.nsg13_lv_pmos[vds]-@n.xp.x1.xmt.nsg13_lv_pmos[vdss])*1e3
+if sm_x1_xmt < smin
+  let smin = sm_x1_xmt
+end
+echo "margin x1.xmt: $&sm_x1_xmt mV"
+let sm_x1_xmn2 = (@n.xp.x1.xmn2.nsg13_lv_nmos[vds]-@n.xp.x1.xmn2.nsg13_lv_nmos[vdss])*1e3
+if sm_x1_xmn2 < smin
+  let smin = sm_x1_xmn2
+end
+echo "margin x1.xmn2: $&sm_x1_xmn2 mV"
+let sm_x1_xml1 = (@n.xp.x1.xml1.nsg13_lv_pmos[vds]-@n.xp.x1.xml1.nsg13_lv_pmos[vdss])*1e3
+if sm_x1_xml1 < smin
+  let smin = sm_x1_xml1
+end
+echo "margin x1.xml1: $&sm_x1_xml1 mV"
+let sm_x1_xml2 = (@n.xp.x1.xml2.nsg13_lv_pmos[vds]-@n.xp.x1.xml2.nsg13_lv_pmos[vdss])*1e3
+if sm_x1_xml2 < smin
+  let smin = sm_x1_xml2
+end
+echo "margin x1.xml2: $&sm_x1_xml2 mV"
+let sm_x2_xmsk = (@n.xp.x2.xmsk.nsg13_lv_nmos[vds]-@n.xp.x2.xmsk.nsg13_lv_nmos[vdss])*1e3
+if sm_x2_xmsk < smin
+  let smin = sm_x2_xmsk
+end
+echo "margin x2.xmsk: $&sm_x2_xmsk mV"
+let sm_x2_xmcg = (@n.xp.x2.xmcg.nsg13_lv_nmos[vds]-@n.xp.x2.xmcg.nsg13_lv_nmos[vdss])*1e3
+if sm_x2_xmcg < smin
+  let smin = sm_x2_xmcg
+end
+echo "margin x2.xmcg: $&sm_x2_xmcg mV"
+let sm_x2_xmp1 = (@n.xp.x2.xmp1.nsg13_lv_pmos[vds]-@n.xp.x2.xmp1.nsg13_lv_pmos[vdss])*1e3
+if sm_x2_xmp1 < smin
+  let smin = sm_x2_xmp1
+end
+echo "margin x2.xmp1: $&sm_x2_xmp1 mV"
+let sm_x2_xmp2 = (@n.xp.x2.xmp2.nsg13_lv_pmos[vds]-@n.xp.x2.xmp2.nsg13_lv_pmos[vdss])*1e3
+if sm_x2_xmp2 < smin
+  let smin = sm_x2_xmp2
+end
+echo "margin x2.xmp2: $&sm_x2_xmp2 mV"
+let sm_x2_xmt = (@n.xp.x2.xmt.nsg13_lv_pmos[vds]-@n.xp.x2.xmt.nsg13_lv_pmos[vdss])*1e3
+if sm_x2_xmt < smin
+  let smin = sm_x2_xmt
+end
+echo "margin x2.xmt: $&sm_x2_xmt mV"
+let sm_x2_xmn2 = (@n.xp.x2.xmn2.nsg13_lv_nmos[vds]-@n.xp.x2.xmn2.nsg13_lv_nmos[vdss])*1e3
+if sm_x2_xmn2 < smin
+  let smin = sm_x2_xmn2
+end
+echo "margin x2.xmn2: $&sm_x2_xmn2 mV"
+let sm_x2_xml1 = (@n.xp.x2.xml1.nsg13_lv_pmos[vds]-@n.xp.x2.xml1.nsg13_lv_pmos[vdss])*1e3
+if sm_x2_xml1 < smin
+  let smin = sm_x2_xml1
+end
+echo "margin x2.xml1: $&sm_x2_xml1 mV"
+let sm_x2_xml2 = (@n.xp.x2.xml2.nsg13_lv_pmos[vds]-@n.xp.x2.xml2.nsg13_lv_pmos[vdss])*1e3
+if sm_x2_xml2 < smin
+  let smin = sm_x2_xml2
+end
+echo "margin x2.xml2: $&sm_x2_xml2 mV"
+let sm_xcm_xmt = (@n.xp.xcm.xmt.nsg13_lv_nmos[vds]-@n.xp.xcm.xmt.nsg13_lv_nmos[vdss])*1e3
+if sm_xcm_xmt < smin
+  let smin = sm_xcm_xmt
+end
+echo "margin xcm.xmt: $&sm_xcm_xmt mV"
+let sm_xcm_xm1 = (@n.xp.xcm.xm1.nsg13_lv_nmos[vds]-@n.xp.xcm.xm1.nsg13_lv_nmos[vdss])*1e3
+if sm_xcm_xm1 < smin
+  let smin = sm_xcm_xm1
+end
+echo "margin xcm.xm1: $&sm_xcm_xm1 mV"
+let sm_xcm_xm2 = (@n.xp.xcm.xm2.nsg13_lv_nmos[vds]-@n.xp.xcm.xm2.nsg13_lv_nmos[vdss])*1e3
+if sm_xcm_xm2 < smin
+  let smin = sm_xcm_xm2
+end
+echo "margin xcm.xm2: $&sm_xcm_xm2 mV"
+echo "sat_margin_mv = $&smin"
 ac dec 40 1e5 2e9
 let zd = (v(outp)-v(outn))
 let zdm = mag(zd)

@@ -27,8 +27,8 @@ XMi2  enb  en  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XM1   vbn  vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
 XM2   vbp  vbn rb  vss sg13_lv_nmos w=16u l=3u ng=4 m=4
 XRB   rb   vss vss rsil w=1u l=140u b=3
-XM3   vbn  vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5
-XM4   vbp  vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=5
+XM3   vbn  vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5
+XM4   vbp  vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5
 * start-up: Msu injects only while the core is off
 XMsu  vbp  x   vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XMxp  x    enb vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1
@@ -39,13 +39,23 @@ XMoffp vbp en  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * outputs
 XMit  itca vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
-XMr   vcmref vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
-XRr1  vcmref vbref vss rsil w=0.5u l=112u b=9
-XRr2  vbref  vss   vss rsil w=0.5u l=112u b=9
-XCr1  vbref  vss cap_cmim w=58u l=58u
-XCr2  vcmref vss cap_cmim w=36u l=36u
+* output common-mode reference (design law 9): vdd/2 from an rsil ratio, so the output common mode and
+* the PMOS loads' headroom follow the supply, not I R of the core. 2 x 25 kohm (1786 um of 0.5 um rsil
+* each, 15 uA at 1.2 V); it drives only the four CMFB gates (~50 fF): settles in ns. No reference cap:
+* its noise is common to every output. Men cuts the leg while en is low (~90 ohm against 25 kohm).
+XRc1  vdd    vcmref vss rsil w=0.5u l=178.6u b=9
+XRc2  vcmref vcm0   vss rsil w=0.5u l=178.6u b=9
+XMen  vcm0   en     vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+* b-node reference (design law 9): a replica of the buffer's sink (Mrs, the sink device twice, 50 uA,
+* gate vbn) under a source follower Mfr; the follower's gate is a diode Mdr at 25 uA of smaller W/L,
+* so vbref = Vgs(Mdr) - Vgs(Mfr) sits at the sink's saturation voltage plus a margin, and moves with it
+* over the corners. Output ~1/gm of Mfr (~1 kohm) into eight boost-pair gates: settles in tens of ns.
+XMbr  vgr    vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5
+XMdr  vgr    vgr vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
+XMfr  vdd    vgr vbref vss sg13_lv_nmos w=160u l=1u ng=32 m=1
+XMrs  vbref  vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
 XMc   vbpc vbn vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
-XMpc  vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
+XMpc  vbpc vbpc vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1 m=1
 * The core has a zero-current state as well as its on-state: every operating point starts from the on-state
 * (core lines at tt), so a .op never settles in the dead state; the start-up device covers power-up in time
 .nodeset v(vbn)=0.37 v(vbp)={vdd-0.58}

@@ -19,36 +19,36 @@
 * the kit computes the junctions from w, ng.
 * MOS count: 9.
 .subckt cbuf in out vcp vbn vbp vbpc vbref vdd vss
-* common gate: W/L = 40, L = 0.6 um (shorter L raises Vth here): gate ~0.33 V above in
-* (~0.62 V), leaving Mp1 ~0.19 V of Vsd
-XMcg  out g   in  vss sg13_lv_nmos w=24u l=0.6u ng=4 m=1
-* input sink 25 uA: Vov ~0.16 V at tt (<= 0.17 V), WL = 48 um2 -> sigma(I)/I ~0.7 %
+* common gate: W/L = 64 at L = 1 um (longer L lowers Vth here), weak inversion, so its gate sits as
+* little as possible above in: Mp1's Vsd is Vsg(Mp1) - Vgs(Mcg), whatever the level of in
+XMcg  out g   in  vss sg13_lv_nmos w=128u l=0.5u ng=32 m=1
+* input sink 25 uA: WL = 48 um2 -> sigma(I)/I ~0.7 %; its Vds is vbref (sink replica plus a margin)
 XMsk  in  vbn vss vss sg13_lv_nmos w=16u l=3u   ng=4 m=1
-* cascoded PMOS load, 25 uA: Vov ~0.2 V, WL = 10 um2 -> sigma(I)/I ~0.7 %
-XMl1  xl  vcp vdd vdd sg13_lv_pmos w=10u l=1u   ng=2 m=1
-* cascode: W/L = 32 keeps Vsg ~0.55 V so Ml1 keeps Vsd ~0.25 V
-XMl2  out vbpc xl vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
-* gm-boost amplifier: tail 60 uA (12 units of the PMOS bias line)
-XMt   s   vbp vdd vdd sg13_lv_pmos w=2u  l=1u   ng=1 m=12
+* cascoded PMOS load, 25 uA: WL = 10 um2 -> sigma(I)/I ~0.7 %
+XMl1  xl  vcp vdd vdd sg13_lv_pmos w=20u l=1u   ng=4 m=1
+* cascode twice as wide as before (W/L = 64): small Vsg, so Ml1 keeps its Vsd at the low supply
+XMl2  out vbpc xl vdd sg13_lv_pmos w=32u l=0.5u ng=8 m=1
+* gm-boost amplifier: tail 120 uA (24 units of the PMOS bias line), twice the pair current of the
+* first circuit, for the input noise (design law 4)
+XMt   s   vbp vdd vdd sg13_lv_pmos w=8u  l=1u   ng=2 m=24
 * tail node held to vdd (~1.9 pF): above ~30 MHz Mp1 works as a common source with its
 * full gm, where the mirror alone would halve it
 XCs   s   vdd cap_cmim w=36u l=36u
-* PMOS input pair, WL = 100 um2 each: sigma(dVth) 0.22 mV per device; weak/moderate
-* inversion at 30 uA for gm ~0.4 mS (noise) and a source ~0.5 V above in (headroom)
-XMp1  g   in    s vdd sg13_lv_pmos w=80u l=1.5u ng=10 m=1
-XMp2  d   vrefl s vdd sg13_lv_pmos w=80u l=1.5u ng=10 m=1
-* NMOS mirror (WL = 40 um2); W/L = 2.5 keeps d ~0.46 V so Mp2 stays saturated; its gm
-* (~0.2 mS, half the pair's) refers its mismatch to in as ~0.3 mV
-XMn1  d   d   vss vss sg13_lv_nmos w=10u l=4u   ng=2 m=1
-XMn2  g   d   vss vss sg13_lv_nmos w=10u l=4u   ng=2 m=1
+* PMOS input pair at 60 uA each, W/L = 160 (gm/ID ~16-18, ~1 mS): white noise ~3.3 nV/rtHz a device;
+* WL = 160 um2: sigma(dVth) 0.17 mV a device, and little flicker at 1 MHz
+XMp1  g   in    s vdd sg13_lv_pmos w=160u l=1u ng=16 m=1
+XMp2  d   vrefl s vdd sg13_lv_pmos w=160u l=1u ng=16 m=1
+* NMOS mirror, low gm: W/L = 2.5 at L = 8 um, gm/ID ~5 (gm_n/gm_p ~0.3), WL = 160 um2 each:
+* its mismatch and noise reach in divided by gm_p/gm_n; Vgs ~0.6 V keeps Mp2 saturated
+XMn1  d   d   vss vss sg13_lv_nmos w=24u l=7u   ng=4 m=1
+XMn2  g   d   vss vss sg13_lv_nmos w=24u l=7u   ng=4 m=1
 * lead network on the amplifier output: Rc ~14 kohm (1000 um of 0.5 um rsil), Cc ~1 pF,
 * Rc Cc ~ Cb/gm_cg (zero on the in-node pole)
-XRc   g   gc  vss rsil w=0.5u l=100u b=9
-XCc   gc  vss cap_cmim w=26u l=26u
+XRc   g   gc  vss rsil w=0.5u l=34.2u b=9
+XCc   gc  vss cap_cmim w=42u l=42u
 * Cb: 72 x 72 um = 7.8 pF typ, >= 7 pF at cap bcs (-10 %)
 XCb   in  vss cap_cmim w=72u l=72u
-* local reference filter: 250 ohm (2 nV/rtHz) and 4 pF, pole ~160 MHz; vrefl is the
-* node a bench may step
-XRf   vbref vrefl vss rsil w=2u l=66u b=0
-XCf   vrefl vss cap_cmim w=52u l=52u
+* local reference resistor, 100 ohm (1.3 nV/rtHz), no cap: vbref is low-impedance and its noise is
+* common to all eight buffers; vrefl is the node a bench may step
+XRf   vbref vrefl vss rsil w=2u l=26.4u b=0
 .ends cbuf

@@ -1,7 +1,7 @@
 gm-boost loop of one current buffer (loop deck of the "loops" bench)
 * Schematic. One cbpair-like setting: a cbuf with the bias block, its output into a 5.1 kohm
 * rsil to a 0.6 V stand-in of the pair's centre tap (output common mode), vcp from a PMOS diode
-* carrying the CB current (the CMFB's master device, 12.5 uA per W=5u L=1u); input from 1 pF
+* carrying the CB current (the CMFB's master device, 12.5 uA per W=10u L=1u); input from 1 pF
 * (switch-core stand-in). The loop is broken at the common-gate device's gate: the amplifier
 * output g and the gate gx are separated by loops.py (directive below) and T is measured by
 * Middlebrook's double injection (voltage and current, Tian's combination).
@@ -11,7 +11,7 @@ Ven  en   0 {vdd}
 XB   en itca vbn vbp vbpc vbref vcmref vdd 0 bias
 XMh  hd hd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 Vit  hd itca 0
-XMd  vcp vcp vdd vdd sg13_lv_pmos w=5u l=1u ng=2 m=2
+XMd  vcp vcp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=2
 XMs  vcp vbn 0 0 sg13_lv_nmos w=16u l=3u ng=4 m=1
 XRL  out vcmref 0 rsil w=1u l=72u b=9
 XCL  out 0 cap_cmim w=22u l=22u
