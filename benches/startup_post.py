@@ -1,12 +1,16 @@
 """Post script of the "startup" bench: settle times of the bias's delivered currents.
 
-Reads startup.txt (wrdata: time i(itca) time i(pairs' supply) time i(start-up leg)) from
-$SIGNOFF_DIR. For each of the three events (supply ramp from 0 s, en rising at 5 us, en
-re-rising at 8.05 us after 50 ns low) it finds the time to stay within 1 % of the final value of
-both the itca current and the pairs' supply current (meas/settle.py). Failing figures:
-settle_us = 4 when any event does not settle, when a final itca is more than 25 % off the hand
-value (25 uA at typical rsil, scaled as 1/R_B^2 at the corner), or when the start-up leg still
-carries more than 0.1 % of that core current at the end of an event window.
+Reads startup.txt (wrdata: time i(itca) time i(pairs' supply) time i(start-up leg)) from $SIGNOFF_DIR.
+Three events: the supply ramp from 0 s; en rising at 5 us after 1 us low; en re-rising at 8.05 us after
+50 ns low. For each it finds the time to stay within 1 % of the final value of both the itca current and the
+pairs' supply current (meas/settle.py), from the event's start. Each enable event must also show that en
+switched the IP off: while en is low (the last fifth of the 1 us low time) both currents fall below 1 % of
+their final values, and inside the 50 ns pulse both fall below half of their final values.
+
+Failing figures: settle_us = 4 when any event does not settle, when an enable event shows no switching
+off, when a final itca is more than 25 % off the hand value (25 uA at typical, scaled as the constant-gm
+core moves, 1/(mu R_B^2): meas/guards.py core_scale at the corner's rsil and temperature), or when the
+start-up leg still carries more than 0.1 % of that core current at the end of an event window.
 """
 import os
 import sys
@@ -18,63 +22,112 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import guards  # noqa: E402
 from meas.settle import settle_time  # noqa: E402
 
-# itca hand value (and the core branch current): 25 uA at typical rsil; the constant-gm core's current goes as
-# 1/R_B^2, so the hand value at a corner follows the rsil sheet resistance of that corner (meas/guards.py)
-I_HAND = 25e-6 * guards.rsil_scale(os.environ.get("SIGNOFF_RES", "typ"))
+I_TYP = 25e-6
 FAIL_US = 4.0
-# (name, measurement start, window end) in seconds
-EVENTS = [("ramp", 0.0, 4.0e-6), ("en", 5.0e-6, 8.0e-6), ("reen", 8.05e-6, 11.0e-6)]
+# (name, measurement start, window end, en low interval or None) in seconds
+EVENTS = [("ramp", 0.0, 4.0e-6, None),
+          ("en", 5.0e-6, 8.0e-6, (4.0e-6, 5.0e-6)),
+          ("reen", 8.05e-6, 11.0e-6, (8.0e-6, 8.05e-6))]
+OFF_FRACTION = 0.01     # en low for 1 us: each current below 1 % of its final value
+DIP_FRACTION = 0.5      # en low for 50 ns: each current dips below half of its final value
+LONG_LOW = 0.5e-6       # a low time at least this long is held to OFF_FRACTION, a shorter one to DIP_FRACTION
+
+
+class StartupDataError(ValueError):
+    """Missing or garbled startup.txt."""
 
 
 def load(path):
     if not path.is_file():
-        sys.exit(f"startup_post: missing {path}")
+        raise StartupDataError(f"missing {path}")
     try:
-        a = np.loadtxt(path)
+        a = np.loadtxt(path, ndmin=2)
     except ValueError as exc:
-        sys.exit(f"startup_post: garbled {path}: {exc}")
+        raise StartupDataError(f"garbled {path}: {exc}") from exc
     if a.ndim != 2 or a.shape[1] != 6 or a.shape[0] < 100:
-        sys.exit(f"startup_post: {path} has shape {a.shape}, expected N x 6")
+        raise StartupDataError(f"{path} has shape {a.shape}, expected N x 6")
+    if not np.all(np.isfinite(a)):
+        raise StartupDataError(f"{path} holds values that are not numbers")
     t = a[:, 0]
     # drop repeated time points (ngspice may write a breakpoint twice)
     keep = np.concatenate(([True], np.diff(t) > 0))
+    if not np.all(np.diff(t[keep]) > 0):
+        raise StartupDataError(f"{path}: time does not rise")
     return t[keep], a[keep, 1], a[keep, 3], a[keep, 5]
 
 
-def main():
-    d = Path(os.environ.get("SIGNOFF_DIR", "."))
-    t, iit, ipairs, isu = load(d / "startup.txt")
-    worst = 0.0
-    failed = []
-    for name, t0, t1 in EVENTS:
+def switched_off(t, y, final, low):
+    """Whether current y fell far enough while en was low: (ok, level reached as a fraction of final)."""
+    lo, hi = low
+    if hi - lo >= LONG_LOW:
+        w = (t >= hi - 0.2 * (hi - lo)) & (t <= hi)
+        limit = OFF_FRACTION
+        if w.sum() < 2:
+            raise StartupDataError("too few samples while en is low")
+        level = float(np.max(np.abs(y[w])))
+    else:
+        w = (t >= lo) & (t <= hi)
+        limit = DIP_FRACTION
+        if w.sum() < 2:
+            raise StartupDataError("too few samples inside the en pulse")
+        level = float(np.min(np.abs(y[w])))
+    frac = level / abs(final) if final else float("inf")
+    return frac < limit, frac
+
+
+def evaluate(t, iit, ipairs, isu, i_hand):
+    """Per event settle times (us) and the failures; the figure is the worst event, or FAIL_US."""
+    worst, failed, lines, itca_final = 0.0, [], [], float("nan")
+    for name, t0, t1, low in EVENTS:
         w = (t >= t0) & (t <= t1)
         if w.sum() < 10:
-            sys.exit(f"startup_post: too few samples in the {name} window")
+            raise StartupDataError(f"too few samples in the {name} window")
         tw = t[w]
-        times = []
-        for label, y in (("itca", iit[w]), ("pairs", ipairs[w])):
-            ts, final = settle_time(tw, y, band=0.01, t0=t0)
+        times, finals = [], {}
+        for label, y in (("itca", iit), ("pairs", ipairs)):
+            ts, final = settle_time(tw, y[w], band=0.01, t0=t0)
+            finals[label] = final
             if ts is None:
                 failed.append(f"{name}: {label} never settles within 1 %")
             else:
                 times.append(ts)
-            if label == "itca":
-                itca_final = final
+            if low is not None:
+                ok, frac = switched_off(t, y, final, low)
+                lines.append(f"event {name}: {label} at {frac * 100:.3g} % of its final value while en is low")
+                if not ok:
+                    failed.append(f"{name}: en low left {label} at {frac * 100:.3g} % of its final value")
+        itca_final = finals["itca"]
         su_end = abs(float(np.mean(isu[w][-5:])))
-        if abs(itca_final - I_HAND) > 0.25 * I_HAND:
+        if abs(itca_final - i_hand) > 0.25 * i_hand:
             failed.append(f"{name}: final itca {itca_final * 1e6:.2f} uA is more than 25 % off "
-                          f"{I_HAND * 1e6:.1f} uA")
-        if su_end > 1e-3 * I_HAND:
+                          f"{i_hand * 1e6:.2f} uA")
+        if su_end > 1e-3 * i_hand:
             failed.append(f"{name}: start-up leg still carries {su_end * 1e9:.2f} nA")
         s_us = max(times) * 1e6 if len(times) == 2 else FAIL_US
+        if any(f.startswith(f"{name}:") for f in failed):
+            s_us = FAIL_US
         worst = max(worst, s_us)
-        print(f"settle_{name}_us = {s_us:.4f}")
-        print(f"event {name}: final itca {itca_final * 1e6:.3f} uA, start-up leg "
-              f"{su_end * 1e9:.3f} nA at the window end")
-    print(f"itca_final_ua = {itca_final * 1e6:.4f}")
+        lines.append(f"settle_{name}_us = {s_us:.4f}")
+        lines.append(f"event {name}: final itca {itca_final * 1e6:.3f} uA, start-up leg "
+                     f"{su_end * 1e9:.3f} nA at the window end")
+    lines.append(f"itca_final_ua = {itca_final * 1e6:.4f}")
+    lines.append(f"itca_hand_ua = {i_hand * 1e6:.4f}")
+    return (FAIL_US if failed else worst), failed, lines
+
+
+def main():
+    d = Path(os.environ.get("SIGNOFF_DIR", "."))
+    i_hand = I_TYP * guards.core_scale(os.environ.get("SIGNOFF_RES", "typ"))
+    try:
+        data = load(d / "startup.txt")
+        figure, failed, lines = evaluate(*data, i_hand)
+    except StartupDataError as exc:
+        sys.exit(f"startup_post: {exc}")
+    for line in lines:
+        print(line)
     for f in failed:
         print(f"startup check failed: {f}")
-    print(f"settle_us = {FAIL_US if failed else worst:.4f}")
+    print(f"settle_us = {figure:.4f}")
 
 
 if __name__ == "__main__":

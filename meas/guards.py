@@ -14,27 +14,44 @@ import numpy as np
 from meas import edges
 
 F_LO = 1.598e9 / 4
-# Quiescent current by hand, lo_rst held, typical rsil: TCA header 50 x 25 uA + its 25 uA reference = 1.275 mA;
-# 8 buffers x (25 uA sink + 60 uA boost tail) = 0.68 mA; 4 CMFB tails x 25 uA = 0.10 mA; bias core, reference
-# leg and cascode diode ~0.08 mA. Sum 2.14 mA. Every current is a copy of the constant-gm core's, which goes
-# as 1/R_B^2: the hand value at a corner scales with the rsil sheet resistance of that corner (about 7 ohm/sq,
-# bcs 6.02, wcs 7.98).
-IQ_HAND_MA = 2.14
-RSIL_OHM_SQ = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
-VCM_WINDOW = (0.45, 0.70)   # output common mode, V (CMFB reference 0.6 V, ~0.57 V measured at tt)
+# Quiescent current by hand, lo_rst held, at typical (rsil 7 ohm/sq at 27 C), every current a copy of the
+# constant-gm core's 25 uA: TCA header 50 x 25 uA + its 25 uA reference = 1.275 mA; 8 buffers x (25 uA sink +
+# 120 uA boost tail) = 1.16 mA; 4 CMFB x (25 uA tail + 12.5 uA bleed) = 0.15 mA; bias core 2 x 25 uA, vbpc leg
+# 6.25 uA, vbref replica 2 x 25 uA = 0.106 mA; the vcmref divider (vdd / 80 kohm, 15 uA, left unscaled: 0.6 %).
+# Sum 2.71 mA.
+IQ_HAND_MA = 2.71
+RSIL_OHM_SQ = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}   # at 27 C
+RSIL_TC_PER_K = 3.1e-3      # rsil temperature coefficient, about +3100 ppm/K
+MU_TEMP_EXP = 1.5           # carrier mobility goes as T^-1.5
+VCM_WINDOW = (0.45, 0.70)   # output common mode, V (vdd/2 from the vcmref divider: 0.54-0.66 V over the supply)
 LO_THRESHOLD = 0.8          # switch threshold: b node (0.3 V) + Vth
 
 
-def rsil_scale(res="typ"):
-    """How a constant-gm current at the rsil corner res compares with typical: (R_typ / R_res)^2."""
+def _temp(temp):
+    """The corner temperature in C: temp, else $SIGNOFF_TEMP, else 27 C (typical)."""
+    if temp is None:
+        import os
+        temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return float(temp)
+
+
+def rsil_scale(res="typ", temp=None):
+    """R_B at the rsil corner res and temperature temp (C) over R_B at typical and 27 C."""
     if res not in RSIL_OHM_SQ:
         raise ValueError(f"no rsil corner {res!r}")
-    return (RSIL_OHM_SQ["typ"] / RSIL_OHM_SQ[res]) ** 2
+    return RSIL_OHM_SQ[res] / RSIL_OHM_SQ["typ"] * (1 + RSIL_TC_PER_K * (_temp(temp) - 27.0))
 
 
-def hand_iq_ma(res="typ"):
-    """The hand value of the quiescent current at the rsil corner res."""
-    return IQ_HAND_MA * rsil_scale(res)
+def core_scale(res="typ", temp=None):
+    """How the constant-gm core's current at (res, temp) compares with typical at 27 C: it goes as
+    1/(mu R_B^2), with mu ~ T^-1.5 and R_B from the rsil corner and its temperature coefficient."""
+    kelvin = _temp(temp) + 273.15
+    return (kelvin / 300.15) ** MU_TEMP_EXP / rsil_scale(res, temp) ** 2
+
+
+def hand_iq_ma(res="typ", temp=None):
+    """The hand value of the quiescent current at the rsil corner res and temperature temp (C)."""
+    return IQ_HAND_MA * core_scale(res, temp)
 
 
 def read_op(path):
