@@ -14,7 +14,7 @@ X1    inp outp vcp vbn vbp vbpc vbref vdd vss cbuf
 X2    inn outn vcp vbn vbp vbpc vbref vdd vss cbuf
 XRLp  outp ct vss rsil w=1u l=72u b=9
 XRLn  outn ct vss rsil w=1u l=72u b=9
-XCLp  outp vss cap_cmim w=23.5u l=23.5u
-XCLn  outn vss cap_cmim w=23.5u l=23.5u
+XCLp  outp vss cap_cmim w=18.1u l=18.1u
+XCLn  outn vss cap_cmim w=18.1u l=18.1u
 XCM   ct vcmref vcp vbn vdd vss cmfb
 .ends cbpair

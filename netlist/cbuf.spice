@@ -21,7 +21,7 @@
 .subckt cbuf in out vcp vbn vbp vbpc vbref vdd vss
 * common gate: W/L = 64 at L = 1 um (longer L lowers Vth here), weak inversion, so its gate sits as
 * little as possible above in: Mp1's Vsd is Vsg(Mp1) - Vgs(Mcg), whatever the level of in
-XMcg  out g   in  vss sg13_lv_nmos w=128u l=0.5u ng=32 m=1
+XMcg  out g   in  vss sg13_lv_nmos w=256u l=0.5u ng=64 m=1
 * input sink 25 uA: WL = 48 um2 -> sigma(I)/I ~0.7 %; its Vds is vbref (sink replica plus a margin)
 XMsk  in  vbn vss vss sg13_lv_nmos w=16u l=3u   ng=4 m=1
 * cascoded PMOS load, 25 uA: WL = 10 um2 -> sigma(I)/I ~0.7 %
@@ -33,19 +33,19 @@ XMl2  out vbpc xl vdd sg13_lv_pmos w=32u l=0.5u ng=8 m=1
 XMt   s   vbp vdd vdd sg13_lv_pmos w=8u  l=1u   ng=2 m=24
 * tail node held to vdd (~1.9 pF): above ~30 MHz Mp1 works as a common source with its
 * full gm, where the mirror alone would halve it
-XCs   s   vdd cap_cmim w=36u l=36u
+XCs   s   vdd cap_cmim w=60u l=60u
 * PMOS input pair at 60 uA each, W/L = 160 (gm/ID ~16-18, ~1 mS): white noise ~3.3 nV/rtHz a device;
 * WL = 160 um2: sigma(dVth) 0.17 mV a device, and little flicker at 1 MHz
-XMp1  g   in    s vdd sg13_lv_pmos w=160u l=1u ng=16 m=1
-XMp2  d   vrefl s vdd sg13_lv_pmos w=160u l=1u ng=16 m=1
+XMp1  g   in    s vdd sg13_lv_pmos w=320u l=1u ng=32 m=1
+XMp2  d   vrefl s vdd sg13_lv_pmos w=320u l=1u ng=32 m=1
 * NMOS mirror, low gm: W/L = 2.5 at L = 8 um, gm/ID ~5 (gm_n/gm_p ~0.3), WL = 160 um2 each:
 * its mismatch and noise reach in divided by gm_p/gm_n; Vgs ~0.6 V keeps Mp2 saturated
 XMn1  d   d   vss vss sg13_lv_nmos w=24u l=7u   ng=4 m=1
 XMn2  g   d   vss vss sg13_lv_nmos w=24u l=7u   ng=4 m=1
 * lead network on the amplifier output: Rc ~14 kohm (1000 um of 0.5 um rsil), Cc ~1 pF,
 * Rc Cc ~ Cb/gm_cg (zero on the in-node pole)
-XRc   g   gc  vss rsil w=0.5u l=34.2u b=9
-XCc   gc  vss cap_cmim w=42u l=42u
+XRc   g   gc  vss rsil w=0.5u l=27.4u b=9
+XCc   gc  vss cap_cmim w=47u l=47u
 * Cb: 72 x 72 um = 7.8 pF typ, >= 7 pF at cap bcs (-10 %)
 XCb   in  vss cap_cmim w=72u l=72u
 * local reference resistor, 100 ohm (1.3 nV/rtHz), no cap: vbref is low-impedance and its noise is

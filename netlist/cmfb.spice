@@ -16,13 +16,13 @@
 * MOS count: 5.
 .subckt cmfb vcm_sense vref vcp vbn vdd vss
 * tail 25 uA: the sink unit
-XMt   t    vbn       vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
+XMt   t    vbn       vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
 * pair, long L: low gm (~0.1 mS) sets the crossing near 20 MHz on the ~1.6 pF output CM node
-XM1   n1   vcm_sense t   vss sg13_lv_nmos w=96u l=2u ng=24 m=1
-XM2   vcp  vref      t   vss sg13_lv_nmos w=96u l=2u ng=24 m=1
+XM1   n1   vcm_sense t   vss sg13_lv_nmos w=48u l=2u ng=12 m=1
+XM2   vcp  vref      t   vss sg13_lv_nmos w=48u l=2u ng=12 m=1
 * PMOS diodes, half a load device each
-XMd1  n1   n1  vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
-XMd2  vcp  vcp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1
+XMd1  n1   n1  vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 m=1
+XMd2  vcp  vcp vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5 m=1
 * bleed: half a sink unit (12.5 uA) through the master diode halves the loop gain
 XMb   vcp  vbn vss vss sg13_lv_nmos w=8u l=3u ng=2 m=1
 .ends cmfb
