@@ -1,10 +1,11 @@
 lufhr8 cbuf bench: one buffer pair with the bias block, .op / .ac / .noise
 * Schematic bench. The switch core is stood in for by an AC current source with 1 pF at each
 * input (no DC: the switch core is AC-coupled). The TCA header at itca is stood in for by a
-* diode-connected PMOS of the kind the TCA uses (W=4u L=1u) until the TCA netlist exists.
+* diode-connected PMOS (W=4u L=1u), which keeps the transconductors out of this block bench.
 * Figures: rin_ohm (4 MHz), rin_2flo_ohm (800 MHz), vin_dc_v, vout_cm_v, gain_ohm (differential
 * transimpedance at 4 MHz), pole_mhz (-3 dB), vn_in_nv (noise voltage at inp at 1 MHz, the
-* buffer's own noise, flicker included), icb_ua (CG current), p_cb_mw (4 pairs), p_bias_mw.
+* buffer's own noise, flicker included), icb_ua (CG current), p_cb_mw (4 pairs), p_bias_mw,
+* sat_margin_mv (least Vds - Vdsat over the pair's stack, from the .op).
 .include netlist/cbpair.spice
 
 Vdd  vdd  0 {vdd}

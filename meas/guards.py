@@ -16,10 +16,10 @@ from meas import edges
 F_LO = 1.598e9 / 4
 # Quiescent current by hand, lo_rst held, at typical (rsil 7 ohm/sq at 27 C), every current a copy of the
 # constant-gm core's 25 uA: TCA header 50 x 25 uA + its 25 uA reference = 1.275 mA; 8 buffers x (25 uA sink +
-# 120 uA boost tail) = 1.16 mA; 4 CMFB x (25 uA tail + 12.5 uA bleed) = 0.15 mA; bias core 2 x 25 uA, vbpc leg
-# 6.25 uA, vbref replica 2 x 25 uA = 0.106 mA; the vcmref divider (vdd / 80 kohm, 15 uA, left unscaled: 0.6 %).
-# Sum 2.71 mA.
-IQ_HAND_MA = 2.71
+# 120 uA boost tail) = 1.16 mA; 4 CMFB x (6.25 uA tail + 12.5 uA bleed) = 0.075 mA; bias core 2 x 25 uA,
+# vbpc leg 6.25 uA, vbref replica 2 x 25 uA = 0.106 mA; the vcmref divider (vdd / 80 kohm, 15 uA, left
+# unscaled: 0.6 %). Sum 2.63 mA.
+IQ_HAND_MA = 2.63
 RSIL_OHM_SQ = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}   # at 27 C
 RSIL_TC_PER_K = 3.1e-3      # rsil temperature coefficient, about +3100 ppm/K
 MU_TEMP_EXP = 1.5           # carrier mobility goes as T^-1.5

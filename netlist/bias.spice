@@ -47,7 +47,7 @@ XMit  itca vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
 * output common-mode reference (design law 9): vdd/2 from an rsil ratio, so the output common mode and
 * the PMOS loads' headroom follow the supply, not I R of the core: 0.54 / 0.61 / 0.54 / 0.67 V at
 * ss_cold / tt / ss_hot / ff_cold. 2 x 40 kohm (2857 um of 0.5 um rsil each, 15 uA at 1.2 V) into
-* the four CMFB gates (~4 x 0.5 pF): tau ~40 ns. No reference cap: its noise is common to every
+* the four CMFB gates (~4 x 0.2 pF): tau ~20 ns. No reference cap: its noise is common to every
 * output. Men cuts the leg while en is low (~100 ohm against 40 kohm).
 XRc1  vdd    vcmref vss rsil w=0.5u l=285.7u b=9
 XRc2  vcmref vcm0   vss rsil w=0.5u l=285.7u b=9
@@ -70,5 +70,5 @@ XMc   vbpc vbn vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
 XMpc  vbpc vbpc vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1 m=1
 * The core has a zero-current state as well as its on-state: every operating point starts from the on-state
 * (core lines at tt), so a .op never settles in the dead state; the start-up device covers power-up in time
-.nodeset v(vbn)=0.37 v(vbp)={vdd-0.58}
+.nodeset v(vbn)=0.37 v(vbp)={vdd-0.46}
 .ends bias

@@ -8,7 +8,12 @@
 *        vdd vss
 *
 * R_L = 5.1 kohm per side (10.2 kohm across): rsil w=1u, 10 segments of 72 um (~730 squares)
-* C_L = 0.73 pF per side to vss: R_L C_L pole near 40 MHz (with ~50 fF of device parasitics)
+* C_L = 0.49 pF per side to vss (18.1 x 18.1 um). The buffer's -3 dB point (cb_pole) is set by R_L
+* with C_L and the output devices' capacitance together with the input's current division (Cb and the
+* boost pair's gate against R_in, which rises above the boost loop's crossing); C_L moves it weakly
+* (11 % less area, +2.5 %). Centred for the rsil and cap_cmim spread: 34.5 / 31.1 / 33.7 / 52.7 MHz at
+* tt / ss_cold / ss_hot / ff_cold (schematic, `signoff sim signoff/lufhr8.toml cbuf --corner C`), inside
+* 31-53 MHz by 0.1 MHz at ss_cold and 0.3 MHz at ff_cold.
 .subckt cbpair inp inn outp outn vbn vbp vbpc vbref vcmref vdd vss
 X1    inp outp vcp vbn vbp vbpc vbref vdd vss cbuf
 X2    inn outn vcp vbn vbp vbpc vbref vdd vss cbuf

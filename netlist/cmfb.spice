@@ -1,28 +1,38 @@
 * cmfb -- common-mode feedback amplifier of one buffer pair (IHP SG13G2, sg13_lv MOS)
 *
 * Ports: vcm_sense  centre tap of the pair's 2 R_L (output common mode)
-*        vref       common-mode reference (vcmref, ~0.6 V)
+*        vref       common-mode reference (vcmref, vdd/2)
 *        vcp        gate line of the pair's PMOS loads (output)
 *        vbn        NMOS bias line (sink unit: 25 uA per W=16u L=3u device)
 *        vdd vss
 *
-* Function: NMOS pair with the tail from vbn. The reference side's PMOS diode Md2 is the
-* master of the two PMOS loads (mirror ratio 2 : load W=10u L=1u at 25 uA, diode W=5u L=1u
-* at 12.5 uA), so vcp is a low-impedance (1/gm) node: the loop has one dominant pole at the
-* outputs (C_L, cascoded high-Z nodes) and the vcp pole sits well above the crossing.
+* Function: NMOS pair with a 6.25 uA tail from vbn. The reference side's PMOS diode Md2 is the
+* master of the two PMOS loads; it carries the pair's 3.1 uA and a fixed 12.5 uA bleed (Mb), and the
+* loads mirror it 1.6 : 1 (load W=20u L=1u at 25 uA, diode W=12.5u L=1u at 15.6 uA), so vcp is a
+* low-impedance (1/gm) node: the loop has one dominant pole at the outputs (C_L, cascoded high-Z
+* nodes). The bleed divides the loop gain by (3.1 + 12.5)/3.1: the loop crosses near 14 MHz.
 * Polarity: vcm up -> M1 more, M2 less -> vcp up -> loads deliver less -> vcm down.
-* Md1 matches Md2 so both pair drains sit alike (no systematic offset).
+* Md1 matches Md2's density so both pair drains sit alike.
+* Works from 0.45 V of common mode: the output common mode is vdd/2 (0.54 V at 1.08 V), the pair's
+* Vgs in weak inversion ~0.3 V at ss_cold; tail 107 mV over its Vdsat there, 83 mV at ss_hot.
+* Figures: schematic, `signoff sim signoff/lufhr8.toml loops --corner C` and `... cbuf --corner C`:
+* phase margin 64.5 / 67.9 / 64.6 / 59.4 deg at tt / ss_cold / ss_hot / ff_cold; output common mode
+* 0.609 / 0.543 / 0.527 / 0.676 V against vcmref 0.601 / 0.541 / 0.542 / 0.662 V.
+* Earlier sizes: NMOS pair 4u/2u at 12.5 uA left the tail 31 mV against its Vdsat at ss_cold
+* (buffers collapsed); 96u/2u pair at 12.5 uA and no bleed, 30 deg at tt; 12.5 uA tail with the
+* bleed, 48.7 deg at ff_cold.
 * Layout intent: one finger per 4 um of width; junctions from the kit (as/ad = 0).
-* MOS count: 5.
+* MOS count: 6.
 .subckt cmfb vcm_sense vref vcp vbn vdd vss
-* tail 25 uA: the sink unit
+* tail 6.25 uA: a quarter of the sink unit
 XMt   t    vbn       vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
-* pair, long L: low gm (~0.1 mS) sets the crossing near 20 MHz on the ~1.6 pF output CM node
+* pair W/L = 24 at 3.1 uA: weak inversion, low Vgs for the tail's headroom; W/L = 12 left the tail
+* 56 mV over its Vdsat at ss_hot, W/L = 48 left M2 50 mV
 XM1   n1   vcm_sense t   vss sg13_lv_nmos w=48u l=2u ng=12 m=1
 XM2   vcp  vref      t   vss sg13_lv_nmos w=48u l=2u ng=12 m=1
-* PMOS diodes, half a load device each
+* PMOS diodes at the load's current density (1.25 uA/um)
 XMd1  n1   n1  vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 m=1
 XMd2  vcp  vcp vdd vdd sg13_lv_pmos w=12.5u l=1u ng=5 m=1
-* bleed: half a sink unit (12.5 uA) through the master diode halves the loop gain
+* bleed: half a sink unit (12.5 uA) through the master diode
 XMb   vcp  vbn vss vss sg13_lv_nmos w=8u l=3u ng=2 m=1
 .ends cmfb

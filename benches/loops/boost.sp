@@ -1,7 +1,7 @@
 gm-boost loop of one current buffer (loop deck of the "loops" bench)
 * Schematic. One cbpair-like setting: a cbuf with the bias block, its output into a 5.1 kohm
-* rsil to a 0.6 V stand-in of the pair's centre tap (output common mode), vcp from a PMOS diode
-* carrying the CB current (the CMFB's master device, 12.5 uA per W=10u L=1u); input from 1 pF
+* rsil to vcmref (vdd/2, the pair's centre tap at its output common mode), vcp from a PMOS diode
+* carrying the CB current at the load's density (25 uA in W=20u L=1u, as the CMFB's master); input from 1 pF
 * (switch-core stand-in). The loop is broken at the common-gate device's gate: the amplifier
 * output g and the gate gx are separated by loops.py (directive below) and T is measured by
 * Middlebrook's double injection (voltage and current, Tian's combination).
