@@ -50,7 +50,7 @@ F_RF = 403.5e6
 F_LO = 1.598e9 / 4
 PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8"]
 K_B = 1.380649e-23
-STEP_UA = 4.0   # reference step current: 4 uA x 250 ohm local filter resistor ~ 1 mV at each buffer
+STEP_UA = 10.0  # reference step current: 10 uA x ~100 ohm local reference resistor ~ 1 mV at each buffer
 THRESHOLD = 0.8  # LO switch threshold: b node (~0.3 V) + Vth
 SIN_29 = math.sin(3 * math.pi / 8)  # weight of the 29-unit nodes; the 'unity' switch of the paper is 29/sin(3pi/8)
 # contributor groups of the frozen runs' noise, by device name (first match wins; the rest is 'other')

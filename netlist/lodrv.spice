@@ -9,7 +9,7 @@
 * and 60 ps at FO2 at tt, 49 and 86 ps at ss 1.08 V -20 C. The 10 / 20 um stage is ten such inverters into
 * ~60 fF, about FO1.3 each: ~43 ps at tt and ~58 ps at ss_cold by the table (phasegen bench: 39.5 and 51 ps).
 * The table's FO1 edge at ss_cold (49 ps) is already above 40 ps: the 40 ps aim there needs a final stage
-* loaded below FO1 per unit, at more LO power (open, docs/design-notes.md).
+* loaded below FO1 per unit, at more LO power (open, doc/design-notes.md).
 * Layout: 1.25 to 1.5 um fingers: stage 1 ng = 2 / 4, stage 2 ng = 8 / 16 (NMOS / PMOS); kit junction areas.
 .subckt lodrv p lo vdd vss
 XM1n lob p vss vss sg13_lv_nmos w=3u l=0.13u ng=2

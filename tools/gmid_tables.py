@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos (IHP SG13G2), made in ngspice.
 
-Generator of build/tables/gmid_nmos.csv, build/tables/gmid_pmos.csv and docs/gmid.png
-(`make tables`). docs/gmid.png is a generated file: this script writes it.
+Generator of build/tables/gmid_nmos.csv, build/tables/gmid_pmos.csv and doc/gmid.png
+(`make tables`). doc/gmid.png is a generated file: this script writes it.
 
 One device, W = 1 um, ng = 1, |VDS| = 0.5 V, bulk at source, |VGS| swept 0 to 1.2 V in 10 mV steps,
 at L = 0.13, 0.25, 0.5 and 1 um; kit models mos_tt, 27 C. Columns per bias point:
@@ -124,9 +124,9 @@ def main():
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7)
     fig.tight_layout()
-    (ROOT / "docs").mkdir(exist_ok=True)
-    fig.savefig(ROOT / "docs" / "gmid.png")
-    print("wrote build/tables/gmid_nmos.csv, build/tables/gmid_pmos.csv, docs/gmid.png")
+    (ROOT / "doc").mkdir(exist_ok=True)
+    fig.savefig(ROOT / "doc" / "gmid.png")
+    print("wrote build/tables/gmid_nmos.csv, build/tables/gmid_pmos.csv, doc/gmid.png")
 
 
 if __name__ == "__main__":

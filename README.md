@@ -38,7 +38,7 @@ One block a file in `netlist/` (hand-written SPICE, the reason for each size bes
 `lufhr8` (the top). Benches are plain ngspice decks in `benches/` (with a Python post script where the figure
 needs one), or command benches where several runs make one figure (`loops`, `noise`, `hr_mismatch`). The
 measurement code is in `meas/`, the model of harmonic rejection and noise folding in `model/`, their tests in
-`tests/`. `make tables` makes the gm/ID tables that the sizes cite (`tools/gmid_tables.py`, `docs/gmid.png`).
+`tests/`. `make tables` makes the gm/ID tables that the sizes cite (`tools/gmid_tables.py`, `doc/gmid.png`).
 
 ## Results
 
@@ -70,7 +70,7 @@ stands in signoff/pending with its figures; `signoff sim signoff/lufhr8.toml BEN
 | LO overlap at 0.8 V, min-max (phasegen) | 10-30 ps | 16.6-17.0 | 15.8-16.4 | 16.0-16.5 | 13.9-14.2 |
 
 At ss_cold the buffers' common-mode loop collapses (vcmref falls with rsil wcs and starves the NMOS-input
-CMFB; docs/design-notes.md): the mixer's guards then print failing figures. Closing the corners and mismatch is
+CMFB; doc/design-notes.md): the mixer's guards then print failing figures. Closing the corners and mismatch is
 the next step of the plan, with the buffer input noise and sum(C_t) that set the noise figure.
 
 The node gm spread over the 20 hr_mismatch samples is 1.11% on the 12-unit nodes and 0.76% on the 29-unit
@@ -86,8 +86,8 @@ budget of 300 CPU-minutes; the largest parts are the 20 whole-IP offset runs and
 
 ## Documents
 
-- `docs/design-notes.md`: every design failure met, with its cause and fix.
-- `docs/review.md`: the review findings R1-R10 and the bench, test or run that shows each handled.
+- `doc/design-notes.md`: every design failure met, with its cause and fix.
+- `doc/review.md`: the review findings R1-R10 and the bench, test or run that shows each handled.
 - `doc/design_review.rst`: the cases of the second plan review and what the simulations showed.
 - `signoff/lufhr8.toml`: benches, cells, the project's own rows and the planted faults; it includes
   `signoff/lufhr8.limits.toml`, the locked specification (corners and every row), kept as an exact copy.

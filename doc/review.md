@@ -6,7 +6,7 @@ unless the row says otherwise.
 
 | finding | shown by | last result |
 |---|---|---|
-| R1 gain below 18 dB at the slow corners | TCA header mirrored from the constant-gm bias (netlist/tca.spice); rows `function`, `gain` at ss_hot and ss_cold; header loop: the header is a plain mirror with no feedback, so it has no loop to break; header drop row `tca_header` | gain 21.8 dB tt, 18.4 dB ss_hot, 22.0 dB ff_cold; missed at ss_cold, where the buffers collapse (docs/design-notes.md; pending) |
+| R1 gain below 18 dB at the slow corners | TCA header mirrored from the constant-gm bias (netlist/tca.spice); rows `function`, `gain` at ss_hot and ss_cold; header loop: the header is a plain mirror with no feedback, so it has no loop to break; header drop row `tca_header` | gain 21.8 dB tt, 18.4 dB ss_hot, 22.0 dB ff_cold; missed at ss_cold, where the buffers collapse (doc/design-notes.md; pending) |
 | R2 TCA noise referred to all of G_tot | noise bench averages all eight frozen phases; `tests/test_nf.py::test_tca_term_known_answer` checks 1 + gamma/(6.95 ohm x G_tot) | test passes; nf_db 15.8 dB at tt (missed, pending) |
 | R3 node capacitance riding the ring | tca bench prints sum(C_t) (row `tca_ring_cap`); noise bench adds the ring term from a measured gain (LO running) | sum(C_t) 2.1-2.4 pF against 0.65 pF; the ring adds 4.3-5.4 dB to nf_db: both missed, pending |
 | R4 offset through the ring, budget miscounted | offset bench: worst of the four pairs, each printed; rows `offset` (20 samples); cbuf boost pair WL ~120 um2, one reference line | worst of 20 samples x 4 pairs 10.8 mV (met) |
