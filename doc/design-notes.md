@@ -36,11 +36,42 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
 - **rsil `b` misread.** `l` is per segment, so l = 1000u, b = 9 gave 140 kohm, not 14 kohm. Fix: l = 100u.
 - **PMOS load with ~0.45 V overdrive** starved the cascode and the output fell to 0.09 V. Fix: load
   10/1 um, cascode 16/0.5 um, vbpc from a 1/2 um diode at 6.25 uA.
-- **Open: ss_cold.** vcmref falls to 0.45 V (rsil wcs and a weaker core) and the NMOS-input CMFB's tail
-  collapses; the buffer inputs then sit at 0.08 V and start-up misses the 25% current check. Likely fix: make
-  vcmref and vbref independent of R_B^2, or a PMOS-input CMFB. Corners are the next step of the plan.
-- **Open: buffer input noise 12.5 nV/rtHz against 5** (cbuf bench, tt). Meeting 5 needs ~1.2 mS per boost
-  pair device, ~120 uA per buffer, ~1.2 mW for the eight: against the 0.5 mW budget. Listed in pending.
+- **ss_cold: the buffers collapsed** (first circuit). vcmref and vbref were I R from the constant-gm current,
+  which goes as 1/(mu R_B^2), so I R goes as I/gm (about PTAT): vcmref fell to 0.45 V at ss_cold, the
+  NMOS-input CMFB's tail had 31 mV against a 145 mV saturation voltage, and the outputs sat at 0.08 V. Fix
+  (design law 9): vcmref is vdd/2 from 2 x 40 kohm of rsil, cut off by en, with no capacitor; vbref comes from
+  a replica of the buffer's input sink under a source follower, with no capacitor; the CMFB pair runs in weak
+  inversion (48/2 um, 6.25 uA tail) with a 12.5 uA bleed through the master diode. Output common mode
+  0.543 V at ss_cold (cbuf bench, schematic).
+- **vbref over-tracked the core.** With the replica diode at W/L = 1, vbref reached 0.365 V at ss_hot and
+  squeezed the boost tail and the loads; a weakly inverted follower adds a Vth(T) spread. Fix: diode W/L 2,
+  follower W/L 160 at 25 uA: vbref 0.21 / 0.27 / 0.34 / 0.26 V at tt / ss_cold / ss_hot / ff_cold.
+- **The boost pair's input device had no headroom.** Its Vsd is Vsg(pair) - Vgs(common-gate device), whatever
+  the b-node level: 12.6 mV at tt. Fix: the common-gate device in weak inversion at W/L 512 (256/0.5 um).
+- **The big common-gate device broke the boost loop.** Its gate capacitance with the 14 kohm lead resistor made a
+  pole near 8 MHz: 27 deg of margin, input resistance peaking at 893 ohm, and a falsely high pole figure. Fix:
+  L = 0.5 um, lead network 3.8 kohm / 3.3 pF, tail capacitor 5.4 pF: margins 56-63 deg (boost), 59-68 deg (CMFB).
+- **CMFB loop gain follows the pair's gm/ID, not its current.** Widening the pair for headroom left 30 deg. Fix:
+  the bleed through the master diode and a 6.25 uA tail. A CMFB pair at L = 1 um had a higher Vth: its tail fell
+  to 38 mV over its saturation voltage at ss_hot (kept at L = 2 um).
+- **PMOS bias unit too dense.** At 2/1 um per 5 uA the boost tail had 7 mV of margin at ss_hot. Fix: unit 8/1 um.
+- **Cascode bias diode too small.** At 1/2 um the cascode sat 27 mV under its saturation voltage at ss_hot.
+  Fix: 1.8/2 um. The buffers' least saturation margin is now a row of the project's own (cb_sat_margin,
+  >= 50 mV): 86.9 / 63.2 / 59.5 / 90.6 mV at tt / ss_cold / ss_hot / ff_cold.
+- **Stale loop deck.** The boost loop deck's load-gate diode was still sized for the old 10 um load. Fix: it
+  follows the load's density.
+- **Start-up slow through the references** (first circuit, 2.98 us at ss_cold): vbref settled with tau ~0.6 us
+  (15 kohm into a 5 pF reference capacitor and eight 4 pF local filters). Fix: the low-impedance references
+  above, no reference capacitor: 1.26 / 1.42 / 1.46 / 1.12 us (startup bench, the worst of three events).
+- **The start-up bench's enable events could not fail** (an enable that does nothing printed 0 us). Fix: the post
+  prints 4 us unless both currents fall below 1% while en is low and the 50 ns pulse takes them below 50%.
+- **The hand currents scaled with rsil alone** (ss_hot: 33.8 uA hand, 28.0 uA run). Fix: they scale as
+  1/(mu R_B^2), mu ~ T^-1.5 and rsil's +3100 ppm/K: 20.4 / 31.65 / 35.9 uA hand against 21.6 / 31.6 / 39.4 uA
+  run at ss_cold / ss_hot / ff_cold.
+- **Baseband pole set by the input split, not R_L C_L.** The -3 dB point of a buffer pair is mostly set by the
+  input current dividing between Cb and the rising input resistance: cutting C_L's area by 11% moved it only
+  +2.5%. C_L is 18.1 um square: 34.5 / 31.1 / 33.7 / 52.7 MHz at tt / ss_cold / ss_hot / ff_cold, inside
+  31-53 MHz with 0.1 MHz to spare at ss_cold and 0.3 MHz at ff_cold.
 - **A zero-volt ammeter in the start-up leg** was an ideal source inside the bias block. Fix: removed; the
   start-up bench reads the start-up device's own drain current.
 
