@@ -72,6 +72,13 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   input current dividing between Cb and the rising input resistance: cutting C_L's area by 11% moved it only
   +2.5%. C_L is 18.1 um square: 34.5 / 31.1 / 33.7 / 52.7 MHz at tt / ss_cold / ss_hot / ff_cold, inside
   31-53 MHz with 0.1 MHz to spare at ss_cold and 0.3 MHz at ff_cold.
+- **Buffer input noise above 5 nV/rtHz** (first circuit 12.5 at tt; the boost pair 76%). Three attempts (cbuf
+  bench, tt and ss_hot): (1) pair 160/1 um at 60 uA per side, twice the first current: 7.96 and 8.87 nV/rtHz;
+  (2) pair 240/1.5 um: 7.72 and 8.58, the input device only 51 mV above saturation; (3) pair 320/1 um with the
+  common-gate device at 256/0.5 um (kept): 6.79 and 7.57 (6.42 ss_cold, 5.40 ff_cold). A shorter pair, 80/0.5 um,
+  gave 9.16. At ss_hot the pair is ~80% of the noise, with the kit's white gate-noise term ~0.54x the drain
+  noise per device; 6.5 nV/rtHz at ss_hot needs ~1.4x the pair current (~+0.4 mW, over 4.8 mW at tt). The row
+  cb_noise (5 nV/rtHz) stays in signoff/pending with 5.40-7.57 nV/rtHz.
 - **A zero-volt ammeter in the start-up leg** was an ideal source inside the bias block. Fix: removed; the
   start-up bench reads the start-up device's own drain current.
 
