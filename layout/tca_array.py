@@ -9,26 +9,36 @@ drain junction at this W and L (design law 4). The drains join on one short Meta
 devices. Unit pitch 3.9 um x 6.8 um; rows alternate up and mirrored, so each vss rail (ptap strip) and
 each vt rail (ntap strip, shared n-well) serves two rows, and every unit has the same taps.
 
-Placement (14 x 12 active units, a ring of dummy units round it; node number, '.' = dummy):
+Placement (22 x 8 active units, two dummy columns in the middle for the trunk channel, a ring of dummy
+units round it all; node number, '.' = dummy; printed by this script):
 
-    row 11  . 6 1 5 0 2 4 1 6 3 5 2 7 .        rows 6..11 are rows 5..0 turned by 180 degrees:
-    ...                                        unit (i, j) and (13-i, 11-j) belong to one node,
-    row  0  . 7 2 5 3 6 1 4 2 5 0 6 1 .        so every pair has its centroid at the array's centre
+    row 7  . 1 2 1 2 1 2 1 2 3 0 3 | 0 3 0 1 2 1 2 1 2 1 . .     band 3: side A (rfp), nodes 0..3
+    row 6  . . 2 1 2 1 2 1 2 0 3 0 | 3 0 3 2 1 2 1 2 1 2 . .
+    row 5  . . 5 6 5 6 5 6 5 7 4 7 | 4 7 4 6 5 6 5 6 5 6 5 .     band 2: side B (rfn), nodes 4..7
+    row 4  . . 6 5 6 5 6 5 6 4 7 4 | 7 4 7 6 5 6 5 6 5 6 . .
+    row 3  . . 6 5 6 5 6 5 5 7 4 7 | 4 7 4 6 5 6 5 6 5 6 . .     band 1: side B
+    row 2  . 5 6 5 6 5 6 5 6 4 7 4 | 7 4 7 5 6 5 6 5 6 5 . .
+    row 1  . . 2 1 2 1 2 1 1 3 0 3 | 0 3 0 2 1 2 1 2 1 2 . .     band 0: side A
+    row 0  . . 1 2 1 2 1 2 1 0 3 0 | 3 0 3 2 1 2 1 2 1 2 1 .
 
-The two 12-unit and two 29-unit nodes of each side are spread over the 80 point-symmetric pairs by a
-smooth weighted round robin (weights 6:14:14:6 twice) along a serpentine, so every node sees the same
-gradients. 29 is odd: the four single units left over sit at the four places next to the centre,
-node 1 and node 2 opposite, node 5 and node 6 opposite, so those nodes' centroids lie 1/58 of a pitch
-(0.03 um) off the centre. The four corner places of the active field are dummies too (168 - 164).
+Unit (i, j) and (21-i, 7-j) belong to one node (the pattern turned by 180 degrees is itself), so every
+node has its centroid at the array's centre. Each side holds two bands of two rows, side A the outer
+pair and side B the inner pair: no track of one side runs beside a track of the other, whose signal is
+in antiphase (the first drawing, with all eight nodes in every band, had the two sides' tracks side by
+side: 23.6% ratio error from that coupling, `signoff sim signoff/tca_array.toml array --corner tt
+--samples 0`, extracted). In a band the two 12-unit nodes interleave in the six
+columns next to the channel and the two 29-unit nodes in the rest. 29 is odd: node 1's odd unit sits at
+(7, 1) and node 2's at its mirror, node 5's at (7, 3) and node 6's at its mirror, so those four
+centroids lie 0.6 um (node 1, 2) and 0.1 um (node 5, 6) off the centre. Six places a side are dummies.
 
-Wiring (design law 10: a node's wire scales with n_i). Each vss rail carries a band of eight Metal3
-gate tracks (g0..g7) for the two rows beside it; each vt rail a band of eight Metal4 drain tracks
-(o0..o7). Every unit has the same two Metal2 stubs (gate pad up or down to its g track, drain strap to
-its o track); tracks and the trunks that join the bands (Metal2 at the left for g, Metal3 at the right
-for o) are the same length for every node and as wide as n_i (0.25 um for 12 units, 0.605 um for 29),
-so each node's wire capacitance follows its weight. Dummy units: NMOS drain on vss, PMOS drain on vt,
-gates on vss (off; shorted, so LVS drops them). Port labels: g_i on Metal3, o_i on Metal4, vt and vss
-on Metal1, in the top cell.
+Wiring (design law 10: a node's wire scales with n_i). Each band's vss rail carries its side's four
+gate tracks (Metal3, below the rail) and four drain tracks (Metal4, above it); the trunks that join a
+node's two bands run in the channel at the centre (Metal2 for g, Metal5 for o). Every unit has the same
+two Metal2 stubs. A 29-unit node's tracks run the whole row; a 12-unit node's are 12/29 as long, centred
+on the channel, which is more than its units need (dummy wiring): so each node's track length follows
+n_i. Tracks and trunks are 0.25 um wide for 12 units and 0.605 um for 29. Dummy units: NMOS drain and
+gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops them). Port labels: g_i on
+Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.
 """
 import sys
 import gdstk
@@ -36,14 +46,20 @@ import gdstk
 # --- SG13G2 layers (layer, datatype), from the kit's KLayout layer map ---
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+V4, M5 = (66, 0), (67, 0)
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 
 N_UNITS = [12, 29, 29, 12, 12, 29, 29, 12]
-NI, NJ = 14, 12                  # active field, columns x rows
+NI, NJ = 22, 8                   # active field, columns x rows
+NCH = 2                          # dummy columns of the trunk channel at the centre
+INNER = list(range(8, 14))       # columns of the 12-unit nodes, next to the channel
+OUTER = list(range(0, 8)) + list(range(14, 22))
+SINGLE = ((7, 1), (7, 3))        # the odd unit of node 1 (mirror: node 2) and of node 5 (node 6)
+SPARES = (((0, 0), (21, 1), (0, 1)), ((21, 2), (0, 3), (21, 3)))   # dummies in the field, per band
 WU, H = 3.9, 6.8                 # unit pitch, um
 XP = 0.25                        # PMOS Activ left edge in the unit
 XN = XP + 0.63                   # NMOS Activ left edge (centred under the PMOS)
-W12 = 0.25                       # track and trunk width of a 12-unit node; 29-unit: x 29/12
+W12, W29 = 0.25, 0.605            # track and trunk widths of 12- and 29-unit nodes
 VIA = 0.19                       # Via1..Via3 side (V*.a); metal end cap 0.05 (V*.c1)
 
 
@@ -148,46 +164,54 @@ def unit_cell(name, dummy):
 
 
 def placement():
-    """Node of each active place (i, j), or None for a dummy; point-symmetric pairs."""
+    """Node of each active place (i, j), or None for a dummy.
+
+    Bands of two rows (j = 0,1 | 2,3 | 4,5 | 6,7) hold one side each: A (nodes 0..3, rfp) in the outer
+    bands, B (nodes 4..7, rfn) in the inner ones. In each band the 12-unit nodes take the six columns
+    next to the trunk channel (INNER), the 29-unit nodes the rest. Place (i, j) and (NI-1-i, NJ-1-j)
+    belong to one node, except one single pair per side (SINGLE: node 1 there, node 2 at its mirror;
+    node 5 / node 6)."""
     node = {}
-    spare = [(0, 0), (13, 0)]
-    single = {(6, 5): 1, (7, 5): 5}                     # partners (7, 6) -> 2, (6, 6) -> 6
-    partner_single = {1: 2, 5: 6}
-    lower = []
-    for j in range(NJ // 2):
-        cols = range(NI) if j % 2 == 0 else range(NI - 1, -1, -1)
-        lower += [(i, j) for i in cols if (i, j) not in spare and (i, j) not in single]
-    weights = [n // 2 for n in N_UNITS]                 # 6 or 14 pairs a node
-    credit = [0] * 8
-    for p in lower:                                     # smooth weighted round robin
-        for k in range(8):
-            credit[k] += weights[k]
-        k = max(range(8), key=lambda q: credit[q])
-        credit[k] -= sum(weights)
-        node[p] = k
-    for p, k in single.items():
-        node[p] = k
+    for band, side in ((0, 0), (1, 4)):
+        rows = (2 * band, 2 * band + 1)
+        single, spares = SINGLE[band], SPARES[band]
+        for region, nodes in ((INNER, (side, side + 3)), (OUTER, (side + 1, side + 2))):
+            order = []
+            for j in rows:
+                cols = region if j % 2 == 0 else region[::-1]
+                order += [(i, j) for i in cols if (i, j) != single and (i, j) not in spares]
+            weights = [N_UNITS[k] // 2 for k in nodes]            # pairs: 6 and 6, or 14 and 14
+            credit = [0, 0]
+            for p in order:                                     # smooth weighted round robin
+                credit = [c + w for c, w in zip(credit, weights)]
+                q = 0 if credit[0] >= credit[1] else 1
+                credit[q] -= sum(weights)
+                node[p] = nodes[q]
+        node[single] = side + 1
+        for p in spares:
+            node[p] = None
     for (i, j), k in list(node.items()):
         mirror = (NI - 1 - i, NJ - 1 - j)
-        node[mirror] = partner_single.get(k, k) if (i, j) in single else k
-    for (i, j) in spare:
-        node[(i, j)] = None
-        node[(NI - 1 - i, NJ - 1 - j)] = None
+        node[mirror] = k + 1 if (i, j) in SINGLE else k
     counts = [sum(1 for v in node.values() if v == k) for k in range(8)]
-    assert counts == N_UNITS, counts
+    assert counts == N_UNITS and len(node) == NI * NJ, counts
     return node
 
 
 def track_offsets():
-    """Centre offsets of the eight tracks of a band (about its rail) and their widths."""
-    widths = [W12 * n / 12 for n in N_UNITS]
-    widths = [snap(w) for w in widths]
-    gap = (H - sum(widths)) / 8
-    y, offs = -H / 2 + gap / 2, []
+    """Offsets of one side's four tracks from the band's rail (g below it, o above) and their widths."""
+    widths = [W12 if n == 12 else W29 for n in N_UNITS[:4]]
+    gap = (H / 2 - sum(widths)) / 4
+    y, offs = gap / 2, []
     for w in widths:
         offs.append(snap(y + w / 2))
         y += w + gap
-    return offs, [snap(w) for w in widths]
+    return offs, widths
+
+
+def column_x(i):
+    """Left edge of active column i: the edge dummy column, then the field with the channel in its middle."""
+    return (1 + i + (NCH if i >= NI // 2 else 0)) * WU
 
 
 def build():
@@ -196,13 +220,21 @@ def build():
     top = gdstk.Cell("tca_array")
     lib.add(unit, dummy, top)
     node = placement()
-    ncol, nrow = NI + 2, NJ + 2
+    ncol, nrow = NI + NCH + 2, NJ + 2
     wtot, htot = ncol * WU, nrow * H
+    xc = wtot / 2                                               # centre of the trunk channel
     offs, widths = track_offsets()
+    rails = [(2 * b + 2) * H for b in range(NJ // 2)]            # the vss rail of each band
+    side_bands = {0: [0, 3], 4: [1, 2]}
+    g_y = lambda k, b: rails[b] - offs[k % 4]                    # g tracks (Metal3) below the rail
+    o_y = lambda k, b: rails[b] + offs[k % 4]                    # o tracks (Metal4) above it
+    place = {}
+    for (i, j), k in node.items():
+        place[(round(column_x(i) / WU), j + 1)] = k
     # each cell of the ring and field: rows alternate up / mirrored about x
     for r in range(nrow):
         for col in range(ncol):
-            k = node.get((col - 1, r - 1))
+            k = place.get((col, r))
             cell = unit if k is not None else dummy
             if r % 2 == 0:
                 top.add(gdstk.Reference(cell, (col * WU, r * H)))
@@ -212,17 +244,16 @@ def build():
                 continue
             par = r % 2
             ymap = (lambda y: r * H + y) if par == 0 else (lambda y: (r + 1) * H - y)
+            b = (r - 1) // 2
             x0 = col * WU
-            # gate stub: Via1 on the pad, Metal2 to the g track of the band on this row's vss rail
-            yg_rail = r * H if par == 0 else (r + 1) * H
-            yt = yg_rail + offs[k]
+            # gate stub: Via1 on the pad, Metal2 to the g track of its band
+            yt = g_y(k, b)
             xg, yv = x0 + X_GATE[par], ymap(Y_GVIA)
             via(top, V1, xg, yv)
             stub(top, xg, yv, yt)
             via(top, V2, xg, yt)
-            # drain stub: Via1 on the strap, Metal2 to the o track of the band on this row's vt rail
-            yo_rail = (r + 1) * H if par == 0 else r * H
-            yt = yo_rail + offs[k]
+            # drain stub: Via1 on the strap, Metal2, Via2, a Metal3 pad and Via3 to the o track
+            yt = o_y(k, b)
             xd, yv = x0 + X_DRAIN[par], ymap(Y_DVIA)
             via(top, V1, xd, yv)
             stub(top, xd, yv, yt)
@@ -242,35 +273,29 @@ def build():
     rect(top, M1, wtot + 0.6, H - 0.2, wtot + 1.0, htot - H + 0.2)
     top.add(gdstk.Label("vss", (-0.8, htot / 2), layer=TEXT[M1][0], texttype=TEXT[M1][1]))
     top.add(gdstk.Label("vt", (wtot + 0.8, htot / 2), layer=TEXT[M1][0], texttype=TEXT[M1][1]))
-    # g bands on the vss rails of the field (rows 1..12), o bands on its vt rails
-    g_rails = [r * H for r in range(2, nrow - 1, 2)]
-    o_rails = [r * H for r in range(1, nrow, 2)]
-    x_trunk_g, x_trunk_o = [], []
-    x = -1.5
-    for k in range(8):                   # Metal2 g trunks at the left, outside the vss strap
-        x_trunk_g.append(snap(x - widths[k] / 2))
-        x -= widths[k] + 0.4
-    x = wtot + 1.5
-    for k in range(8):                   # Metal3 o trunks at the right, outside the vt strap
-        x_trunk_o.append(snap(x + widths[k] / 2))
-        x += widths[k] + 0.4
+    # trunks in the channel over the dummy columns at the centre: Metal2 for g, Metal5 for o (the two
+    # may lie over each other); each as wide as its tracks
+    x_at, x = {}, xc - (sum(widths) * 2 + 7 * 0.5) / 2
+    for k in (0, 4, 1, 5, 2, 6, 3, 7):
+        w = widths[k % 4]
+        x_at[k] = snap(x + w / 2)
+        x += w + 0.5
+    # tracks: a 29-unit node's runs the whole row; a 12-unit node's, 12/29 of that, centred on the channel
+    half29 = xc - 0.3                                            # over the edge dummy columns too
     for k in range(8):
-        w = widths[k]
-        xg = x_trunk_g[k]
-        for y in g_rails:
-            yt = y + offs[k]
-            rect(top, M3, xg - max(w / 2, 0.145), yt - w / 2, wtot - WU, yt + w / 2)
-            via(top, V2, xg, yt)
-        e = max(w / 2, 0.145)
-        rect(top, M2, xg - w / 2, g_rails[0] + offs[k] - e, xg + w / 2, g_rails[-1] + offs[k] + e)
-        top.add(gdstk.Label(f"g{k}", (xg, g_rails[0] + offs[k]), layer=TEXT[M3][0], texttype=TEXT[M3][1]))
-        xo = x_trunk_o[k]
-        for y in o_rails:
-            yt = y + offs[k]
-            rect(top, M4, WU, yt - w / 2, xo + max(w / 2, 0.145), yt + w / 2)
-            via(top, V3, xo, yt)
-        rect(top, M3, xo - w / 2, o_rails[0] + offs[k] - e, xo + w / 2, o_rails[-1] + offs[k] + e)
-        top.add(gdstk.Label(f"o{k}", (xo, o_rails[0] + offs[k]), layer=TEXT[M4][0], texttype=TEXT[M4][1]))
+        w, e = widths[k % 4], max(widths[k % 4] / 2, 0.145)
+        half = half29 if N_UNITS[k] == 29 else snap(half29 * 12 / 29)
+        bands = side_bands[k - k % 4]
+        xt = x_at[k]
+        for b in bands:
+            rect(top, M3, xc - half, g_y(k, b) - w / 2, xc + half, g_y(k, b) + w / 2)
+            via(top, V2, xt, g_y(k, b))
+            rect(top, M4, xc - half, o_y(k, b) - w / 2, xc + half, o_y(k, b) + w / 2)
+            via(top, V4, xt, o_y(k, b))
+        rect(top, M2, xt - w / 2, g_y(k, bands[0]) - e, xt + w / 2, g_y(k, bands[1]) + e)
+        rect(top, M5, xt - w / 2, o_y(k, bands[0]) - e, xt + w / 2, o_y(k, bands[1]) + e)
+        top.add(gdstk.Label(f"g{k}", (xt, g_y(k, bands[0])), layer=TEXT[M3][0], texttype=TEXT[M3][1]))
+        top.add(gdstk.Label(f"o{k}", (xt, o_y(k, bands[0])), layer=TEXT[M4][0], texttype=TEXT[M4][1]))
     return lib, node
 
 
@@ -281,7 +306,8 @@ def main():
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     lib.write_gds(out)
     for j in range(NJ - 1, -1, -1):
-        print(f"row {j:2d}  . " + " ".join("." if node[(i, j)] is None else str(node[(i, j)]) for i in range(NI)) + " .")
+        cells = ["." if node[(i, j)] is None else str(node[(i, j)]) for i in range(NI)]
+        print(f"row {j}  . " + " ".join(cells[:NI // 2]) + " | " + " ".join(cells[NI // 2:]) + " .")
 
 
 if __name__ == "__main__":
