@@ -1,18 +1,14 @@
 """array bench post script: HR3 of the drawn array through the model, node gm ratios and C_o.
 
 Reads from $SIGNOFF_DIR what benches/array.sp wrote (wrdata, one row each):
-  gm1.txt, gm3.txt  frequency, then Re and Im of node gm 0..7 at 403.5 and at 1206.5 MHz (from the pins)
-  pgm.txt           frequency, then Re and Im of the probe copy's drain current per node, gates at 1 V
-  co0.txt..co7.txt  frequency, then Re and Im of Y_o of node i (its drain driven, all else at AC ground)
+  gm.txt            three rows (403.5, 1206.5, 2009.5 MHz; the last unused): frequency, then Re and Im of node gm 0..7 (from the pins)
 Prints:
   hr3_db            20 log10 |c_1 / c_3| of the I output, model.hrm with ideal LO edges, c_1 from the node
                     gains at 403.5 MHz and c_3 from those at 1206.5 MHz (each harmonic with its own gains)
   gm_node<i>_ms     |gm| of node i at 403.5 MHz from its RF pin
   ratio_err1_pct, ratio_err3_pct  worst over the 16 (12-unit, 29-unit) pairs of |(g_29/g_12)(12/29) - 1|,
                     complex, at 403.5 and at 1206.5 MHz; ratio_err_pct the worse of the two
-  co_unit_ff        the largest over the nodes of C_o,i / n_i, C_o,i = Im(Y_o,i) / w (fF per unit)
-  gm_unit_ms        the least over the nodes of the device gm per unit, Re(i_o,i) / n_i
-  co_gm_ps          the largest over the nodes of C_o,i / gm_i (design law 4: <= 35 ps)
+The array's own C_o and C_o/gm (mismatch off) are printed by benches/merge.py.
 """
 
 import math
@@ -26,20 +22,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import hrm  # noqa: E402
 
-F1, F3 = 403.5e6, 1206.5e6
+F1, F3, F5 = 403.5e6, 1206.5e6, 2009.5e6
 T_LO = 4 / 1.598e9
-UNITS = np.array(hrm.WEIGHTS, dtype=float)
 TWELVE, TWENTYNINE = (0, 3, 4, 7), (1, 2, 5, 6)
 
 
-def read_row(path, values, freq):
-    """The one wrdata row of path: its frequency must be freq, then `values` complex numbers."""
+def read_rows(path, values, freqs):
+    """The wrdata rows of path, one a frequency in freqs, each then `values` complex numbers."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape != (1, 1 + 2 * values):
-        raise ValueError(f"{path}: expected one row of frequency and {values} complex values, got {data.shape}")
-    if abs(data[0, 0] - freq) > 1e-6 * freq:
-        raise ValueError(f"{path}: frequency {data[0, 0]:.6g} Hz, expected {freq:.6g} Hz")
-    out = data[0, 1::2] + 1j * data[0, 2::2]
+    if data.shape != (len(freqs), 1 + 2 * values):
+        raise ValueError(f"{path}: expected {len(freqs)} rows of frequency and {values} complex values, "
+                         f"got {data.shape}")
+    for row, freq in zip(data, freqs):
+        if abs(row[0] - freq) > 1e-6 * freq:
+            raise ValueError(f"{path}: frequency {row[0]:.6g} Hz, expected {freq:.6g} Hz")
+    out = data[:, 1::2] + 1j * data[:, 2::2]
     if not np.all(np.isfinite(out)):
         raise ValueError(f"{path}: values not finite")
     return out
@@ -60,26 +57,30 @@ def hr3_db(gm1, gm3):
     return math.inf if third == 0 else 20 * math.log10(wanted / third)
 
 
+def ratio_error_pct(gm):
+    """Worst |(g_29 / g_12)(12/29) - 1| over the 16 pairs, in %."""
+    return max(abs(gm[j] / gm[i] * 12 / 29 - 1) * 100 for i in TWELVE for j in TWENTYNINE)
+
+
+def hr3_db(gm1, gm3):
+    """HR3 of the I output with ideal edges: the wanted tone with the 403.5 MHz gains, the third with 1206.5 MHz."""
+    rise, fall = hrm.ideal_edges(T_LO)
+    wanted = abs(hrm.conversion(hrm.signed(gm1), rise, fall, T_LO, 1))
+    third = abs(hrm.conversion(hrm.signed(gm3), rise, fall, T_LO, 3))
+    if wanted == 0:
+        raise ValueError("the wanted tone does not convert")
+    return math.inf if third == 0 else 20 * math.log10(wanted / third)
+
+
 def figures(folder):
     folder = Path(folder)
-    gm1 = -read_row(folder / "gm1.txt", 8, F1)  # current into the buffer is -gm v
-    gm3 = -read_row(folder / "gm3.txt", 8, F3)
-    gdev = -read_row(folder / "pgm.txt", 8, F1).real
-    yo = np.array([read_row(folder / f"co{i}.txt", 1, F1)[0] for i in range(8)])
-    co = yo.imag / (2 * math.pi * F1)
-    if np.any(gdev <= 0) or np.any(co <= 0):
-        raise ValueError(f"device gm {gdev} or C_o {co} not positive")
+    gm1, gm3, _ = -read_rows(folder / "gm.txt", 8, (F1, F3, F5))  # current into the buffer is -gm v
     out = {"hr3_db": hr3_db(gm1, gm3)}
     for i, g in enumerate(gm1):
         out[f"gm_node{i}_ms"] = abs(g) * 1e3
     out["ratio_err1_pct"] = ratio_error_pct(gm1)
     out["ratio_err3_pct"] = ratio_error_pct(gm3)
     out["ratio_err_pct"] = max(out["ratio_err1_pct"], out["ratio_err3_pct"])
-    for i in range(8):
-        out[f"co_node{i}_ff"] = co[i] * 1e15
-    out["co_unit_ff"] = float(np.max(co / UNITS)) * 1e15
-    out["gm_unit_ms"] = float(np.min(gdev / UNITS)) * 1e3
-    out["co_gm_ps"] = float(np.max(co / gdev)) * 1e12
     return out
 
 

@@ -60,6 +60,7 @@ WU, H = 3.9, 6.8                 # unit pitch, um
 XP = 0.25                        # PMOS Activ left edge in the unit
 XN = XP + 0.63                   # NMOS Activ left edge (centred under the PMOS)
 W12, W29 = 0.25, 0.605            # track and trunk widths of 12- and 29-unit nodes
+F12 = 0.8                        # 12-unit track length over 12/29 of a 29-unit track (trimmed on the extraction)
 VIA = 0.19                       # Via1..Via3 side (V*.a); metal end cap 0.05 (V*.c1)
 
 
@@ -276,7 +277,7 @@ def build():
     # trunks in the channel over the dummy columns at the centre: Metal2 for g, Metal5 for o (the two
     # may lie over each other); each as wide as its tracks
     x_at, x = {}, xc - (sum(widths) * 2 + 7 * 0.5) / 2
-    for k in (0, 4, 1, 5, 2, 6, 3, 7):
+    for k in (0, 3, 1, 2, 5, 6, 4, 7):          # one side beside the other, 29-unit trunks between
         w = widths[k % 4]
         x_at[k] = snap(x + w / 2)
         x += w + 0.5
@@ -284,7 +285,7 @@ def build():
     half29 = xc - 0.3                                            # over the edge dummy columns too
     for k in range(8):
         w, e = widths[k % 4], max(widths[k % 4] / 2, 0.145)
-        half = half29 if N_UNITS[k] == 29 else snap(half29 * 12 / 29)
+        half = half29 if N_UNITS[k] == 29 else snap(half29 * 12 / 29 * F12)
         bands = side_bands[k - k % 4]
         xt = x_at[k]
         for b in bands:

@@ -15,7 +15,7 @@ def devices(text):
     out = {}
     for line in text.splitlines():
         if line.startswith("XM"):
-            tokens = line.split("$")[0].split()
+            tokens = line.split()
             out[tokens[0]] = (tokens[1:6], dict(t.split("=") for t in tokens[6:]))
     return out
 
@@ -27,16 +27,18 @@ def test_known_answer():
     assert list(devs) == ["XMN0", "XMP0", "XMN1", "XMP1"]
     nets, p = devs["XMN0"]
     assert nets == ["o0", "g0", "vss", "vss", "sg13_lv_nmos"]
-    assert (p["w"], p["l"], p["ng"], p["m"]) == ("4u", "0.25u", "2", "2")
-    # four fingers, each 0.38 um2 on o0 and 0.68 um2 on vss, over m = 2 devices
-    assert float(p["ad"]) == pytest.approx(0.76e-12)
-    assert float(p["as"]) == pytest.approx(1.36e-12)
-    assert float(p["pd"]) == pytest.approx(4.76e-6)
-    assert float(p["ps"]) == pytest.approx(9.36e-6)
+    # one device per finger size: four 2 um fingers (node 0: 2 units of w = 4u ng = 2)
+    assert (p["w"], p["l"], p["ng"], p["m"], p["pre_layout"]) == ("2u", "0.25u", "1", "4", "0")
+    # each finger 0.38 um2 on o0 and 0.68 um2 on vss, whichever terminal Magic put them on
+    assert float(p["ad"]) == pytest.approx(0.38e-12)
+    assert float(p["as"]) == pytest.approx(0.68e-12)
+    assert float(p["pd"]) == pytest.approx(2.38e-6)
+    assert float(p["ps"]) == pytest.approx(4.68e-6)
     nets, p = devs["XMP1"]
-    assert p["m"] == "1"
-    assert float(p["ad"]) == pytest.approx(1.14e-12)   # 0.57 + 0.57 on o1, m = 1
-    assert float(p["as"]) == pytest.approx(2.04e-12)
+    assert nets == ["o1", "g1", "vt", "vt", "sg13_lv_pmos"]
+    assert (p["w"], p["m"]) == ("3u", "2")
+    assert float(p["ad"]) == pytest.approx(0.57e-12)
+    assert float(p["as"]) == pytest.approx(1.02e-12)
     assert info["dropped"] == 2 and info["fingers"] == 12
     assert info["caps"] == 4 and info["cap_total"] == pytest.approx(9.0e-15)
     caps = [line for line in text.splitlines() if line.startswith("C")]
@@ -60,6 +62,13 @@ def garbled(tmp_path, old, new):
 def test_finger_on_wrong_gate_fails(tmp_path):
     bad = garbled(tmp_path, "X2 o0 g0 vss", "X2 o0 g1 vss")
     with pytest.raises(ValueError, match="matches 0 schematic devices"):
+        merge_array.merge(CASE / "schematic.spice", bad)
+
+
+def test_unequal_fingers_fail(tmp_path):
+    bad = garbled(tmp_path, "X5 o0 g0 vt vt sg13_lv_pmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u",
+                  "X5 o0 g0 vt vt sg13_lv_pmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=2u")
+    with pytest.raises(ValueError, match="XMP0: extracted width"):
         merge_array.merge(CASE / "schematic.spice", bad)
 
 

@@ -7,10 +7,11 @@
 Magic's C-only extraction gives each drawn finger as a device (w = one finger) and the wiring as
 capacitors between the nets. Each schematic device (one per node and type, the unit's w, l, ng with
 m = n_i) takes every extracted finger of its model and l whose gate, drain/source pair and bulk are its
-own; their widths must add up to w m. It is written back as the schematic device (m = n_i on the kit
-device, so one mismatch draw with sigma / sqrt(n_i), as in the schematic), with the fingers' junction
-areas and perimeters summed per net and divided by m (ad, pd on the schematic's drain net; as, ps on its
-source net). Fingers with every terminal on one net (the dummy units) carry no current and are left out.
+own; their widths must add up to w m. It is written back as one kit device with the finger's w and l, ng = 1 and m = the
+node's finger count (2 n_i NMOS, 4 n_i PMOS fingers: one mismatch draw whose sigma / sqrt(m w l) equals
+the schematic's sigma / sqrt(n_i w l) of the unit), with the fingers' junction areas and perimeters
+summed per net and divided by m (ad, pd on the schematic's drain net; as, ps on its source net), and the
+fingers' other instance parameters (pre_layout=0) where all agree. Fingers with every terminal on one net (the dummy units) carry no current and are left out.
 Every capacitor is kept as it is. Port order and subcircuit name are the schematic's. Anything else, a
 finger that no schematic device takes, a schematic device without fingers, or widths that do not add
 up, is an error.
@@ -122,6 +123,22 @@ def merge(schematic, extracted):
         if not fingers or abs(w_total - value(p["w"]) * m) > 1e-9 * value(p["w"]) * m:
             raise ValueError(f"{d['name']}: extracted width {w_total:.4g} m against w m = {value(p['w']) * m:.4g} m "
                              f"({len(fingers)} fingers)")
+        # one kit device per finger size, m = the node's finger count: the kit's model treats ng fingers of
+        # one instance otherwise than separate fingers (node gm 3.2% apart in the merge bench with
+        # w = 4u ng = 2 m = n_i), and the fingers are what is drawn; sigma / sqrt(m w l) stays the
+        # schematic's, since w_finger x fingers = w x n_i
+        widths = {f["params"]["w"] for f in fingers}
+        lengths = {f["params"]["l"] for f in fingers}
+        if len(widths) != 1 or len(lengths) != 1:
+            raise ValueError(f"{d['name']}: fingers of unequal size {sorted(widths)} {sorted(lengths)}")
+        sizes = f"w={widths.pop()} l={lengths.pop()} ng=1"
+        # other instance parameters the extraction sets (pre_layout=0: no estimated layout parasitics in
+        # the kit's model, since they are drawn), carried over when every finger agrees
+        for key in sorted(set().union(*(f["params"] for f in fingers)) - {"w", "l", "ng", "m", "ad", "as", "pd", "ps"}):
+            vals = {f["params"].get(key) for f in fingers}
+            if len(vals) != 1 or None in vals:
+                raise ValueError(f"{d['name']}: fingers differ in {key}: {sorted(map(str, vals))}")
+            sizes += f" {key}={vals.pop()}"
         junction = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
         for f in fingers:
             fp = f["params"]
@@ -129,10 +146,9 @@ def merge(schematic, extracted):
                 on_drain = f[side] == d["d"]
                 junction["ad" if on_drain else "as"] += value(fp.get(area, "0"))
                 junction["pd" if on_drain else "ps"] += value(fp.get(perim, "0"))
-        sizes = " ".join(f"{k}={p[k]}" for k in ("w", "l", "ng") if k in p)
-        areas = " ".join(f"{k}={junction[k] / m:.6g}" for k in ("ad", "as", "pd", "ps"))
-        body.append(f"{d['name']} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} {sizes} m={m} {areas}"
-                    f"  $ {len(fingers)} fingers")
+        count = len(fingers)
+        areas = " ".join(f"{k}={junction[k] / count:.6g}" for k in ("ad", "as", "pd", "ps"))
+        body.append(f"{d['name']} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} {sizes} m={count} {areas}")
     cap_total = sum(value(c[3]) for c in caps)
     text = "\n".join(
         [f"* {s_name}: Magic's extraction with each node's units merged into one kit device per type",
