@@ -2,7 +2,7 @@
 
 At the corner that signoff gives (no samples: the kit's models without mismatch), the array that
 signoff simulates ($SIGNOFF_NETLIST: Magic's extraction, finger by finger) is merged by
-tools/merge_array.py (each node's units into one kit device per type with m = n_i, every capacitor kept)
+tools/merge_array.py (each node's fingers into one kit device per type, m = their count, every capacitor kept)
 and both netlists run the same deck: the array alone, each gate self-biased from its drain through
 10 Mohm, vt fed 1.25 mA (50 x 25 uA, the header's hand value) and AC-grounded, gates and drains
 AC-grounded or driven through 1 F.

@@ -33,11 +33,13 @@ centroids lie 0.6 um (node 1, 2) and 0.1 um (node 5, 6) off the centre. Six plac
 
 Wiring (design law 10: a node's wire scales with n_i). Each band's vss rail carries its side's four
 gate tracks (Metal3, below the rail) and four drain tracks (Metal4, above it); the trunks that join a
-node's two bands run in the channel at the centre (Metal2 for g, Metal5 for o). Every unit has the same
-two Metal2 stubs. A 29-unit node's tracks run the whole row; a 12-unit node's are 12/29 as long, centred
-on the channel, which is more than its units need (dummy wiring): so each node's track length follows
-n_i. Tracks and trunks are 0.25 um wide for 12 units and 0.605 um for 29. Dummy units: NMOS drain and
-gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops them). Port labels: g_i on
+node's two bands run in the channel at the centre (Metal2 for g, Metal5 for o), one side's beside the
+other with 29-unit trunks where they meet. Every unit has the same two Metal2 stubs. A 29-unit node's
+tracks run the whole row; a 12-unit node's run 0.8 x 12/29 of that, centred on the channel, more than its
+units need (dummy wiring): F12 = 0.8 was trimmed on the lufhr8 tca bench with this extraction merged
+(ratio_err_pct 1.96% at F12 = 1, 1.71% at 0.8; 0.75 is the least that reaches the units). Tracks and
+trunks are 0.25 um wide for 12 units and 0.605 um for 29. Dummy units: NMOS drain and gates on vss,
+PMOS drain and gates on vt (every device shorted, so LVS drops them). Port labels: g_i on
 Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.
 """
 import sys

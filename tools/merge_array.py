@@ -123,10 +123,10 @@ def merge(schematic, extracted):
         if not fingers or abs(w_total - value(p["w"]) * m) > 1e-9 * value(p["w"]) * m:
             raise ValueError(f"{d['name']}: extracted width {w_total:.4g} m against w m = {value(p['w']) * m:.4g} m "
                              f"({len(fingers)} fingers)")
-        # one kit device per finger size, m = the node's finger count: the kit's model treats ng fingers of
-        # one instance otherwise than separate fingers (node gm 3.2% apart in the merge bench with
-        # w = 4u ng = 2 m = n_i), and the fingers are what is drawn; sigma / sqrt(m w l) stays the
-        # schematic's, since w_finger x fingers = w x n_i
+        # one kit device per finger size, m = the node's finger count: the kit's model treats ng fingers
+        # of one instance otherwise than separate fingers (node gm 3.2% apart with w = 4u ng = 2
+        # m = n_i, `signoff sim signoff/tca_array.toml merge --corner tt`), and the fingers are what is
+        # drawn; sigma / sqrt(m w l) stays the schematic's, since w_finger x fingers = w x n_i
         widths = {f["params"]["w"] for f in fingers}
         lengths = {f["params"]["l"] for f in fingers}
         if len(widths) != 1 or len(lengths) != 1:
