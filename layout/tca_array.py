@@ -32,14 +32,17 @@ columns next to the channel and the two 29-unit nodes in the rest. 29 is odd: no
 centroids lie 0.6 um (node 1, 2) and 0.1 um (node 5, 6) off the centre. Six places a side are dummies.
 
 Wiring (design law 10: a node's wire scales with n_i). Each band's vss rail carries its side's four
-gate tracks (Metal3, below the rail) and four drain tracks (Metal4, above it); the trunks that join a
-node's two bands run in the channel at the centre (Metal2 for g, Metal5 for o), one side's beside the
-other with 29-unit trunks where they meet. Every unit has the same two Metal2 stubs. A 29-unit node's
-tracks run the whole row; a 12-unit node's run 0.8 x 12/29 of that, centred on the channel, more than its
-units need (dummy wiring): F12 = 0.8 was trimmed on the lufhr8 tca bench with this extraction merged
-(ratio_err_pct 1.96% at F12 = 1, 1.71% at 0.8; 0.75 is the least that reaches the units). Tracks and
-trunks are 0.25 um wide for 12 units and 0.605 um for 29. Dummy units: NMOS drain and gates on vss,
-PMOS drain and gates on vt (every device shorted, so LVS drops them). Port labels: g_i on
+gate tracks (Metal3, below the rail) and four drain tracks (Metal4, above it), from the rail outward a
+29-unit node, the two 12-unit nodes, the other 29-unit node, 0.6 um clear at the rail; the trunks that
+join a node's two bands run in the channel at the centre (Metal2 for g, Metal5 for o), one side's beside
+the other with 29-unit trunks where they meet. Every unit has the same two Metal2 stubs. A 29-unit
+node's tracks run the whole row; a 12-unit node's run F12 x 12/29 of that, centred on the channel, a
+little more than its units need (dummy wiring). Widths: 0.2 um for 12 units, 0.605 um for 29. These were
+trimmed on the lufhr8 tca bench with this extraction merged (`signoff sim signoff/lufhr8.toml tca
+--corner tt`, ratio_err_pct): 1.96% with 12/29-long 0.25 um tracks, 1.71% at F12 = 0.8, 1.56% with
+0.2 um and F12 = 0.76 (0.75 is the least that reaches the units), 0.73% with the track order above
+(the first order, 12-unit tracks next to the rail, coupled node 0's g and o across it). Dummy units:
+NMOS drain and gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops them). Port labels: g_i on
 Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.
 """
 import sys
@@ -61,8 +64,9 @@ SPARES = (((0, 0), (21, 1), (0, 1)), ((21, 2), (0, 3), (21, 3)))   # dummies in 
 WU, H = 3.9, 6.8                 # unit pitch, um
 XP = 0.25                        # PMOS Activ left edge in the unit
 XN = XP + 0.63                   # NMOS Activ left edge (centred under the PMOS)
-W12, W29 = 0.25, 0.605            # track and trunk widths of 12- and 29-unit nodes
-F12 = 0.8                        # 12-unit track length over 12/29 of a 29-unit track (trimmed on the extraction)
+W12, W29 = 0.20, 0.605            # track and trunk widths of 12- and 29-unit nodes
+ORDER = (1, 0, 3, 2)             # tracks from the rail outward, by node within the side
+F12 = 0.76                       # 12-unit track length over 12/29 of a 29-unit track (trimmed on the extraction)
 VIA = 0.19                       # Via1..Via3 side (V*.a); metal end cap 0.05 (V*.c1)
 
 
@@ -202,13 +206,15 @@ def placement():
 
 
 def track_offsets():
-    """Offsets of one side's four tracks from the band's rail (g below it, o above) and their widths."""
+    """Offsets of one side's four tracks from the band's rail (g below it, o above) and their widths.
+    From the rail outward: a 29-unit node, the two 12-unit nodes, the other 29-unit node (ORDER), so the
+    g and o tracks nearest each other across the rail are a 29-unit node's; 0.6 um clear at the rail."""
     widths = [W12 if n == 12 else W29 for n in N_UNITS[:4]]
-    gap = (H / 2 - sum(widths)) / 4
-    y, offs = gap / 2, []
-    for w in widths:
-        offs.append(snap(y + w / 2))
-        y += w + gap
+    gap = (H / 2 - 0.6 - sum(widths)) / 3.5
+    y, offs = 0.3, [0.0] * 4
+    for k in ORDER:
+        offs[k] = snap(y + widths[k] / 2)
+        y += widths[k] + gap
     return offs, widths
 
 
