@@ -11,8 +11,9 @@ which defines SUBCKT_brk: SUBCKT with pin PIN (1 = first node) of INSTANCE moved
 two ports added at the end, the pin's former node and NEWNODE (the driver and the load side).
 The subcircuit is looked up in $SIGNOFF_NETLIST and in the files the deck .includes.
 
-Prints pm_NAME_deg and dcgain_NAME_db per loop and pm_min_deg. A loop with DC gain below 20 dB
-or no unity crossing prints pm_NAME_deg = 0 (and says why). Exits non-zero when a simulation
+Prints pm_NAME_deg (the least margin over every unity crossing) and dcgain_NAME_db per loop and
+pm_min_deg. A loop with DC gain below 20 dB, Re T <= 0 at its lowest frequency (positive feedback) or
+no unity crossing prints pm_NAME_deg = 0 (and says why). Exits non-zero when a simulation
 fails or its output is missing.
 """
 import os
@@ -145,15 +146,17 @@ def main():
         name = deck.stem
         r = run_loop(deck, header, netlist_text, workdir / name)
         print(f"dcgain_{name}_db = {r['dcgain_db']:.3f}")
-        if r["pm_deg"] is None:
-            print(f"loop {name}: |T| never falls through 1: phase margin printed as 0")
+        if r["why"] is not None:
+            print(f"loop {name}: {r['why']}: phase margin printed as 0")
             pms[name] = 0.0
         elif r["dcgain_db"] < MIN_DCGAIN_DB:
             print(f"loop {name}: DC loop gain below 20 dB: phase margin printed as 0")
             pms[name] = 0.0
         else:
             pms[name] = r["pm_deg"]
-            print(f"loop {name}: unity crossing at {r['fc_hz'] / 1e6:.3f} MHz")
+            for fc, pm in r["crossings"]:
+                print(f"loop {name}: unity crossing at {fc / 1e6:.4g} MHz, margin {pm:.3f} deg")
+            print(f"loop {name}: least margin at {r['fc_hz'] / 1e6:.4g} MHz")
         print(f"pm_{name}_deg = {pms[name]:.3f}")
     worst, pm = worst_pm(pms)
     print(f"least margin: loop {worst}")

@@ -1,8 +1,9 @@
 """Loop gain figures from a complex return ratio T(f).
 
 T is the return ratio of a broken loop, T = -returned/injected, so that a negative-feedback
-loop has a positive real T at low frequency. The phase margin is 180 deg plus the phase of T
-at the unity crossing, with the phase unwrapped from the lowest frequency.
+loop has a positive real T at low frequency, and one that hasn't fails. The phase margin is 180 deg plus
+the phase of T at a unity crossing, the phase unwrapped from its value at the lowest frequency; the least
+over every crossing counts.
 """
 from __future__ import annotations
 
@@ -47,35 +48,38 @@ def read_wrdata(path: str | Path) -> tuple[np.ndarray, np.ndarray]:
 
 
 def loop_figures(freq, t) -> dict:
-    """DC gain (dB, at the lowest frequency), unity-crossing frequency and phase margin.
+    """DC gain (dB, at the lowest frequency), and the phase margin: the least over every unity crossing.
 
-    Returns a dict with dcgain_db, fc_hz and pm_deg; fc_hz and pm_deg are None when |T|
-    never falls through 1. Raises LoopDataError on unsorted, short or non-finite input.
+    The phase is unwrapped from its value at the lowest frequency, taken in (-180, 180] deg. A negative-feedback
+    loop has Re T > 0 there (review finding B7: a loop with its sign swapped starts at 180 deg and would read a
+    margin near 270 deg). Returns a dict with dcgain_db, fc_hz (the crossing of the least margin), pm_deg,
+    crossings (every (fc_hz, pm_deg)) and why: None for a loop whose margin stands, else the reason, with
+    pm_deg = 0 (a failing figure) for a loop that is positive at DC, and fc_hz = pm_deg = None when |T| never
+    falls through 1. Raises LoopDataError on unsorted, short or non-finite input.
     """
     f, t = checked(freq, t, least=3, y_type=complex, error=LoopDataError)
     mag = np.abs(t)
     if np.any(mag == 0):
         raise LoopDataError("|T| is zero at some frequency")
     ph = np.unwrap(np.angle(t))
-    # the first point's phase is taken in (-pi, pi]: a negative-feedback loop starts near 0
     dcgain_db = 20 * math.log10(mag[0])
-    out = {"dcgain_db": dcgain_db, "fc_hz": None, "pm_deg": None}
-    above = mag >= 1.0
-    idx = None
+    out = {"dcgain_db": dcgain_db, "fc_hz": None, "pm_deg": None, "crossings": [], "why": None}
+    db = 20 * np.log10(mag)
     for k in range(len(mag) - 1):
-        if above[k] and not above[k + 1]:
-            idx = k
-            break
-    if idx is None:
+        if (db[k] >= 0) == (db[k + 1] >= 0):
+            continue
+        # interpolate in log f and dB
+        x = (0.0 - db[k]) / (db[k + 1] - db[k])
+        fc = 10 ** (math.log10(f[k]) + x * (math.log10(f[k + 1]) - math.log10(f[k])))
+        out["crossings"].append((fc, 180.0 + math.degrees(ph[k] + x * (ph[k + 1] - ph[k]))))
+    if t[0].real <= 0:
+        out["why"] = f"Re T = {t[0].real:.3g} at {f[0]:.3g} Hz: not a negative-feedback loop"
+        out["pm_deg"] = 0.0
         return out
-    # interpolate in log f and dB
-    l0, l1 = math.log10(f[idx]), math.log10(f[idx + 1])
-    d0, d1 = 20 * math.log10(mag[idx]), 20 * math.log10(mag[idx + 1])
-    x = (0.0 - d0) / (d1 - d0)
-    fc = 10 ** (l0 + x * (l1 - l0))
-    phc = ph[idx] + x * (ph[idx + 1] - ph[idx])
-    out["fc_hz"] = fc
-    out["pm_deg"] = 180.0 + math.degrees(phc)
+    if not out["crossings"]:
+        out["why"] = "|T| never falls through 1"
+        return out
+    out["fc_hz"], out["pm_deg"] = min(out["crossings"], key=lambda c: c[1])
     return out
 
 

@@ -31,17 +31,62 @@ def test_two_pole_known_pm():
     assert r["fc_hz"] == pytest.approx(fc, rel=0.01)
 
 
-def test_sign_flip_is_not_a_good_loop():
-    # positive feedback (T negative real at DC): phase starts at 180 deg, margin is not ~90
+def test_sign_flipped_loop_fails():
+    # review finding B7: positive feedback (T negative real at DC) starts at 180 deg; 180 + phase at the
+    # crossing reads ~270 deg unless the sign is checked. It must print the failing margin 0.
     f = np.logspace(3, 10, 701)
-    r = loop_figures(f, -two_pole(f, 100.0, 1e5, 1e9))
-    assert abs(r["pm_deg"] - 90) > 45
+    good = loop_figures(f, two_pole(f, 100.0, 1e5, 1e9))
+    flipped = loop_figures(f, -two_pole(f, 100.0, 1e5, 1e9))
+    assert good["why"] is None and good["pm_deg"] > 80
+    assert flipped["pm_deg"] == 0.0 and "negative-feedback" in flipped["why"]
+    assert flipped["dcgain_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def bumped(f, a0, p1, p2, f0, qz, qp):
+    """Two-pole loop times a resonant bump at f0 (peak qp/qz): |T| falls through 1, rises and falls again."""
+    s = 1j * f / f0
+    return two_pole(f, a0, p1, p2) * (s * s + s / qz + 1) / (s * s + s / qp + 1)
+
+
+def bumped_phase_deg(f, a0, p1, p2, f0, qz, qp):
+    """Its phase as a sum of each factor's own continuous angle (no unwrapping)."""
+    x = f / f0
+    return -math.degrees(math.atan(f / p1) + math.atan(f / p2)) + math.degrees(
+        math.atan2(x / qz, 1 - x * x) - math.atan2(x / qp, 1 - x * x))
+
+
+def unity_crossings(args, lo, hi, n=20000):
+    grid = np.logspace(math.log10(lo), math.log10(hi), n)
+    mag = np.abs(bumped(grid, *args))
+    found = []
+    for k in np.nonzero(np.diff(np.sign(mag - 1)))[0]:
+        a, b = grid[k], grid[k + 1]
+        for _ in range(60):
+            m = math.sqrt(a * b)
+            if (abs(bumped(np.array([m]), *args)[0]) - 1) * (mag[k] - 1) > 0:
+                a = m
+            else:
+                b = m
+        found.append((a, 180 + bumped_phase_deg(a, *args)))
+    return found
+
+
+def test_least_margin_over_every_crossing():
+    args = (1000.0, 1e4, 3e8, 1e8, 0.5, 10.0)
+    exact = unity_crossings(args, 1e3, 1e10)
+    assert len(exact) == 3 and min(c[1] for c in exact) < exact[0][1] - 20
+    f = np.logspace(3, 10, 3501)
+    r = loop_figures(f, bumped(f, *args))
+    assert len(r["crossings"]) == 3 and r["why"] is None
+    fc, pm = min(exact, key=lambda c: c[1])
+    assert r["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert r["fc_hz"] == pytest.approx(fc, rel=0.01)
 
 
 def test_no_crossing():
     f = np.logspace(3, 9, 301)
     r = loop_figures(f, two_pole(f, 0.5, 1e6, 1e8))
-    assert r["fc_hz"] is None and r["pm_deg"] is None
+    assert r["fc_hz"] is None and r["pm_deg"] is None and "never" in r["why"]
     assert r["dcgain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
 
 
