@@ -64,3 +64,14 @@ def ring_density(cb_input_density, gains_to_pairs):
     if gains.shape != (4,) or not np.all(np.isfinite(gains)):
         raise ValueError("need the gains to the four output pairs")
     return 2 * float(np.sum(gains ** 2)) * cb_input_density
+
+
+def source_density(z_t, h_rf, kelvin, r_side=50.0):
+    """Output density (V^2/Hz) of the RF source's own noise in one frozen phase: each side's resistor r_side,
+    4 k T r_side, reaches the differential buffer current through the transfer h_rf (A/V, from the balanced
+    drive: a side alone drives the same |h_rf|, the two sides independent, so 2 x 4 k T r_side |h_rf|^2, the
+    4 k T x 100 ohm of the balanced source), and the output through the transimpedance z_t (V/A)."""
+    for name, value in (("z_t", z_t), ("h_rf", h_rf), ("kelvin", kelvin), ("r_side", r_side)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return z_t ** 2 * 2 * 4 * K_BOLTZMANN * kelvin * r_side * h_rf ** 2

@@ -36,8 +36,8 @@ def test_extra_density_adds_on_the_dsb_reference():
 
 
 def test_ring_density_counts_each_gain_twice():
-    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18)
-    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18)
+    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18, abs=0)
+    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18, abs=0)
 
 
 @pytest.mark.parametrize("total,source", [([1e-16] * 7, [1e-16] * 7), ([1e-16] * 8, [2e-16] * 8),
@@ -52,3 +52,21 @@ def test_garbled_ring_raises():
         nf.ring_density(1e-18, [1, 2, 3])
     with pytest.raises(ValueError):
         nf.ring_density(float("nan"), [1, 2, 3, 4])
+
+
+def test_source_density_is_both_sides_of_the_balanced_source():
+    # 4 k T x 100 ohm (two 50 ohm sides, independent) at 290 K through |H| = 0.02 A/V and Z_T = 5 kohm
+    expected = 4 * 1.380649e-23 * 290 * 100 * 0.02 ** 2 * 5e3 ** 2
+    assert nf.source_density(5e3, 0.02, 290) == pytest.approx(expected, rel=1e-12, abs=0)
+    # 1.6e-14 V^2/Hz: a factor 2 (one side, or the differential resistance halved) is off by 3 dB
+    assert nf.source_density(5e3, 0.02, 290) == pytest.approx(1.6e-14, rel=0.01, abs=0)
+    assert nf.source_density(5e3, 0.02, 290, r_side=25) == pytest.approx(expected / 2, rel=1e-12, abs=0)
+    # it sets the DSB reference: a noiseless mixer still reads the folding factor alone
+    source = np.full(8, nf.source_density(5e3, 0.02, 290))
+    assert nf.frozen_nf_db(source, source) == pytest.approx(10 * math.log10(noise_ratio(8)), abs=1e-9)
+
+
+@pytest.mark.parametrize("args", [(0, 0.02, 290), (5e3, float("nan"), 290), (5e3, 0.02, -1)])
+def test_source_density_refuses_garbled_input(args):
+    with pytest.raises(ValueError):
+        nf.source_density(*args)
