@@ -15,22 +15,8 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 .include netlist/hrmcore.spice
 .include netlist/lufhr8.spice
 
-.param tclk = {1/1.598e9}
-.param arf = 4m        $ differential amplitude of each tone at the source (open circuit)
-.param tstart = 30n    $ window start: LO released at 2 ns, running from ~4 ns; baseband (4 ns) and CMFB settled by then
-.param tstop = 280n   $ 250 ns window: whole periods of 4, 8 and 12 MHz
-
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-* lo_rst held high through the .op, released at 2 ns with a 50 ps edge (through 1 kohm, a logic pin)
-Vrst rst_s 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
-Rrst rst_s lo_rst 1k
-
-* Clock: complementary squares 0..vdd, 40 ps edges, 50 ohm per side
-Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p {tclk/2-40p} {tclk})
-Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p {tclk/2-40p} {tclk})
-Rckp ckp_s clkp 50
-Rckn ckn_s clkn 50
+* Supply, enable, lo_rst release at 2 ns, the 1.598 GHz clock and the 200 fF output loads
+.include benches/stimulus.inc
 
 * RF: bench balun, 50 ohm per side; each side carries half of each tone, in antiphase
 Vw_p s1p 0 SIN(0 {arf/2} 403.5e6 0 0 0)
@@ -43,16 +29,6 @@ V5_n s3n s2n SIN(0 {arf/2} 2009.5e6 0 0 180)
 Rs_n s3n rfn 50
 
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
-
-* Outputs loaded by the next stage's input: 200 fF per pin (baseband filter input, estimate)
-Cl_ip ip 0 200f
-Cl_in in 0 200f
-Cl_qp qp 0 200f
-Cl_qn qn 0 200f
-Cl_45p o45p 0 200f
-Cl_45n o45n 0 200f
-Cl_135p o135p 0 200f
-Cl_135n o135n 0 200f
 
 * AC-only probe currents into the I buffers' inputs (zero in the transient): the buffers' response H(f)
 Iac_p 0 xdut.xcore.b0 dc 0 ac 0.5u

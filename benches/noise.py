@@ -89,20 +89,12 @@ wrdata cb.txt onoise_spectrum
 .endc
 """
 
-RING = """
-.param tclk = {{1/1.598e9}}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vrst rst_s 0 PWL(0 {{vdd}} 2n {{vdd}} 2.05n 0)
-Rrst rst_s lo_rst 1k
-Vckp ckp_s 0 PULSE(0 {{vdd}} 0 40p 40p {{tclk/2-40p}} {{tclk}})
-Vckn ckn_s 0 PULSE({{vdd}} 0 0 40p 40p {{tclk/2-40p}} {{tclk}})
-Rckp ckp_s clkp 50
-Rckn ckn_s clkn 50
+# the whole-IP stimulus (supply, enable, lo_rst release, clock, output loads) of the mixer and offset decks
+RING = f'.include "{ROOT / "benches" / "stimulus.inc"}"\n' + """
 Rs_p rfp 0 50
 Rs_n rfn 0 50
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
-{loads}* step of buffer 0's and buffer 4's local references, in opposite senses (bench currents)
+* step of buffer 0's and buffer 4's local references, in opposite senses (bench currents)
 Istep0 0 xdut.xcore.xp0.x1.vrefl PWL(0 0 60n 0 60.1n {step}u)
 Istep4 0 xdut.xcore.xp0.x2.vrefl PWL(0 0 60n 0 60.1n -{step}u)
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) v(xdut.xcore.b0) v(xdut.xcore.b4)

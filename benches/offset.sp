@@ -13,31 +13,14 @@ lufhr8 offset bench: baseband differential output offset of one mismatch sample,
 .include netlist/hrmcore.spice
 .include netlist/lufhr8.spice
 
-.param tclk = {1/1.598e9}
+* Supply, enable, lo_rst release at 2 ns, the 1.598 GHz clock and the 200 fF output loads
+.include benches/stimulus.inc
 
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vrst rst_s 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
-Rrst rst_s lo_rst 1k
-Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p {tclk/2-40p} {tclk})
-Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p {tclk/2-40p} {tclk})
-Rckp ckp_s clkp 50
-Rckn ckn_s clkn 50
 * RF source at rest: 50 ohm per side
 Rs_p rfp 0 50
 Rs_n rfn 0 50
 
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
-
-* Outputs loaded by the next stage's input: 200 fF per pin (estimate, as in the mixer bench)
-Cl_ip ip 0 200f
-Cl_in in 0 200f
-Cl_qp qp 0 200f
-Cl_qn qn 0 200f
-Cl_45p o45p 0 200f
-Cl_45n o45n 0 200f
-Cl_135p o135p 0 200f
-Cl_135n o135n 0 200f
 
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) i(vdd)
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
