@@ -4,7 +4,9 @@ Gain: the 4 MHz DFT bin of the differential I (Q) output over the pin voltage of
 a joint least-squares fit of the three tones at their exact frequencies.  HR3 (HR5): the wanted gain over the
 gain of the 1206.5 (2009.5) MHz tone to 8 (12) MHz, each referred to the buffers' own response at its IF from
 the deck's .ac (the specification: each rejection is referred to the gain at its own IF).  Guards: quiescent
-current, output common mode and LO order; a tripped guard prints failing figures, never a pass.
+current, output common mode, LO order, and settledness (the I and Q differential means over the first and the
+last LO cycle of the window, the fitted 4, 8 and 12 MHz tones subtracted, within 20 uV); a tripped guard prints
+failing figures, never a pass.
 """
 
 import math
@@ -68,7 +70,10 @@ def figures(folder):
         raise ValueError("SIGNOFF_VDD is not set: no supply power")
     iq = guards.read_op(folder / "guard_op.txt")
     res = os.environ.get("SIGNOFF_RES", "typ")
-    return result, guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, START, STOP, res)
+    checks = guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, START, STOP, res)
+    checks += guards.settledness(t_out, (ip - inn, qp - qn), START, STOP, guards.SETTLE_LIMIT_V["mixer"],
+                                 list(F_IF.values()))
+    return result, checks
 
 
 def main():

@@ -1,6 +1,7 @@
 """Figures of the offset bench from the files its deck wrote in $SIGNOFF_DIR: the DC of each output pair
-averaged over 8 LO cycles after settling, in mV (offset_i_mv, offset_45_mv, offset_q_mv, offset_135_mv), and
-offset_mv, the largest magnitude of the four; after the guards of every whole-IP deck (meas/guards.py)."""
+averaged over 2 LO cycles after settling, in mV (offset_i_mv, offset_45_mv, offset_q_mv, offset_135_mv), and
+offset_mv, the largest magnitude of the four; after the guards of every whole-IP deck (meas/guards.py), settledness
+among them: each pair's mean over the first and over the second LO cycle within 0.1 mV."""
 
 import os
 import sys
@@ -12,16 +13,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import guards  # noqa: E402
 
 PAIRS = ("i", "45", "q", "135")
+CYCLES = 2   # LO cycles averaged
 FAILING = {f"offset_{name}_mv": 999 for name in PAIRS} | {"offset_mv": 999}
 
 
 def window(folder):
-    """[start, stop] of the average: from the settling time that the deck wrote, 8 LO cycles long."""
+    """[start, stop] of the average: from the settling time that the deck wrote, CYCLES LO cycles long."""
     words = (folder / "window.txt").read_text().split()
     if len(words) != 2:
         raise ValueError(f"window.txt: expected the settling and stop times, got {words!r}")
-    start = float(words[0])
-    return start, start + 8 / guards.F_LO
+    start, written = float(words[0]), float(words[1])
+    if written < start + CYCLES / guards.F_LO:
+        raise ValueError(f"window.txt: the run stops at {written:g} s, before {CYCLES} LO cycles after {start:g} s")
+    return start, start + CYCLES / guards.F_LO
 
 
 def offsets(t, outs, start, stop):
@@ -37,8 +41,8 @@ def offsets(t, outs, start, stop):
     return found
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(folder, res="typ"):
+    """(figures, guards) of the run in folder; res is the corner's rsil section."""
     data = np.loadtxt(folder / "outs.txt", skiprows=1, ndmin=2)
     los = np.loadtxt(folder / "los.txt", skiprows=1, ndmin=2)
     if data.shape[1] != 9 or los.shape[1] != 9:
@@ -47,8 +51,13 @@ def main():
     outs = [(data[:, 1 + 2 * k], data[:, 2 + 2 * k]) for k in range(4)]
     start, stop = window(folder)
     found = offsets(t, outs, start, stop)
-    checks = guards.check(guards.read_op(folder / "guard_op.txt"), los[:, 0], outs, los[:, 1:].T, start, stop,
-                          os.environ.get("SIGNOFF_RES", "typ"))
+    checks = guards.check(guards.read_op(folder / "guard_op.txt"), los[:, 0], outs, los[:, 1:].T, start, stop, res)
+    checks += guards.settledness(t, [p - n for p, n in outs], start, stop, guards.SETTLE_LIMIT_V["offset"])
+    return found, checks
+
+
+def main():
+    found, checks = figures(Path(os.environ.get("SIGNOFF_DIR", ".")), os.environ.get("SIGNOFF_RES", "typ"))
     guards.report(checks, found, FAILING)
 
 

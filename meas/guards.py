@@ -79,3 +79,44 @@ def report(found, figures, failing):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return not tripped
+
+
+# Settledness (review finding B10): the differential mean over the first and over the last whole LO cycle of the
+# measuring window, after the fitted tones are subtracted, may differ by no more than this much (V).
+SETTLE_LIMIT_V = {"mixer": 20e-6, "offset": 0.1e-3, "ring": 0.1e-3}
+
+
+def cycle_mean(t, v, start, stop):
+    """Mean of v over [start, stop] by trapezoids, the end values interpolated on the time points."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise ValueError(f"{start:g}..{stop:g} s lies outside the record {t[0]:g}..{t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate([[start], t[inside], [stop]])
+    vv = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(vv, tt) / (stop - start))
+
+
+def settledness(t, diffs, start, stop, limit, tones=()):
+    """The settledness guard of each differential signal in diffs over the window [start, stop]: DC and a sine at
+    each frequency of tones are fitted jointly over the window, the tones (not the DC) are subtracted, and the mean
+    of what is left over the first whole LO cycle of the window is compared with its mean over the last whole LO
+    cycle. Returns (name, drift in uV, ok) per signal, ok while the drift is within limit (V)."""
+    from meas import tones as tone_fit  # a function-level import keeps guards importable on its own
+    t = np.asarray(t, dtype=float)
+    cycle = 1 / F_LO
+    if stop - start < 2 * cycle * (1 - 1e-9):
+        raise ValueError(f"a window of {stop - start:g} s holds fewer than two whole LO cycles")
+    if not limit > 0:
+        raise ValueError(f"the settledness limit must be positive, got {limit!r}")
+    found = []
+    for n, diff in enumerate(diffs):
+        tw, vw = tone_fit.window(t, diff, start, stop)
+        rest = np.asarray(diff, dtype=float)
+        if len(tones):
+            for f, amp in tone_fit.sine_fit(tw, vw, tones).items():
+                rest = rest - np.real(amp * np.exp(2j * np.pi * f * t))
+        drift = abs(cycle_mean(t, rest, stop - cycle, stop) - cycle_mean(t, rest, start, start + cycle))
+        found.append((f"drift{n}_uv", drift * 1e6, drift <= limit))
+    return found

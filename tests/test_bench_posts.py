@@ -85,7 +85,7 @@ def pair_waves(t, offsets_mv):
 @pytest.mark.parametrize("values", [(3.0, -5.0, 1.0, 2.0), (2.0, 1.0, -5.0, 3.0)])
 def test_offset_takes_the_largest_magnitude_in_both_orders(values):
     t = np.arange(0, 121e-9, 5e-12)
-    found = offset_post.offsets(t, pair_waves(t, values), 80e-9, 80e-9 + 8 * T_LO)
+    found = offset_post.offsets(t, pair_waves(t, values), 60e-9, 60e-9 + 2 * T_LO)
     assert found["offset_mv"] == pytest.approx(5.0, rel=1e-6)
     assert [found[f"offset_{name}_mv"] for name in ("i", "45", "q", "135")] == pytest.approx(list(values), rel=1e-6)
 
@@ -93,4 +93,66 @@ def test_offset_takes_the_largest_magnitude_in_both_orders(values):
 def test_offset_refuses_a_record_that_ends_early():
     t = np.arange(0, 90e-9, 5e-12)
     with pytest.raises(ValueError):
-        offset_post.offsets(t, pair_waves(t, (1, 1, 1, 1)), 80e-9, 80e-9 + 8 * T_LO)
+        offset_post.offsets(t, pair_waves(t, (1, 1, 1, 1)), 88e-9, 88e-9 + 2 * T_LO)
+
+
+def offset_folder(folder, offsets_mv, tail_mv=(0, 0, 0, 0), start=60e-9, tau=2e-9):
+    """An offset run: each pair's offset plus a decaying tail (tail_mv at start, time constant tau), LO running."""
+    t = np.arange(0, start + 2 * T_LO + 0.2e-9, 2e-12)
+    columns = []
+    for mv, tail in zip(offsets_mv, tail_mv):
+        diff = (mv + tail * np.exp(-(t - start) / tau)) / 1e3
+        columns += [0.57 + diff / 2, 0.57 - diff / 2]
+    write(folder / "outs.txt", t, *columns)
+    write(folder / "los.txt", t, *lo_waves(t))
+    (folder / "window.txt").write_text(f"{start:.6e} {start + 2 * T_LO + 0.1e-9:.6e}\n")
+    (folder / "guard_op.txt").write_text("iq_op_ma = 2.1\n")
+
+
+@pytest.mark.parametrize("values", [(3.0, -7.5, 1.0, 2.0), (2.0, 1.0, 3.0, -7.5)])
+def test_offset_run_folder_known_answer(tmp_path, values):
+    offset_folder(tmp_path, values)
+    found, checks = offset_post.figures(tmp_path)
+    assert all(ok for _, _, ok in checks), checks
+    assert found["offset_mv"] == pytest.approx(7.5, rel=1e-6)
+    assert [found[f"offset_{name}_mv"] for name in ("i", "45", "q", "135")] == pytest.approx(list(values), rel=1e-6)
+
+
+@pytest.mark.parametrize("pair", [0, 3])
+def test_offset_run_still_settling_prints_failing_figures(tmp_path, capsys, pair):
+    # a 0.5 mV tail with tau 2 ns at the start of the 2-cycle window: 0.2 mV between the cycle means
+    tails = [0, 0, 0, 0]
+    tails[pair] = 0.5
+    offset_folder(tmp_path, (1.0, 1.0, 1.0, 1.0), tails)
+    found, checks = offset_post.figures(tmp_path)
+    assert [name for name, _, ok in checks if not ok] == [f"drift{pair}_uv"]
+    assert not offset_post.guards.report(checks, found, offset_post.FAILING)
+    assert "offset_mv = 999" in capsys.readouterr().out
+
+
+def test_offset_run_missing_or_garbled_fails(tmp_path):
+    offset_folder(tmp_path, (1, 1, 1, 1))
+    (tmp_path / "los.txt").unlink()
+    with pytest.raises(OSError):
+        offset_post.figures(tmp_path)
+    offset_folder(tmp_path, (1, 1, 1, 1))
+    (tmp_path / "window.txt").write_text("60e-9\n")
+    with pytest.raises(ValueError):
+        offset_post.figures(tmp_path)
+    offset_folder(tmp_path, (1, 1, 1, 1))
+    (tmp_path / "window.txt").write_text("60e-9 61e-9\n")   # the deck stopped before two LO cycles
+    with pytest.raises(ValueError):
+        offset_post.figures(tmp_path)
+
+
+def test_mixer_run_still_settling_trips_its_guard(tmp_path, monkeypatch):
+    # B10's failing case on the I output: a 1 mV differential tail with tau 10 ns left at the window start
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    mixer_folder(tmp_path, g_i=12.0, g_q=11.0, g3=0.06, g5=0.03)
+    data = np.loadtxt(tmp_path / "outs.txt", skiprows=1)
+    tail = 1e-3 * np.exp(-(data[:, 0] - 30e-9) / 10e-9)
+    data[:, 1] += tail / 2
+    data[:, 2] -= tail / 2
+    np.savetxt(tmp_path / "outs.txt", data, header="time", comments="")
+    _, checks = mixer_post.figures(tmp_path)
+    assert [name for name, _, ok in checks if not ok] == ["drift0_uv"]

@@ -1,5 +1,6 @@
 """Guards of the whole-IP decks (review finding R9): a dead bias or a stopped LO gives failing figures."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -99,3 +100,59 @@ def test_hand_current_follows_the_rsil_corner():
     assert tripped(guards.check(3.0, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "typ")) == ["iq_op_ma"]
     with pytest.raises(ValueError):
         guards.hand_iq_ma("nominal")
+
+
+# ---- settledness (review finding B10) -------------------------------------------------------------------------
+TS = np.arange(0, 282e-9, 5e-12)
+MIX_START, MIX_STOP = 30e-9, 280e-9
+IF_TONES = (4e6, 8e6, 12e6)
+
+
+def if_tones(t):
+    """What a running mixer puts on its I output: 4, 8 and 12 MHz tones, tens of mV, on a DC offset."""
+    return (3e-3 + 25e-3 * np.cos(2 * np.pi * 4e6 * t + 0.4) + 0.3e-3 * np.cos(2 * np.pi * 8e6 * t - 1.0)
+            + 0.2e-3 * np.cos(2 * np.pi * 12e6 * t + 2.0))
+
+
+def tail(t, amp, tau, start):
+    return amp * np.exp(-(t - start) / tau)
+
+
+def test_settled_signal_with_tones_passes():
+    found = guards.settledness(TS, [if_tones(TS)], MIX_START, MIX_STOP, guards.SETTLE_LIMIT_V["mixer"], IF_TONES)
+    assert found[0][2] and found[0][1] < 1.0
+
+
+def test_decaying_tail_under_tones_trips():
+    # the failing case of B10: a 1 mV differential tail with tau 10 ns left at the window start
+    wave = if_tones(TS) + tail(TS, 1e-3, 10e-9, MIX_START)
+    found = guards.settledness(TS, [if_tones(TS), wave], MIX_START, MIX_STOP, guards.SETTLE_LIMIT_V["mixer"],
+                               IF_TONES)
+    assert [ok for _, _, ok in found] == [True, False]
+    # first cycle's mean of the tail: A tau / T (1 - exp(-T / tau)) = 0.885 mV; the fit leaves it within 5%
+    t_lo = 1 / guards.F_LO
+    expected = 1e-3 * 10e-9 / t_lo * (1 - math.exp(-t_lo / 10e-9)) * 1e6
+    assert found[1][1] == pytest.approx(expected, rel=0.05)
+
+
+def test_drift_known_answer_without_tones():
+    # a ramp of 1 uV/ns: the cycle means are its values at the cycle centres, (W - T_LO) apart
+    ramp = 1e-3 + 1e-6 / 1e-9 * TS
+    found = guards.settledness(TS, [ramp], MIX_START, MIX_STOP, 1.0)
+    assert found[0][1] == pytest.approx((MIX_STOP - MIX_START - T_LO) * 1e3 * 1e6, rel=1e-3)
+    # the offset deck's case: a 0.3 mV tail with tau 2 ns at the start of a 2-cycle window trips 0.1 mV,
+    # the same tail at a third of that amplitude passes
+    start, stop = 60e-9, 60e-9 + 2 * T_LO
+    big = guards.settledness(TS, [tail(TS, 0.3e-3, 2e-9, start)], start, stop, guards.SETTLE_LIMIT_V["offset"])
+    small = guards.settledness(TS, [tail(TS, 0.1e-3, 2e-9, start)], start, stop, guards.SETTLE_LIMIT_V["offset"])
+    assert not big[0][2] and small[0][2]
+    assert big[0][1] == pytest.approx(3 * small[0][1], rel=1e-6)
+
+
+def test_settledness_refuses_short_or_outside_windows():
+    with pytest.raises(ValueError):
+        guards.settledness(TS, [if_tones(TS)], 30e-9, 30e-9 + 1.5 * T_LO, 1e-4)
+    with pytest.raises(ValueError):
+        guards.settledness(TS, [if_tones(TS)], 30e-9, 300e-9, 1e-4)
+    with pytest.raises(ValueError):
+        guards.settledness(TS, [if_tones(TS)[:-5]], 30e-9, 280e-9, 1e-4)
