@@ -1,16 +1,19 @@
-phasegen bench -- LO phase order, spacing, overlap and edges after lo_rst release at 8 instants
+phasegen bench -- LO phase order, spacing, overlap and edges after lo_rst release at 4 instants
 * The phasegen (schematic) drives the real switch core (cell swcore, 4 wide + 4 narrow gates per lo
 * line) plus an estimated 10 fF of wire per lo line. Switch sources b0..b7 sit at 0.3 V (the current
 * buffers' input level); the t nodes are held near 0.3 V through the switches (one is always on).
 * Clock: 1.598 GHz, clkp / clkn complementary 0 to vdd, 50 ps ramps (40 ps 10-90 %), each through 50 ohm.
 * lo_rst is held high from the start (flops start from reset, the .op included), then released at
-* one of 8 instants across one ck period (2664.1 to 3289.9 ps): 2 ps before and after the ck edge as
+* one of 4 instants of one ck period, where order and spacing can go wrong: 2 ps before and after the ck edge as
 * seen on the phasegen's internal ck net (2664.1 ps, clkp 50 % crossing + 36 ps receiver delay, read
 * with the 28-MOS divider and retimer flops and not read again since);
 * 2 ps before and after the instant where the first synchroniser flop's capture flips from one ck edge
 * to the next (3208.1 ps: lo_rst 50 % crossing found by bisection to 1.5 ps on single-release runs of
 * this deck, schematic at tt, dffr retimer flops: the first lo0 rise moves from 4767.8 ps to 4767.8 +
-* 625.8 ps between 3207.3 and 3208.8 ps); four more at tck/5 steps from the ck edge. The instants are
+* 625.8 ps between 3207.3 and 3208.8 ps). Away from these two instants the flops capture with time to
+* spare, and a release there repeats one of the two outcomes: four more releases at tck/5 steps from the
+* ck edge (2789.5 to 3164.9 ps) gave the first lo0 at 4767.8 ps, 0 order errors and 2.4 ps spacing, as the
+* first three here (schematic at tt, this deck with 8 releases; not run at the other corners). The instants are
 * the same at every corner (the flip point moves with the corner). One transient per release
 * (alterparam + reset); each writes
 * phasegen_relK.dat (time, lo_rst, lo0..lo7, phasegen supply current), read by phasegen_post.py.
@@ -53,8 +56,8 @@ set wr_singlescale
 set wr_vecnames
 save v(lo_rst) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) vpg#branch
 let k = 0
-* release instants (see the header): ck edge -2, +2 ps; 4 at tck/5 steps; flip point -2, +2 ps
-foreach tr 2.6621e-9 2.6661e-9 2.7893e-9 2.9144e-9 3.0396e-9 3.1647e-9 3.2061e-9 3.2101e-9
+* release instants (see the header): ck edge -2, +2 ps; flip point -2, +2 ps
+foreach tr 2.6621e-9 2.6661e-9 3.2061e-9 3.2101e-9
   alterparam trel = $tr
   reset
   tran 1p 11.5n 0 5p

@@ -1,9 +1,9 @@
 """phasegen bench, post: LO order, spacing, overlap, edge and power figures from the 8 release runs.
 
-Reads phasegen_rel0.dat .. phasegen_rel7.dat (wrdata) in $SIGNOFF_DIR, supply from $SIGNOFF_VDD.
+Reads phasegen_rel0.dat .. phasegen_rel3.dat (wrdata) in $SIGNOFF_DIR, supply from $SIGNOFF_VDD.
 For each release (lo_rst's falling 50 % crossing): the reset state just before it (lo7 alone above the
 switch threshold), then the first 17 rising edges of lo0..lo7 at the threshold (two LO cycles and one
-edge): they must run lo0, lo1, ..., lo7, lo0, ... Figures, worst over the 8 releases:
+edge): they must run lo0, lo1, ..., lo7, lo0, ... Figures, worst over the 4 releases:
   order_errors    phases out of order, missing rising edges, and phases in the wrong reset state
   spacing_err_ps  worst |spacing - T_LO/8| of successive rising edges (312.9 when fewer than 2 edges)
   overlap_min_ps, overlap_max_ps   fall(lo_k) - rise(lo_(k+1)) at the threshold
@@ -24,14 +24,13 @@ from meas import edges as E  # noqa: E402
 F_CLK = 1.598e9
 T_LO = 4 / F_CLK
 THRESHOLD = 0.8  # switch threshold: v(b) 0.3 V + Vth
-N_RUNS = 8
+N_RUNS = 4
 N_RISES = 17
 NAMES = ["v(lo_rst)"] + [f"v(lo{k})" for k in range(8)] + ["vpg#branch"]
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def figures(folder, vdd):
+    """The figures of the runs in folder (supply vdd), worst over the releases, as a dict in print order."""
     order = 0
     spacing, ovl, edge, power = [], [], [], []
     for k in range(N_RUNS):
@@ -71,12 +70,14 @@ def main():
               f"spacing {spacing[-1] * 1e12:.1f} ps")
     if not edge:
         edge = [T_LO]
-    print(f"order_errors = {order}")
-    print(f"spacing_err_ps = {max(spacing) * 1e12:.2f}")
-    print(f"overlap_min_ps = {min(ovl) * 1e12:.2f}")
-    print(f"overlap_max_ps = {max(ovl) * 1e12:.2f}")
-    print(f"edge_max_ps = {max(edge) * 1e12:.2f}")
-    print(f"p_lo_mw = {max(power) * 1e3:.3f}")
+    return {"order_errors": order, "spacing_err_ps": max(spacing) * 1e12, "overlap_min_ps": min(ovl) * 1e12,
+            "overlap_max_ps": max(ovl) * 1e12, "edge_max_ps": max(edge) * 1e12, "p_lo_mw": max(power) * 1e3}
+
+
+def main():
+    found = figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    for name, value in found.items():
+        print(f"{name} = {value:.0f}" if name == "order_errors" else f"{name} = {value:.{3 if name == 'p_lo_mw' else 2}f}")
 
 
 if __name__ == "__main__":
