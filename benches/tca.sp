@@ -1,14 +1,15 @@
 * tca bench -- the weighted transconductors into the switch core, one LO phase held on
 * (schematic netlists). tca (netlist/tca.spice) with its next stage, the swcore, lo0 held at vdd and
-* lo1..lo7 at 0 (phase 0: node t_i feeds b_(8-i) mod 8); the eight b nodes held at 0.3 V by voltage
-* sources (stand-in for the current buffers' low input impedance, their DC level); itca from a 25 uA
-* bench current source (stand-in for the constant-gm bias); RF from a balanced source, 50 ohm per side.
+* lo1..lo7 at 0 (phase 0: node t_i feeds b_(8-i) mod 8); the eight b nodes on the real buffer pairs
+* (cbpair: cbuf, cmfb, loads), each behind a 0 V sense source, and itca and the buffers' lines from the
+* real bias block (bias), so that the common impedance of the buffers' inputs is in the node gm (design
+* law 3); bias and buffers on their own supply, vddb; RF from a balanced source, 50 ohm per side.
 * .op, then .ac at 403.5 MHz, 1.2065 GHz and 2.0095 GHz (wanted, 3rd, 5th harmonic tone), then an .ac
 * with every switch off and 1 A AC injected into each t node for the node capacitance C_t.
 * Figures:
-*   tca_itot_ma    supply current (header mirror + reference leg), mA
+*   tca_itot_ma    supply current of the tca (header mirror + reference leg), mA
 *   vt_v, hdr_vsd_v  unit rail and the drop across the header mirror, V
-*   gm_node<i>_ms, gm_ph<i>_deg  node gm at 403.5 MHz: -(AC current into node i's b source) / (AC voltage
+*   gm_node<i>_ms, gm_ph<i>_deg  node gm at 403.5 MHz: -(AC current through node i's b sense source) / (AC voltage
 *                  at its RF pin: rfp for nodes 0..3, rfn for 4..7), magnitude and phase
 *   gtot_ms        sum of the node gm magnitudes (from the pins, so it includes the Cin and Cout losses)
 *   ratio_err_pct  worst over the 16 pairs (12-unit node a, 29-unit node b) of |(g_b / g_a)(12/29) - 1|,
@@ -18,17 +19,20 @@
 *                  junctions and overlaps, Cout in series with the node output); cu_ff = sumct / 164 units
 *   cin_pf         input capacitance per side, Im(I_rfp / V_rfp)/w at 403.5 MHz, balanced drive
 .include netlist/tca.spice
+.include netlist/cbpair.spice
 
 vdd vdd 0 {vdd}
-* bias stand-in: sinks I_ref out of the header diode
-iref itca 0 25u
+* the real bias block: itca sinks I_ref out of the header diode; bias and buffers on vddb
+vddb vddb 0 {vdd}
+ven en 0 {vdd}
+xbias en itca vbn vbp vbpc vbref vcmref vddb 0 bias
 * balanced RF source, 50 ohm per side, DC 0 (the pins are AC-coupled by Cin)
 vrfp sp 0 dc 0 ac 0.5
 rsp sp rfp 50
 vrfn sn 0 dc 0 ac 0.5 180
 rsn sn rfn 50
 xtca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd 0 tca
-xsw t0 t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 b7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 swcore
+xsw t0 t1 t2 t3 t4 t5 t6 t7 bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 swcore
 * LO held in phase 0
 vlo0 lo0 0 {vdd}
 vlo1 lo1 0 0
@@ -38,15 +42,19 @@ vlo4 lo4 0 0
 vlo5 lo5 0 0
 vlo6 lo6 0 0
 vlo7 lo7 0 0
-* current-buffer inputs held at 0.3 V
-vb0 b0 0 0.3
-vb1 b1 0 0.3
-vb2 b2 0 0.3
-vb3 b3 0 0.3
-vb4 b4 0 0.3
-vb5 b5 0 0.3
-vb6 b6 0 0.3
-vb7 b7 0 0.3
+* the real current buffers, each input behind a 0 V sense source (current from the switch core into b_j)
+vb0 bs0 b0 0
+vb1 bs1 b1 0
+vb2 bs2 b2 0
+vb3 bs3 b3 0
+vb4 bs4 b4 0
+vb5 bs5 b5 0
+vb6 bs6 b6 0
+vb7 bs7 b7 0
+xp0 b0 b4 o0p o0n vbn vbp vbpc vbref vcmref vddb 0 cbpair
+xp1 b1 b5 o1p o1n vbn vbp vbpc vbref vcmref vddb 0 cbpair
+xp2 b2 b6 o2p o2n vbn vbp vbpc vbref vcmref vddb 0 cbpair
+xp3 b3 b7 o3p o3n vbn vbp vbpc vbref vcmref vddb 0 cbpair
 * t nodes held at their working DC (0.3 V, as through the switches) by 1 Gohm each, so that the C_t run
 * with every switch off has a defined operating point (1 Gohm is 1e-6 of the node's reactance there)
 rdc0 t0 vtd 1g

@@ -1,17 +1,19 @@
 * Loop: TCA self-bias of node 0 (12 units), broken at the gate end of R_f,0.
 * Node 0 is rebuilt here from the listed cell tca_array and the parts of netlist/tca.spice (its .params:
 * Cin, R_f and Cout of a 12-unit node), with its real loads: Cin_0 to rfp behind the 50 ohm source,
-* Cout_0 into the swcore with lo0 held on (t0 to b0, b nodes held at 0.3 V), the header mirror from
-* a 25 uA reference and the vt decoupling as in tca. The other seven nodes are biased the same way
+* Cout_0 into the swcore with lo0 held on (t0 to b0), the b nodes on the real buffer pairs (cbpair),
+* the header mirror fed from the real bias block (itca) and the vt decoupling as in tca. The other seven nodes are biased the same way
 * (tca_array shares vt) with their own R_f, Cin and Cout, so the rail carries the full 1.25 mA.
 * Break: between the gate g0 and the R_f,0 end (node y). Middlebrook double injection: a series
 * voltage vinj (g0 = y + vinj) and a shunt current iinj into g0, two .ac runs;
 *   Tv = -v(y)/v(g0) with vinj on,  Ti = i_y/i_x ratio with iinj on,  T = (Tv Ti - 1)/(Tv + Ti + 2),
 * T > 0 at low frequency for this negative-feedback loop. Writes loop.txt: freq re(T) freq im(T).
 .include netlist/tca.spice
+.include netlist/cbpair.spice
 
 vdd vdd 0 {vdd}
-iref itca 0 25u
+ven en 0 {vdd}
+xbias en itca vbn vbp vbpc vbref vcmref vdd 0 bias
 xhd itca itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 xhm vt itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 m=50
 xcvt vt 0 cap_cmim w=58u l=58u
@@ -57,14 +59,10 @@ vlo4 lo4 0 0
 vlo5 lo5 0 0
 vlo6 lo6 0 0
 vlo7 lo7 0 0
-vb0 b0 0 0.3
-vb1 b1 0 0.3
-vb2 b2 0 0.3
-vb3 b3 0 0.3
-vb4 b4 0 0.3
-vb5 b5 0 0.3
-vb6 b6 0 0.3
-vb7 b7 0 0.3
+xp0 b0 b4 o0p o0n vbn vbp vbpc vbref vcmref vdd 0 cbpair
+xp1 b1 b5 o1p o1n vbn vbp vbpc vbref vcmref vdd 0 cbpair
+xp2 b2 b6 o2p o2n vbn vbp vbpc vbref vcmref vdd 0 cbpair
+xp3 b3 b7 o3p o3n vbn vbp vbpc vbref vcmref vdd 0 cbpair
 
 .control
 set num_threads=1
