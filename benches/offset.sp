@@ -1,10 +1,17 @@
 lufhr8 offset bench: baseband differential output offset of one mismatch sample, LO running
 * The whole IP with the RF pins at rest (50 ohm per side to ground through the bench balun), the LO running
 * from a 1.598 GHz differential clock (40 ps edges, 50 ohm per side). Starts from a .op with lo_rst held
-* (only lo7 on), releases lo_rst at 2 ns; the outputs settle within 80 ns; the DC of each of the four
-* output pairs is averaged over 8 LO cycles (80 to 100.03 ns). benches/offset_post.py prints each pair's
-* offset and offset_mv, the worst magnitude of the four, after the guards of every whole-IP deck.
-* One run is one mismatch sample (the row's samples = 20 draws them). Cost: about 500 MOS over 100 ns.
+* (only lo7 on), releases lo_rst at 2 ns, waits tsettle = 70 ns (measured, below), and averages the DC of
+* each of the four output pairs over 2 LO cycles (70 to 75.01 ns). benches/offset_post.py prints each pair's
+* offset and offset_mv, the worst magnitude of the four, after the guards of every whole-IP deck, settledness
+* among them (each pair's means over the two cycles within 0.1 mV).
+* Settling, measured: `signoff sim signoff/lufhr8.toml offset --corner tt --samples 2 --seed 1` (schematic,
+* this deck with 80 ns of settling and 8 cycles): after the release the output common mode steps by ~1.5 mV
+* and the common-mode loop brings it back with a time constant of ~22 ns; through mismatch the differential
+* outputs carry the same tail (up to 2.4 mV at 17 ns in sample 10002, the Q pair). The 2-cycle mean from
+* 70 ns is within 0.10 mV of the 8-cycle mean from 80 ns on every pair of both samples (0.20 mV from 60 ns,
+* 0.36 mV from 50 ns); the cycle-to-cycle drift there is 0.02 mV, under the 0.1 mV guard.
+* One run is one mismatch sample (the row's samples = 20 draws them). Cost: about 430 MOS (the mixer's 433) over 75 ns.
 .include netlist/tca.spice
 .include netlist/cbpair.spice
 .include netlist/divider.spice
@@ -28,9 +35,10 @@ Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
 .control
 set wr_singlescale
 set wr_vecnames
-* settled by tsettle; the DC is averaged over the 8 LO cycles after it (offset_post.py reads window.txt)
-let tsettle = 80e-9
-let tstop = tsettle + 8 / 399.5e6 + 0.1e-9
+* settled by tsettle (measured: see the header); the DC is averaged over the 2 LO cycles after it
+* (offset_post.py reads window.txt)
+let tsettle = 70e-9
+let tstop = tsettle + 2 / 399.5e6 + 0.1e-9
 echo "$&tsettle $&tstop" > window.txt
 op
 let iq_op = -i(vdd)*1e3

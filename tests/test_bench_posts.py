@@ -156,3 +156,16 @@ def test_mixer_run_still_settling_trips_its_guard(tmp_path, monkeypatch):
     np.savetxt(tmp_path / "outs.txt", data, header="time", comments="")
     _, checks = mixer_post.figures(tmp_path)
     assert [name for name, _, ok in checks if not ok] == ["drift0_uv"]
+
+
+def test_mixer_post_refuses_garbled_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    mixer_folder(tmp_path, g_i=12.0, g_q=12.0, g3=0.05, g5=0.02)
+    write(tmp_path / "hbuf.txt", np.array([4e6, 8e6, 16e6]), np.ones(3), np.zeros(3), header="frequency")
+    with pytest.raises(ValueError):
+        mixer_post.figures(tmp_path)
+    mixer_folder(tmp_path, g_i=12.0, g_q=12.0, g3=0.05, g5=0.02)
+    data = np.loadtxt(tmp_path / "outs.txt", skiprows=1)
+    np.savetxt(tmp_path / "outs.txt", data[:, :4], header="time", comments="")   # the Q pair's n side missing
+    with pytest.raises(ValueError):
+        mixer_post.figures(tmp_path)
