@@ -158,3 +158,12 @@ def test_settledness_refuses_short_or_outside_windows():
         guards.settledness(TS, [if_tones(TS)], 30e-9, 300e-9, 1e-4)
     with pytest.raises(ValueError):
         guards.settledness(TS, [if_tones(TS)[:-5]], 30e-9, 280e-9, 1e-4)
+
+
+@pytest.mark.parametrize("drift_uv,ok", [(30.0, False), (15.0, True)])
+def test_mixer_limit_is_20_uv(drift_uv, ok):
+    # a slow ramp under the tones whose cycle means differ by drift_uv between the first and the last cycle
+    slope = drift_uv * 1e-6 / (MIX_STOP - MIX_START - T_LO)
+    wave = if_tones(TS) + slope * (TS - MIX_START)
+    found = guards.settledness(TS, [wave], MIX_START, MIX_STOP, guards.SETTLE_LIMIT_V["mixer"], IF_TONES)
+    assert found[0][2] is ok
