@@ -15,6 +15,10 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 .include netlist/hrmcore.spice
 .include netlist/lufhr8.spice
 
+.param arf = 4m        $ differential amplitude of each tone at the source (open circuit)
+.param tstart = 30n    $ window start: LO released at 2 ns, running from ~4 ns; baseband (4 ns) and CMFB settled by then
+.param tstop = 280n   $ 250 ns window: whole periods of 4, 8 and 12 MHz
+
 * Supply, enable, lo_rst release at 2 ns, the 1.598 GHz clock and the 200 fF output loads
 .include benches/stimulus.inc
 
