@@ -163,20 +163,12 @@ echo "$c1 $&c0" > ct.txt
 .endc
 """
 
-RING = """
-.param tclk = {{1/1.598e9}}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vrst rst_s 0 PWL(0 {{vdd}} 2n {{vdd}} 2.05n 0)
-Rrst rst_s lo_rst 1k
-Vckp ckp_s 0 PULSE(0 {{vdd}} 0 40p 40p {{tclk/2-40p}} {{tclk}})
-Vckn ckn_s 0 PULSE({{vdd}} 0 0 40p 40p {{tclk/2-40p}} {{tclk}})
-Rckp ckp_s clkp 50
-Rckn ckn_s clkn 50
+# the whole-IP stimulus (supply, enable, lo_rst release, clock, output loads) of the mixer and offset decks
+RING = f'.include "{ROOT / "benches" / "stimulus.inc"}"\n' + """
 Rs_p rfp 0 50
 Rs_n rfn 0 50
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
-{loads}* step of buffer 0's and buffer 4's local references, in opposite senses (bench currents)
+* step of buffer 0's and buffer 4's local references, in opposite senses (bench currents)
 Istep0 0 xdut.xcore.xp0.x1.vrefl PWL(0 0 60n 0 60.1n {step}u)
 Istep4 0 xdut.xcore.xp0.x2.vrefl PWL(0 0 60n 0 60.1n -{step}u)
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) v(xdut.xcore.b0) v(xdut.xcore.b4) v(xdut.lo0)
@@ -217,7 +209,7 @@ def frozen(folder, k, kelvin):
     z_t = scalar(folder / f"z{k}.txt")
     s_bb = scalar(folder / f"bb{k}.txt") ** 2
     s_cb = scalar(folder / f"cb{k}.txt") ** 2 / 2   # one buffer's share of the b0 - b4 noise
-    source = z_t ** 2 * 2 * 4 * K_B * kelvin * 50 * h_rf ** 2
+    source = nf.source_density(z_t, h_rf, kelvin)
     rf = noiseparts.groups(noiseparts.read_print(folder / f"devs_rf{k}.txt"), GROUPS)
     bb = noiseparts.groups(noiseparts.read_print(folder / f"devs_bb{k}.txt"), GROUPS)
     parts = {name: z_t ** 2 * rf[name] + bb[name] for name in rf}
@@ -290,7 +282,7 @@ def main():
     vb = float((folder / "vb0.txt").read_text())
     g29, beta29, v_eff, c_t1, c_t0, g12 = switch_block(folder, vb)
     fresh(folder, "ring.txt")
-    deck.run(folder, "ring", RING.format(step=STEP_UA, loads=LOADS), PARENTS)
+    deck.run(folder, "ring", RING.format(step=STEP_UA), PARENTS)
     gains, step = ring_gains(folder)
     slope = lo_slope(folder)
     s_cb = float(np.mean(cbs))
