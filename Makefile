@@ -18,7 +18,7 @@ deps:
 sim: deps extracted
 	signoff sim $(CONFIG) mixer --corner tt
 
-unit: deps
+unit: deps extracted
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whatever the first one's verdict; the target fails if either does

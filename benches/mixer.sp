@@ -16,8 +16,9 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 .include netlist/lufhr8.spice
 
 .param arf = 4m        $ differential amplitude of each tone at the source (open circuit)
-.param tstart = 30n    $ window start: LO released at 2 ns, running from ~4 ns; baseband (4 ns) and CMFB settled by then
-.param tstop = 280n   $ 250 ns window: whole periods of 4, 8 and 12 MHz
+.param tstart = 110n   $ window start: LO released at 2 ns; the outputs' start-up tail (Q: 6.6 mV at 20 ns, time constant
++                      $ ~17 ns) is within the 20 uV settledness guard from ~110 ns (doc/design-notes.md)
+.param tstop = 360n   $ 250 ns window: whole periods of 4, 8 and 12 MHz
 
 * Supply, enable, lo_rst release at 2 ns, the 1.598 GHz clock and the 200 fF output loads
 .include benches/stimulus.inc
@@ -41,6 +42,9 @@ Iac_n 0 xdut.xcore.b4 dc 0 ac -0.5u
 .save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn) i(vdd)
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 
+* step control: reltol 1e-3 and a 10 ps cap in place of the header's 1e-4 and a 5 ps cap (before/after
+* pairs at tt and ff_cold in doc/design-notes.md)
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -49,7 +53,7 @@ let iq_op = -i(vdd)*1e3
 echo "iq_op_ma = $&iq_op" > guard_op.txt
 ac lin 3 4e6 12e6
 wrdata hbuf.txt real(v(ip)-v(in)) imag(v(ip)-v(in))
-tran 5p 280n 0 5p
+tran 5p 360n 0 10p
 rusage all
 linearize
 wrdata pins.txt v(rfp) v(rfn)

@@ -22,7 +22,7 @@ from meas import guards, tones  # noqa: E402
 F_LO = 1.598e9 / 4
 F_RF = {"w": 403.5e6, "h3": 1206.5e6, "h5": 2009.5e6}
 F_IF = {"w": 4e6, "h3": 8e6, "h5": 12e6}
-START, STOP = 30e-9, 280e-9
+START, STOP = 110e-9, 360e-9   # the deck's tstart and tstop
 FAILING = {"gain_db": -99, "q_gain_db": -99, "gain_min_db": -99, "hr3_db": 0, "hr5_db": 0,
            "iq_phase_err_deg": 180, "power_mw": 999, "hbuf_8_over_4_db": -99, "hbuf_12_over_4_db": -99}
 

@@ -11,9 +11,9 @@ Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
   2. bb<k>.sp: the analog core (hrmcore) with the LO lines held in phase k: .noise of the I output at 1 MHz
      (the baseband noise: buffers, loads, CMFB, bias), the differential noise at b0 - b4 (half of it is one
      buffer's input noise S_v,CB), and the transimpedance Z_T from b0 - b4 to the I output (.ac).
-  3. ring.sp: the whole IP with the LO running (the switch ring that frozen switches can't show). At 60 ns a
+  3. ring.sp: the whole IP with the LO running (the switch ring that frozen switches can't show). At 10 ns a
      small current steps the local reference of buffer 0 up and of buffer 4 down (their vrefl nodes); the
-     DC of the four output pairs, averaged over 8 LO cycles before (40-60 ns) and after (100-120 ns), over
+     DC of the four output pairs, averaged over 2 LO cycles before (5-10 ns) and after (62.1-67.1 ns), over
      the step of v(b0) - v(b4), gives the gains from one buffer's input error to the four outputs.
   4. sw.sp and ct.sp, block runs for the switch terms of the white-noise paper (L. Lubich, "White noise in
      harmonic rejecting current commutating passive FET mixers", section 3): the switch core's on-conductance
@@ -42,14 +42,20 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import deck, edges, nf, noiseparts  # noqa: E402
+from meas import deck, edges, guards, nf, noiseparts  # noqa: E402
 from model import switchnoise  # noqa: E402
 
 F_IF = 1e6
 F_RF = 403.5e6
 F_LO = 1.598e9 / 4
 PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8"]
-K_B = 1.380649e-23
+# ring step: LO released at 2 ns, the step at 10 ns, the DC read over the 2 LO cycles before it and the 2 cycles
+# ending at 67.1 ns, behind the settledness guard (0.1 mV between the first and last cycle of that window). With
+# no mismatch the differential outputs are 0 before the step by symmetry; 37 ns after it the 45 pair still drifted
+# 100.5 uV (tt), so the step is read 57 ns after it.
+RING_STEP = 10e-9
+RING_STOP = 67.1e-9
+RING_CYCLES = 2
 STEP_UA = 10.0  # reference step current: 10 uA x ~100 ohm local reference resistor ~ 1 mV at each buffer
 THRESHOLD = 0.8  # LO switch threshold: b node (~0.3 V) + Vth
 SIN_29 = math.sin(3 * math.pi / 8)  # weight of the 29-unit nodes; the 'unity' switch of the paper is 29/sin(3pi/8)
@@ -169,13 +175,15 @@ Rs_p rfp 0 50
 Rs_n rfn 0 50
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
 * step of buffer 0's and buffer 4's local references, in opposite senses (bench currents)
-Istep0 0 xdut.xcore.xp0.x1.vrefl PWL(0 0 60n 0 60.1n {step}u)
-Istep4 0 xdut.xcore.xp0.x2.vrefl PWL(0 0 60n 0 60.1n -{step}u)
+Istep0 0 xdut.xcore.xp0.x1.vrefl PWL(0 0 {t_step}n 0 {t_edge}n {step}u)
+Istep4 0 xdut.xcore.xp0.x2.vrefl PWL(0 0 {t_step}n 0 {t_edge}n -{step}u)
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) v(xdut.xcore.b0) v(xdut.xcore.b4) v(xdut.lo0)
+* step control as in the mixer deck: reltol 1e-3 and a 10 ps cap (before/after pair in doc/design-notes.md)
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 120.1n 0 5p
+tran 5p {t_stop}n 0 10p
 linearize
 wrdata ring.txt v(ip)-v(in) v(o45p)-v(o45n) v(qp)-v(qn) v(o135p)-v(o135n) v(xdut.xcore.b0)-v(xdut.xcore.b4) v(xdut.lo0)
 .endc
@@ -248,23 +256,24 @@ def lo_slope(folder):
 
 
 def ring_gains(folder):
+    """Gains from buffer 0's (and 4's, opposite) input step to the four output pairs, the step of b0 - b4, and
+    the settledness guard of the five differential signals over the 'after' window."""
     data = np.loadtxt(folder / "ring.txt", skiprows=1, ndmin=2)
     if data.shape[1] != 7:
         raise ValueError("ring.txt needs time and six columns")
     t = data[:, 0]
-    cycles = 8 / F_LO
+    span = RING_CYCLES / F_LO
+    before = (RING_STEP - span, RING_STEP)
+    after = (RING_STOP - span, RING_STOP)
 
-    def mean(lo, column):
-        keep = (t >= lo) & (t <= lo + cycles)
-        if keep.sum() < 16:
-            raise ValueError("the ring record does not cover its averaging windows")
-        return float(np.trapezoid(data[keep, column], t[keep]) / (t[keep][-1] - t[keep][0]))
+    def mean(window, column):
+        return guards.cycle_mean(t, data[:, column], *window)
 
-    before, after = 60e-9 - cycles, 120e-9 - cycles
     step = mean(after, 5) - mean(before, 5)
     if abs(step) < 0.2e-3:
         raise ValueError(f"the reference step moved b0 - b4 by only {step * 1e3:.3g} mV")
-    return [(mean(after, c) - mean(before, c)) / step for c in range(1, 5)], step
+    settled = guards.settledness(t, [data[:, c] for c in range(1, 6)], *after, guards.SETTLE_LIMIT_V["ring"])
+    return [(mean(after, c) - mean(before, c)) / step for c in range(1, 5)], step, settled
 
 
 def main():
@@ -282,8 +291,9 @@ def main():
     vb = float((folder / "vb0.txt").read_text())
     g29, beta29, v_eff, c_t1, c_t0, g12 = switch_block(folder, vb)
     fresh(folder, "ring.txt")
-    deck.run(folder, "ring", RING.format(step=STEP_UA), PARENTS)
-    gains, step = ring_gains(folder)
+    deck.run(folder, "ring", RING.format(step=STEP_UA, t_step=RING_STEP * 1e9, t_edge=RING_STEP * 1e9 + 0.1,
+                                         t_stop=RING_STOP * 1e9), PARENTS)
+    gains, step, settled = ring_gains(folder)
     slope = lo_slope(folder)
     s_cb = float(np.mean(cbs))
     z2 = float(np.mean(np.square(zs)))
@@ -295,32 +305,26 @@ def main():
     f_total = sum(parts.values())
     mean_groups = {name: float(np.mean([g[name] for g in groups])) for name in groups[0]}
     reference = parts["added"] / float(np.mean(np.array(totals) - np.array(sources)))  # factor per V^2/Hz
-    print(f"nf_frozen_db = {nf.frozen_nf_db(totals, sources, kelvin=kelvin):.4f}")
-    print(f"vn_cb_nv = {math.sqrt(s_cb) * 1e9:.4g}")
-    print(f"baseband_share_pct = {100 * float(np.mean(bbs)) / float(np.mean(totals)):.4g}")
-    for name, gain in zip(("i", "45", "q", "135"), gains):
-        print(f"ring_gain_{name} = {gain:.4g}")
-    print(f"ring_step_mv = {step * 1e3:.4g}")
-    print(f"sw_g29_ms = {g29 * 1e3:.4g}")
-    print(f"sw_g_ratio_err_pct = {100 * (g29 / g12 * 12 / 29 - 1):.4g}")
-    print(f"sw_veff_v = {v_eff:.4g}")
-    print(f"sw_ct1_ff = {c_t1 * 1e15:.4g}")
-    print(f"sw_ct0_ff = {c_t0 * 1e15:.4g}")
-    print(f"sw_f0_ghz = {f0 / 1e9:.4g}")
-    print(f"lo_slope_v_per_ns = {slope * 1e-9:.4g}")
+    fig = {"nf_frozen_db": nf.frozen_nf_db(totals, sources, kelvin=kelvin),
+           "vn_cb_nv": math.sqrt(s_cb) * 1e9,
+           "baseband_share_pct": 100 * float(np.mean(bbs)) / float(np.mean(totals))}
+    fig.update({f"ring_gain_{name}": gain for name, gain in zip(("i", "45", "q", "135"), gains)})
+    fig.update({"ring_step_mv": step * 1e3, "sw_g29_ms": g29 * 1e3, "sw_g_ratio_err_pct": 100 * (g29 / g12 * 12 / 29 - 1),
+                "sw_veff_v": v_eff, "sw_ct1_ff": c_t1 * 1e15, "sw_ct0_ff": c_t0 * 1e15, "sw_f0_ghz": f0 / 1e9,
+                "lo_slope_v_per_ns": slope * 1e-9})
     # each part of the noise factor, in % of F (referred to 290 K); the frozen groups split the 'added' part
-    print(f"share_source_pct = {100 * parts['source'] / f_total:.4g}")
-    for name, value in mean_groups.items():
-        if name != "source":
-            print(f"share_{name}_pct = {100 * value * reference / f_total:.4g}")
-    for name in extras:
-        print(f"share_{name}_pct = {100 * parts[name] / f_total:.4g}")
-    print(f"ring_term_db = {10 * math.log10(f_total / (f_total - parts['ring'])):.4f}")
-    print(f"switch_terms_db = {10 * math.log10(f_total / (f_total - parts['switch_direct'] - parts['switch_indirect'])):.4f}")
-    print(f"nf_without_ring_db = {10 * math.log10(f_total - parts['ring']):.4f}")
+    fig["share_source_pct"] = 100 * parts["source"] / f_total
+    fig.update({f"share_{name}_pct": 100 * value * reference / f_total
+                for name, value in mean_groups.items() if name != "source"})
+    fig.update({f"share_{name}_pct": 100 * parts[name] / f_total for name in extras})
+    fig["ring_term_db"] = 10 * math.log10(f_total / (f_total - parts["ring"]))
+    fig["switch_terms_db"] = 10 * math.log10(f_total / (f_total - parts["switch_direct"] - parts["switch_indirect"]))
+    fig["nf_without_ring_db"] = 10 * math.log10(f_total - parts["ring"])
+    fig["nf_db"] = 10 * math.log10(f_total)
     print("note: an estimate referred to 290 K: frozen-switch .noise with the folding factor, the ring's gains "
           "measured with the LO running, and the switch terms of the white-noise paper (eq. 9, 14)")
-    print(f"nf_db = {10 * math.log10(f_total):.4f}")
+    # a ring step that has not settled prints failing figures (99) in place of every figure
+    guards.report(settled, fig, {name: 99.0 for name in fig})
 
 
 if __name__ == "__main__":

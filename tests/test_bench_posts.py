@@ -36,7 +36,7 @@ def write(path, t, *columns, header="time"):
 
 
 def mixer_folder(folder, g_i, g_q, g3, g5, h=(1.0, 1.1, 1.25), amp=4e-3):
-    t = np.arange(0, 281e-9, 2e-12)
+    t = np.arange(0, mixer_post.STOP + 1e-9, 2e-12)
     pin = amp * (np.cos(2 * np.pi * 403.5e6 * t) + np.cos(2 * np.pi * 1206.5e6 * t + 0.7) + np.cos(2 * np.pi * 2009.5e6 * t - 1.1))
     write(folder / "pins.txt", t, pin / 2, -pin / 2)
     out_i = amp * (g_i * np.cos(2 * np.pi * 4e6 * t + 0.3) + g3 * np.cos(2 * np.pi * 8e6 * t) + g5 * np.cos(2 * np.pi * 12e6 * t))
@@ -45,7 +45,7 @@ def mixer_folder(folder, g_i, g_q, g3, g5, h=(1.0, 1.1, 1.25), amp=4e-3):
     write(folder / "los.txt", t, *lo_waves(t))
     write(folder / "supply.txt", t, np.full_like(t, 3.3e-3))
     write(folder / "hbuf.txt", np.array([4e6, 8e6, 12e6]), np.array(h), np.zeros(3), header="frequency")
-    (folder / "guard_op.txt").write_text("iq_op_ma = 1.9\n")
+    (folder / "guard_op.txt").write_text("iq_op_ma = 2.6\n")
 
 
 def test_mixer_post_known_answer(tmp_path, monkeypatch):
@@ -150,7 +150,7 @@ def test_mixer_run_still_settling_trips_its_guard(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     mixer_folder(tmp_path, g_i=12.0, g_q=11.0, g3=0.06, g5=0.03)
     data = np.loadtxt(tmp_path / "outs.txt", skiprows=1)
-    tail = 1e-3 * np.exp(-(data[:, 0] - 30e-9) / 10e-9)
+    tail = 1e-3 * np.exp(-(data[:, 0] - mixer_post.START) / 10e-9)
     data[:, 1] += tail / 2
     data[:, 2] -= tail / 2
     np.savetxt(tmp_path / "outs.txt", data, header="time", comments="")

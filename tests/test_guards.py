@@ -34,27 +34,27 @@ def tripped(found):
 
 
 def test_healthy_ip_passes_every_guard():
-    assert tripped(guards.check(1.9, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == []
+    assert tripped(guards.check(2.6, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == []
 
 
 def test_dead_bias_trips():
     assert tripped(guards.check(0.02, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == ["iq_op_ma"]
-    assert tripped(guards.check(2.9, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == ["iq_op_ma"]
+    assert tripped(guards.check(3.4, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9)) == ["iq_op_ma"]
 
 
 def test_stopped_lo_trips():
-    found = tripped(guards.check(1.9, T, GOOD_OUTS, lo_waves(T, stopped=True), 10e-9, 35e-9))
+    found = tripped(guards.check(2.6, T, GOOD_OUTS, lo_waves(T, stopped=True), 10e-9, 35e-9))
     assert "lo_order_errors" in found
 
 
 def test_swapped_phases_trip():
     order = [0, 1, 2, 4, 3, 5, 6, 7]
-    assert "lo_order_errors" in tripped(guards.check(1.9, T, GOOD_OUTS, lo_waves(T, order), 10e-9, 35e-9))
+    assert "lo_order_errors" in tripped(guards.check(2.6, T, GOOD_OUTS, lo_waves(T, order), 10e-9, 35e-9))
 
 
 def test_output_common_mode_out_of_window_trips():
     low = [(np.full_like(T, 0.05), np.full_like(T, 0.05))] + GOOD_OUTS[1:]
-    assert tripped(guards.check(1.9, T, low, lo_waves(T), 10e-9, 35e-9)) == ["vcm0_v"]
+    assert tripped(guards.check(2.6, T, low, lo_waves(T), 10e-9, 35e-9)) == ["vcm0_v"]
 
 
 def test_tripped_guard_replaces_figures(capsys):
@@ -80,6 +80,10 @@ def test_offset_deck_with_the_bias_forced_off_prints_failing_figures(tmp_path):
         if not name.startswith("build/") and (ROOT / name).is_file():
             (copy / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(ROOT / name, copy / name)
+    # the drawn array's merged extraction, which the configuration simulates (`make extracted`)
+    for built in ("build/gds", "build/extracted"):
+        assert (ROOT / built).is_dir(), f"{built} is missing: run make extracted"
+        shutil.copytree(ROOT / built, copy / built)
     deck = (copy / "benches/offset.sp").read_text()
     stimulus = (copy / "benches/stimulus.inc").read_text()
     assert "Ven en 0 {vdd}" in stimulus and "let tsettle = 70e-9" in deck
@@ -94,12 +98,12 @@ def test_offset_deck_with_the_bias_forced_off_prints_failing_figures(tmp_path):
 
 
 def test_hand_current_follows_the_rsil_corner():
-    assert guards.hand_iq_ma("typ") == pytest.approx(2.14)
-    assert guards.hand_iq_ma("bcs") == pytest.approx(2.14 * (7.0 / 6.02) ** 2)
+    assert guards.hand_iq_ma("typ") == pytest.approx(2.63)
+    assert guards.hand_iq_ma("bcs") == pytest.approx(2.63 * (7.0 / 6.02) ** 2)
     assert guards.hand_iq_ma("wcs") < guards.hand_iq_ma("typ") < guards.hand_iq_ma("bcs")
-    # 3.0 mA is a healthy core at least rsil, an overdriven one at typical
-    assert tripped(guards.check(3.0, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "bcs")) == []
-    assert tripped(guards.check(3.0, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "typ")) == ["iq_op_ma"]
+    # 3.6 mA is a healthy core at least rsil, an overdriven one at typical
+    assert tripped(guards.check(3.6, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "bcs")) == []
+    assert tripped(guards.check(3.6, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "typ")) == ["iq_op_ma"]
     with pytest.raises(ValueError):
         guards.hand_iq_ma("nominal")
 
