@@ -96,6 +96,70 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
 - **Slow clock edges** (clkbuf 2/4 um: 64 ps edges, 44 ps delay). Fix: 4/8 um.
 - **Open: 308 MOS against the 170 planned**, and 51 ps switch-gate edges at ss_cold against 40 ps.
 
+## The drawn array (tca_array; layout/tca_array.py, signoff/tca_array.toml)
+
+Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr8.toml tca --corner tt`
+(extracted: Magic's capacitance extraction of the drawn array) unless a note says otherwise.
+
+- **Both sides' tracks side by side.** The first placement put all eight nodes in every band, so the rfp and
+  rfn nodes' tracks ran next to each other: ratio error 23.6%, HR3 27 dB (array bench, tt, mismatch off).
+  Fix: one side per band.
+- **Full-length tracks on every node** (design law 10): with the sides apart the ratio error was still 3.9% /
+  5.6% (403.5 / 1206.5 MHz). Fix: trunks in a channel at the centre and 12-unit tracks 12/29 as long (partly
+  dummy wiring).
+- **Node 0's gate and drain tracks coupled across the rail.** Trimming the 12-unit tracks on the tca bench took
+  ratio_err_pct from 1.96% to 1.71% and 1.56%; putting the 29-unit tracks next to the rail took it to 0.73%
+  (0.73% extracted against 1.08% on the schematic, ideal b sources).
+- **LVS kept a dummy PMOS whose gate was on vss.** Fix: dummy gates split, NMOS gates to vss, PMOS gates to vt.
+- **First DRC pass:** pSD 0.27 um from the NMOS gate (0.30 needed; NMOS moved up 0.05 um), minimum Metal2 and
+  Metal3 areas, via end caps, one via off grid. Fixed in the script.
+- **The array bench took ~100 s a sample**: twelve .ac runs, each solving an operating point over ~2,700 devices
+  with gmin stepping. Fix: one .ac sweep (`ac lin 3`: `ac lin 2` gave one point), the C_o/gm probe moved to the
+  merge bench.
+- **The merged extraction with the schematic's form (w = 4 um, ng = 2, m = n_i) put node gm 3.2% off** the
+  unit-by-unit netlist. Fix: one kit device per finger size with m = the node's finger count: 0.031%.
+- **Open: C_o of a merged node is 7-13 fF above the unit-by-unit one** (merge bench, row merge_co, 0.1 fF).
+  Three attempts: w = 4 um, ng = 2, m = n_i (29 fF off); one device per finger size with m = finger count
+  (9.0 fF off at tt, kept); devices split by the terminal Magic put the node on (8.65 fF). The same devices
+  written out as separate m = 1 instances differ by 0 fF and 1.7e-5% in gm: the kit's PSP device under m
+  shows 2.7-3.9% more drain capacitance than as many separate instances. The schematic uses m as well.
+- **Open: C_o/gm of a unit 37.7 ps at tt** (33.0-42.7 ps over the corners; design law 4: 35 ps), row co_over_gm.
+
+## Benches and measurement (this round)
+
+- **The mixer window started before the outputs had settled.** With the settledness guard (first and last LO
+  cycle of the window, fitted tones subtracted, 20 uV), the tt run read 957 uV (I) and 2,490 uV (Q) of drift
+  from 30 ns (first circuit's buffers). With the buffers of this round the Q output's start-up tail is 6.6 mV
+  at 20 ns with a time constant of ~17 ns: 0.385 mV at 50 ns, 0.084 mV at 80 ns, under 0.01 mV from 110 ns (I
+  settles first) (cycle means of `signoff sim signoff/lufhr8.toml mixer --corner tt`, schematic array). Fix:
+  the window runs 110-360 ns (250 ns, whole periods of 4, 8 and 12 MHz). Cost: 80 ns more per mixer run.
+- **The offset deck's 80 ns settle had never been measured.** The output common mode steps ~1.5 mV at the LO's
+  release and the common-mode loop brings it back with tau ~22 ns; through mismatch the differential outputs
+  carry the same tail (2.4 mV at 17 ns, sample 10002, Q). Fix: 70 ns, measured (the 2-cycle mean from 70 ns is
+  within 0.10 mV of the 8-cycle mean from 80 ns; 0.20 mV from 60 ns), DC over 2 LO cycles, behind the 0.1 mV
+  settledness guard: sample 10001 7.572 -> 7.540 mV, 10002 8.924 -> 8.887 mV (first circuit's buffers).
+- **The ring step had not settled where it was read.** 40 ns after the step the 45 pair still drifted 0.2-0.3 mV
+  from cycle to cycle (first circuit, 120 ns deck); 37 ns after it, 100.5 uV (this round's buffers, tt). Fix: the
+  step at 10 ns (with no mismatch the differential outputs are 0 before it by symmetry), read over 2 LO cycles
+  ending 57 ns after it, behind the 0.1 mV settledness guard.
+- **A time step cap alone saves nothing.** The 5 ps cap is nearly the step that reltol = 1e-4 chooses: 60 ns of
+  the tt mixer deck took 13,855 timepoints with the cap and the same 13,855 without it, and 11,030 (more
+  rejected, more CPU) with a 25 ps cap (ngspice on the deck of `signoff sim ... mixer --corner tt`, schematic).
+  reltol = 1e-3 with a 25 ps cap took half the CPU but moved HR5 by -0.34 dB at tt and +2.0 dB at ff_cold, over
+  the 0.1 dB allowed. Kept: reltol = 1e-3 with a 10 ps cap in the mixer, offset and ring decks, 0.59x the CPU at
+  tt; before/after pairs below.
+- **Ideal b sources hid the buffers' RF input impedance.** With the real buffer pairs and bias on the b nodes
+  (tca bench, hr_mismatch, TCA self-bias loop) the 12:29 ratio error is 2.5% at tt, 2.2% ss_hot, 1.9% ss_cold,
+  3.7% ff_cold (extracted array), over the 1.5% row: every buffer input has the same impedance at 403.5 MHz,
+  while the 29-unit nodes drive from an output impedance 2.4 times lower, so they lose more of their current
+  (node gm phase 9.4 deg on 12-unit nodes against 10.6 deg on 29-unit nodes at tt). Open (tca_ratio in
+  signoff/pending); a lower b-node impedance at RF (larger Cb, retuned boost loop) is the fix to try.
+- **Small-density tests passed for any value**: pytest.approx's default absolute tolerance (1e-12) is larger than
+  a noise density (1.6e-14 V^2/Hz matched 1.6e-17). Fix: abs=0 in those tests.
+- **The loop margin could be read from the wrong crossing or sign** (review finding B7): the margin is now taken
+  from the phase at the lowest frequency, a loop with Re T <= 0 there prints 0, and the least margin over every
+  unity crossing is kept.
+
 ## Integration (hrmcore, lufhr8, benches)
 
 - **The planted start-up fault first removed the device that the bench probes**, which would make the
