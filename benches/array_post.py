@@ -57,21 +57,6 @@ def hr3_db(gm1, gm3):
     return math.inf if third == 0 else 20 * math.log10(wanted / third)
 
 
-def ratio_error_pct(gm):
-    """Worst |(g_29 / g_12)(12/29) - 1| over the 16 pairs, in %."""
-    return max(abs(gm[j] / gm[i] * 12 / 29 - 1) * 100 for i in TWELVE for j in TWENTYNINE)
-
-
-def hr3_db(gm1, gm3):
-    """HR3 of the I output with ideal edges: the wanted tone with the 403.5 MHz gains, the third with 1206.5 MHz."""
-    rise, fall = hrm.ideal_edges(T_LO)
-    wanted = abs(hrm.conversion(hrm.signed(gm1), rise, fall, T_LO, 1))
-    third = abs(hrm.conversion(hrm.signed(gm3), rise, fall, T_LO, 3))
-    if wanted == 0:
-        raise ValueError("the wanted tone does not convert")
-    return math.inf if third == 0 else 20 * math.log10(wanted / third)
-
-
 def figures(folder):
     folder = Path(folder)
     gm1, gm3, _ = -read_rows(folder / "gm.txt", 8, (F1, F3, F5))  # current into the buffer is -gm v
