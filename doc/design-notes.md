@@ -148,6 +148,22 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   reltol = 1e-3 with a 25 ps cap took half the CPU but moved HR5 by -0.34 dB at tt and +2.0 dB at ff_cold, over
   the 0.1 dB allowed. Kept: reltol = 1e-3 with a 10 ps cap in the mixer, offset and ring decks, 0.59x the CPU at
   tt; before/after pairs below.
+- **Before/after pairs of the step control and windows** (schematic array except where named):
+  - mixer, 5 ps cap and reltol 1e-4 -> reltol 1e-3 with a 10 ps cap, window 30-280 ns (`signoff sim
+    signoff/lufhr8.toml mixer --corner C`): tt gain 22.567 -> 22.563 dB (Q 22.521 -> 22.518), HR3 41.156 ->
+    41.115 dB, HR5 48.304 -> 48.234 dB, power 4.7076 -> 4.7096 mW, 1,378 -> 810 CPU-s; ff_cold gain 22.668 ->
+    22.664 dB, HR3 41.589 -> 41.539 dB, HR5 58.068 -> 57.934 dB (-0.134 dB: over the 0.1 dB allowed, listed in
+    signoff/pending), power 6.8214 -> 6.8268 mW, 1,772 -> 766 CPU-s. reltol 3e-4 with a 25 ps cap held every
+    figure at tt (HR5 -0.03 dB) for 1,080 CPU-s; not run at ff_cold.
+  - mixer window 30-280 ns -> 110-360 ns: no pair; the 30 ns window trips the settledness guard (above).
+  - ring step, 60 ns step read over 8 cycles to 120 ns at a 5 ps cap -> 10 ns step read over 2 cycles to
+    67.1 ns with reltol 1e-3 and a 10 ps cap (noise bench, extracted array): tt nf 13.563 -> 13.568 dB, ring
+    term 2.434 -> 2.431 dB, 760 -> 317 CPU-s; ff_cold nf 11.662 -> 11.678 dB, ring 1.848 -> 1.850 dB,
+    842 -> 288 CPU-s.
+  - offset, 5 ps cap -> reltol 1e-3 with a 10 ps cap, 70 ns settle (`signoff sim signoff/lufhr8.toml offset
+    --corner tt --samples 2 --seed 1`, extracted array): offset_mv 5.1926 -> 5.1975 mV (sample 10001), every
+    pair within 0.005 mV, 433 -> 239 CPU-s a sample. Settle 70 -> 45 ns read on the same runs: 5.198 -> 5.155
+    and 3.397 -> 3.344 mV, every pair within 0.126 mV. Not run at ff_cold (the offset row runs at tt).
 - **Ideal b sources hid the buffers' RF input impedance.** With the real buffer pairs and bias on the b nodes
   (tca bench, hr_mismatch, TCA self-bias loop) the 12:29 ratio error is 2.5% at tt, 2.2% ss_hot, 1.9% ss_cold,
   3.7% ff_cold (extracted array), over the 1.5% row: every buffer input has the same impedance at 403.5 MHz,
