@@ -176,6 +176,18 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   from the phase at the lowest frequency, a loop with Re T <= 0 there prints 0, and the least margin over every
   unity crossing is kept.
 
+## Crossings (doc/crossings.md, `make crossings`, schematic)
+
+- **ff, 1.08 V, 85 C, rsil and cap_cmim wcs: the buffers' boost loop runs short.** Input resistance 290 ohm
+  (200 in the corners' row) and the buffer pair's -3 dB point 23.7 MHz (31-53 MHz); the loops still have
+  56-67 deg of margin. Open (signoff/pending, crossing_ff_hot_wcs).
+- **The same crossing: the start-up bench prints 4 us** with the bias working: the delivered current 23.9 uA is
+  33% over the hand value 18.0 uA, whose corner scaling (1/(mu R_B^2) with temperature and rsil) has no process
+  term. Open (same pending row).
+- ss, 1.08 V, -20 C, rsil and cap_cmim bcs: every block bench within the corners' rows, but the rows missed at the
+  corners too (tca_ratio 2.7%, sum(C_t), buffer noise); the whole mixer reads gain 19.08 dB, HR3 42.5 dB, HR5 51.7 dB, 4.25 mW (schematic array). sf and
+  fs at 1.08 V, -20 C: the same; the buffers' saturation margin is 50.06 mV at sf (row 50 mV).
+
 ## Integration (hrmcore, lufhr8, benches)
 
 - **The planted start-up fault first removed the device that the bench probes**, which would make the
