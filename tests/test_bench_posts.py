@@ -1,22 +1,14 @@
 """The mixer and offset post scripts on run folders with known answers (synthetic files in tmp_path)."""
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.bench_module import load
+
 F_LO = 1.598e9 / 4
 T_LO = 1 / F_LO
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 mixer_post = load("mixer_post")

@@ -1,18 +1,17 @@
 """The hr_mismatch bench's combination (benches/hr_mismatch.py): each harmonic through the model with the node gm
 at its own tone (review finding B8), the buffer each node feeds in LO phase 0, and its run files."""
 
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import hrm
+from tests.bench_module import load
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("hr_mismatch", ROOT / "benches" / "hr_mismatch.py")
-hr_mismatch = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(hr_mismatch)
-from model import hrm  # noqa: E402
+hr_mismatch = load("hr_mismatch")
 
 T_LO = hr_mismatch.T_LO
 W = np.array(hrm.WEIGHTS, dtype=float)

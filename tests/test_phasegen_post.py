@@ -1,17 +1,13 @@
 """The phasegen post script (benches/phasegen_post.py) on synthetic run folders (tests/cases/phasegen_runs.py):
 known answers, the worst over the releases in both orders, missing and garbled runs."""
 
-import importlib.util
-from pathlib import Path
 
 import pytest
 
+from tests.bench_module import load
 from tests.cases import phasegen_runs as runs
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("phasegen_post", ROOT / "benches" / "phasegen_post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
+post = load("phasegen_post")
 
 
 def test_clean_runs_known_answer(tmp_path):
