@@ -11,7 +11,6 @@ Prints:
 The array's own C_o and C_o/gm (mismatch off) are printed by benches/merge.py.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -50,11 +49,7 @@ def ratio_error_pct(gm):
 def hr3_db(gm1, gm3):
     """HR3 of the I output with ideal edges: the wanted tone with the 403.5 MHz gains, the third with 1206.5 MHz."""
     rise, fall = hrm.ideal_edges(T_LO)
-    wanted = abs(hrm.conversion(hrm.signed(gm1), rise, fall, T_LO, 1))
-    third = abs(hrm.conversion(hrm.signed(gm3), rise, fall, T_LO, 3))
-    if wanted == 0:
-        raise ValueError("the wanted tone does not convert")
-    return math.inf if third == 0 else 20 * math.log10(wanted / third)
+    return hrm.hr_db(hrm.signed(gm1), rise, fall, T_LO, 3, harmonic_gains=hrm.signed(gm3))
 
 
 def figures(folder):

@@ -14,7 +14,6 @@ Then each harmonic through the model's conversion with its own node gm: HR_h = |
 |c_h(gm at its own tone)| (review finding B8). Prints hr3_db, hr5_db and what they rest on.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -111,11 +110,7 @@ def lo_edges(folder):
 def hr_own_gains(gms, rise, fall, harmonic):
     """HR of the harmonic (dB, I output): the wanted conversion with the node gm at 403.5 MHz over the harmonic's
     conversion with the node gm at that harmonic's own tone (review finding B8). gms: {harmonic: 8 node gm}."""
-    wanted = abs(hrm.conversion(hrm.signed(gms[1]), rise, fall, T_LO, 1))
-    unwanted = abs(hrm.conversion(hrm.signed(gms[harmonic]), rise, fall, T_LO, harmonic))
-    if wanted == 0:
-        raise ValueError("the wanted tone does not convert at all")
-    return math.inf if unwanted == 0 else 20 * math.log10(wanted / unwanted)
+    return hrm.hr_db(hrm.signed(gms[1]), rise, fall, T_LO, harmonic, harmonic_gains=hrm.signed(gms[harmonic]))
 
 
 def figures(folder):

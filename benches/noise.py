@@ -225,8 +225,9 @@ def frozen(folder, k, kelvin):
 
 
 def switch_block(folder, vb):
-    """(g_29, beta_29, v_eff, C_t1, C_t0): the 29-unit switch's on-conductance at a gate of vdd, its beta
-    from the step to vdd - 50 mV, V_eff = g / beta, and the capacitance of t1 (29 units) and t0 (12 units)."""
+    """(g_29, beta_29, v_eff, C_t1, C_t0, g_12): the 29-unit switch's on-conductance at a gate of vdd, its beta
+    from the step to vdd - 50 mV, V_eff = g / beta, the capacitance of t1 (29 units) and t0 (12 units), and the
+    12-unit switch's on-conductance."""
     fresh(folder, "sw.txt", "ct.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck.run(folder, "sw", SW.format(vb=vb, vlo=vdd - 0.05, vhi=vdd), PARENTS)

@@ -107,10 +107,12 @@ def conversion(gains, rise, fall, period, harmonic, pair=(0, 4)):
     return np.sum(g * np.conj(s[:, p] - s[:, n]))
 
 
-def hr_db(gains, rise, fall, period, harmonic, pair=(0, 4)):
-    """Harmonic rejection of the given harmonic, in dB, at the output pair (I: b0 - b4)."""
+def hr_db(gains, rise, fall, period, harmonic, pair=(0, 4), harmonic_gains=None):
+    """Harmonic rejection of the given harmonic, in dB, at the output pair (I: b0 - b4). The wanted tone converts
+    through gains; the harmonic's tone through harmonic_gains, the node gains at its own frequency, where given
+    (else through gains)."""
     wanted = abs(conversion(gains, rise, fall, period, 1, pair))
-    unwanted = abs(conversion(gains, rise, fall, period, harmonic, pair))
+    unwanted = abs(conversion(gains if harmonic_gains is None else harmonic_gains, rise, fall, period, harmonic, pair))
     if wanted == 0:
         raise ValueError("the wanted tone does not convert at all")
     return math.inf if unwanted == 0 else 20 * math.log10(wanted / unwanted)

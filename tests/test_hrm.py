@@ -59,6 +59,16 @@ def test_one_percent_ratio_error_gives_about_52_db():
     assert hrm.hr_db(g, rise, fall, T, 3) == pytest.approx(51.9, abs=0.3)
 
 
+def test_harmonic_converts_through_its_own_gains():
+    rise, fall = hrm.ideal_edges(T)
+    ideal, off = hrm.ideal_gains(scaled(1.0)), hrm.ideal_gains(scaled(1.01))   # exact sine weights, and 1 % off
+    # the harmonic's own gains set the rejection; the wanted tone's only scale it
+    assert hrm.hr_db(ideal, rise, fall, T, 3, harmonic_gains=off) == pytest.approx(
+        hrm.hr_db(off, rise, fall, T, 3), abs=0.1)
+    assert hrm.hr_db(off, rise, fall, T, 3, harmonic_gains=off) == hrm.hr_db(off, rise, fall, T, 3)
+    assert hrm.hr_db(off, rise, fall, T, 3, harmonic_gains=ideal) > 65
+
+
 def test_symmetric_overlap_moves_gain_not_hr():
     plain, wide = hrm.ideal_edges(T), hrm.ideal_edges(T, overlap=30e-12)
     g = hrm.ideal_gains()
