@@ -28,7 +28,8 @@ from model import hrm  # noqa: E402
 F_CLK = 1.598e9
 T_LO = 4 / F_CLK
 THRESHOLD = 0.8
-SETTLE = 6e-9                  # lo_rst released at 1 ns; dividers and drivers settled by 6 ns
+SETTLE = 4e-9   # lo_rst released at 1 ns; lo0 first rises at 2.8-2.9 ns and the next cycle (from 5.3-5.4 ns) has
+                # the 16 edges of the one after it within 0.001 ps (tt, ss_cold, ff_cold, 2 samples each; doc/design-notes.md)
 TSTOP = SETTLE + 2 * T_LO + 0.2e-9   # the cycle from the first lo0 rise after SETTLE, with lo7's fall in it
 PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen"]
 

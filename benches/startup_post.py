@@ -8,8 +8,8 @@ switched the IP off: while en is low (the last fifth of the 1 us low time) both 
 their final values, and inside the 50 ns pulse both fall below half of their final values.
 
 Failing figures: settle_us = 4 when any event does not settle, when an enable event shows no switching
-off, when a final itca is more than 25 % off the hand value (25 uA at typical, scaled as the constant-gm
-core moves, 1/(mu R_B^2): meas/guards.py core_scale at the corner's rsil and temperature), or when the
+off, when a final itca is more than 25 % off the hand value (meas/guards.py core_current: the core's 28.7 uA
+at typical, scaled with the corner's rsil as 1/R_B^2 and with its supply), or when the
 start-up leg still carries more than 0.1 % of that core current at the end of an event window.
 """
 import os
@@ -22,7 +22,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import guards  # noqa: E402
 from meas.settle import settle_time  # noqa: E402
 
-I_TYP = 25e-6
 FAIL_US = 4.0
 # (name, measurement start, window end, en low interval or None) in seconds
 EVENTS = [("ramp", 0.0, 4.0e-6, None),
@@ -117,7 +116,7 @@ def evaluate(t, iit, ipairs, isu, i_hand):
 
 def main():
     d = Path(os.environ.get("SIGNOFF_DIR", "."))
-    i_hand = I_TYP * guards.core_scale(os.environ.get("SIGNOFF_RES", "typ"))
+    i_hand = guards.core_current(os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         data = load(d / "startup.txt")
         figure, failed, lines = evaluate(*data, i_hand)

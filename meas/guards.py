@@ -49,6 +49,25 @@ def core_scale(res="typ", temp=None):
     return (kelvin / 300.15) ** MU_TEMP_EXP / rsil_scale(res, temp) ** 2
 
 
+# The constant-gm core's own current (its copy into itca), from the bias block's .op with the TCA header as the
+# itca load (ngspice on netlist/bias.spice at each kit corner): 28.7 uA at tt, typical rsil, 27 C, 1.2 V (the
+# square-law 25 uA leaves out M2's body effect). At typical rsil it moves under 2 % from -20 to 85 C (mobility's
+# fall and R_B's rise cancel) and within +-4 % over tt, ff, ss, sf and fs; it goes as 1/R_B^2 with the rsil corner
+# and rises ~6.6 % per 0.12 V of supply (the uncascoded mirror's output resistance).
+CORE_TT_A = 28.7e-6
+CORE_PER_VOLT = 0.55        # relative rise of the core current per volt of supply
+
+
+def core_current(res="typ", vdd=1.2):
+    """The core's current (A) at the rsil corner res and supply vdd: CORE_TT_A (R_B,typ / R_B,res)^2 (1 + 0.55/V
+    (vdd - 1.2 V)). The bias block's .op lies within 16 % of it at the four corners and the four crossings:
+    -0.1 % tt, +4.5 % ss_cold, -12.8 % ss_hot, -4.8 % ff_cold, +15.9 % ff 1.08 V 85 C wcs, -13.6 % ss 1.08 V
+    -20 C bcs, +1.8 % sf and -0.4 % fs at 1.08 V -20 C."""
+    if res not in RSIL_OHM_SQ:
+        raise ValueError(f"no rsil corner {res!r}")
+    return CORE_TT_A * (RSIL_OHM_SQ["typ"] / RSIL_OHM_SQ[res]) ** 2 * (1 + CORE_PER_VOLT * (float(vdd) - 1.2))
+
+
 def hand_iq_ma(res="typ", temp=None):
     """The hand value of the quiescent current at the rsil corner res and temperature temp (C)."""
     return IQ_HAND_MA * core_scale(res, temp)

@@ -14,8 +14,8 @@ CASES = ROOT / "tests" / "cases" / "startup"
 LN100 = math.log(100.0)
 
 
-def run(folder, res="typ", temp="27"):
-    env = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_RES": res, "SIGNOFF_TEMP": temp}
+def run(folder, res="typ", temp="27", vdd="1.2"):
+    env = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_RES": res, "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     figures = {}
@@ -57,12 +57,13 @@ def test_a_dead_re_enable_pulse_fails():
 
 
 def test_hand_value_follows_the_corner():
-    # 25 uA settles in the window at typical; at rsil bcs and -20 C the hand value is 35.9 uA: 30 % off
-    rc, fig, _ = run(CASES / "worst_last", "typ", "27")
-    assert fig["itca_hand_ua"] == pytest.approx(25.0)
+    # the cases deliver 25 uA: 12.9 % under the 28.7 uA hand value at typical, so the window settles; at rsil bcs
+    # and 1.32 V the hand value is 28.7 (7 / 6.02)^2 1.066 = 41.4 uA, which 25 uA misses by 40 %
+    rc, fig, _ = run(CASES / "worst_last", "typ", "27", "1.2")
+    assert fig["itca_hand_ua"] == pytest.approx(28.7)
     assert fig["settle_us"] < 4.0
-    rc, fig, text = run(CASES / "worst_last", "bcs", "-20")
-    assert fig["itca_hand_ua"] == pytest.approx(35.87, abs=0.05)
+    rc, fig, text = run(CASES / "worst_last", "bcs", "-20", "1.32")
+    assert fig["itca_hand_ua"] == pytest.approx(41.37, abs=0.05)
     assert fig["settle_us"] == 4.0, text
 
 

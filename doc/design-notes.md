@@ -68,6 +68,16 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
 - **The hand currents scaled with rsil alone** (ss_hot: 33.8 uA hand, 28.0 uA run). Fix: they scale as
   1/(mu R_B^2), mu ~ T^-1.5 and rsil's +3100 ppm/K: 20.4 / 31.65 / 35.9 uA hand against 21.6 / 31.6 / 39.4 uA
   run at ss_cold / ss_hot / ff_cold.
+- **The start-up hand value missed the crossings.** At ff, 1.08 V, 85 C, rsil wcs the bench printed 4 us with the
+  bias working: 23.9 uA delivered against 18.0 uA by hand. The bias block's .op over the kit's corners (ngspice on
+  netlist/bias.spice with the TCA header as the itca load) shows why: the core gives 28.7 uA at tt, not the
+  square-law 25 uA; at typical rsil it moves under 2 % from -20 to 85 C (mobility's fall and R_B's rise cancel,
+  where the 1/(mu R_B^2) rule said -6 to +6 %), within +-4 % over the five processes, and ~6.6 % per 0.12 V of
+  supply. Fix: the start-up post's hand value is meas/guards.py core_current, 28.7 uA (R_B,typ / R_B)^2 (1 + 0.55/V
+  (vdd - 1.2 V)), within 16 % of the .op at the four corners and four crossings; the 25 % window is unchanged.
+  `signoff sim crossings/crossings.toml startup --corner ff_hot_wcs`: 1.506 us, itca 23.9 uA against 20.6 uA
+  (schematic); ss_cold_bcs 1.296 us, 31.3 against 36.2 uA. The whole-IP quiescent-current guard keeps its own
+  sum of copies (hand_iq_ma), which the corners and crossings pass.
 - **Baseband pole set by the input split, not R_L C_L.** The -3 dB point of a buffer pair is mostly set by the
   input current dividing between Cb and the rising input resistance: cutting C_L's area by 11% moved it only
   +2.5%. C_L is 18.1 um square: 34.5 / 31.1 / 33.7 / 52.7 MHz at tt / ss_cold / ss_hot / ff_cold, inside
@@ -164,6 +174,13 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
     --corner tt --samples 2 --seed 1`, extracted array): offset_mv 5.1926 -> 5.1975 mV (sample 10001), every
     pair within 0.005 mV, 433 -> 239 CPU-s a sample. Settle 70 -> 45 ns read on the same runs: 5.198 -> 5.155
     and 3.397 -> 3.344 mV, every pair within 0.126 mV. Not run at ff_cold (the offset row runs at tt).
+- **The hr_mismatch edge run waited 6 ns for dividers that had settled by 3 ns.** lo_rst is released at 1 ns, lo0
+  first rises at 2.8-2.9 ns, and the 16 edges of the cycle from 5.3-5.4 ns equal those of the cycle after it within
+  0.001 ps (relative to its lo0 rise; 2 samples each at tt, ss_cold, ff_cold, `signoff sim signoff/lufhr8.toml
+  hr_mismatch --corner C --samples 2 --seed 1`, schematic phase generator). Fix: SETTLE 6 -> 4 ns (run to 9.21 ns in
+  place of 11.21 ns): hr3_db 47.6492 and 39.4825 dB, hr5_db 48.3373 and 42.6294 dB at tt before and after, the same
+  to every printed digit. Tried and not kept: trapezoidal integration, reltol 1e-3 and a 10 ps cap on the same
+  run halved its CPU but moved the edges by 0.2-0.4 ps and HR3 of sample 10002 by -0.27 dB, HR5 by -0.36 dB.
 - **Ideal b sources hid the buffers' RF input impedance.** With the real buffer pairs and bias on the b nodes
   (tca bench, hr_mismatch, TCA self-bias loop) the 12:29 ratio error is 2.5% at tt, 2.2% ss_hot, 1.9% ss_cold,
   3.7% ff_cold (extracted array), over the 1.5% row: every buffer input has the same impedance at 403.5 MHz,
