@@ -6,8 +6,14 @@ Unit (netlist/tca_unit.spice): sg13_lv_nmos w=4u l=0.25u ng=2 and sg13_lv_pmos w
 column of poly from the NMOS up through a poly bar into the PMOS; even finger counts, so each drain is
 inside and shared by a finger pair (NMOS S D S, PMOS S D S D S) and the sources sit outside: the least
 drain junction at this W and L (design law 4). The drains join on one short Metal1 strap between the
-devices. Unit pitch 3.9 um x 6.8 um; rows alternate up and mirrored, so each vss rail (ptap strip) and
-each vt rail (ntap strip, shared n-well) serves two rows, and every unit has the same taps.
+devices. Contacts are staggered along the fingers: each source is contacted on the half of its finger next
+to its rail, each drain on the 0.68 um (NMOS) or 0.75 um (PMOS, two contacts) next to the strap, so no
+drain Metal1 runs beside a source's, and little of it beside a gate; the rest of each finger's current
+runs along the silicided Activ, which the C-only extraction leaves out (at most ~2 um of 0.38 um wide
+Activ per finger, ~5 squares: by estimate, not simulated, tens of ohms against the unit's 1/gm of 3.3
+kohm, and the same in every unit). Unit pitch 3.9 um x 6.8 um; rows alternate up and mirrored, so each vss
+rail (ptap strip) and each vt rail (ntap strip, shared n-well) serves two rows, and every unit has the
+same taps.
 
 Placement (22 x 8 active units, two dummy columns in the middle for the trunk channel, a ring of dummy
 units round it all; node number, '.' = dummy; printed by this script):
@@ -22,28 +28,49 @@ units round it all; node number, '.' = dummy; printed by this script):
     row 0  . . 1 2 1 2 1 2 1 0 3 0 | 3 0 3 2 1 2 1 2 1 2 1 .
 
 Unit (i, j) and (21-i, 7-j) belong to one node (the pattern turned by 180 degrees is itself), so every
-node has its centroid at the array's centre. Each side holds two bands of two rows, side A the outer
-pair and side B the inner pair: no track of one side runs beside a track of the other, whose signal is
-in antiphase (the first drawing, with all eight nodes in every band, had the two sides' tracks side by
-side: 23.6% ratio error from that coupling, `signoff sim signoff/tca_array.toml array --corner tt
---samples 0`, extracted). In a band the two 12-unit nodes interleave in the six
-columns next to the channel and the two 29-unit nodes in the rest. 29 is odd: node 1's odd unit sits at
-(7, 1) and node 2's at its mirror, node 5's at (7, 3) and node 6's at its mirror, so those four
-centroids lie 0.6 um (node 1, 2) and 0.1 um (node 5, 6) off the centre. Six places a side are dummies.
+node has its centroid at the array's centre. Each side holds two bands of two rows, side A the outer pair
+and side B the inner pair: no track of one side runs next to a track of the other, whose signal is in
+antiphase (the nearest lie 4.4 um apart across a vt rail; the first drawing, with all eight nodes in every
+band, had the two sides' tracks side by side: 23.6% ratio error from that coupling, `signoff sim
+signoff/tca_array.toml array --corner tt --samples 0`, extracted). In a band the two 12-unit nodes
+interleave in the six columns next to the channel and the two 29-unit nodes in the rest. 29 is odd: node
+1's odd unit sits at (7, 1) and node 2's at its mirror, node 5's at (7, 3) and node 6's at its mirror, so
+those four centroids lie 0.6 um (node 1, 2) and 0.1 um (node 5, 6) off the centre. Six places a side are
+dummies.
 
-Wiring (design law 10: a node's wire scales with n_i). Each band's vss rail carries its side's four
-gate tracks (Metal3, below the rail) and four drain tracks (Metal4, above it), from the rail outward a
-29-unit node, the two 12-unit nodes, the other 29-unit node, 0.6 um clear at the rail; the trunks that
-join a node's two bands run in the channel at the centre (Metal2 for g, Metal5 for o), one side's beside
-the other with 29-unit trunks where they meet. Every unit has the same two Metal2 stubs. A 29-unit
-node's tracks run the whole row; a 12-unit node's run F12 x 12/29 of that, centred on the channel, a
-little more than its units need (dummy wiring). Widths: 0.2 um for 12 units, 0.605 um for 29. These were
-trimmed on the lufhr8 tca bench with this extraction merged (`signoff sim signoff/lufhr8.toml tca
---corner tt`, ratio_err_pct): 1.96% with 12/29-long 0.25 um tracks, 1.71% at F12 = 0.8, 1.56% with
-0.2 um and F12 = 0.76 (0.75 is the least that reaches the units), 0.73% with the track order above
-(the first order, 12-unit tracks next to the rail, coupled node 0's g and o across it). Dummy units:
-NMOS drain and gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops them). Port labels: g_i on
-Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.
+Wiring (design law 10: a node's wire scales with n_i). The g tracks of a band's side (Metal3) run across
+its vss rail, within 1.2 um of it, between the two rows' NMOS drain contacts; each row has its own o
+tracks (Metal4) over its PMOS, from 2.5 um off the rail (just past the drain strap) outward, packed 0.25
+um apart, in the order ORDER (a 29-unit node, a 12-unit node, the other 29-unit node, the other 12-unit
+node). So a unit's drain stub (Metal2 over its own drain Metal1, Via2-Via3 onto the track) runs from the
+strap away from the rail and crosses no g track, and its gate stub runs toward the rail and crosses no o
+track. Where two bands of opposite sides meet (the vt rails between bands 0 and 1, 2 and 3) their
+outermost o tracks lie 4.4 um apart across the rail: 12-unit tracks, the shortest. The trunks that join a
+node's tracks run in the channel at the centre (Metal2 for g, Metal5 for o), each side's 0.3 um apart, the
+two sides 2.5 um apart. Every unit has the same two Metal2 stubs. A 29-unit node's tracks run the whole
+row; a 12-unit node's run F12 x 12/29 of that, centred on the channel, a little more than its units need
+(dummy wiring). Widths: 0.2 um for 12 units, 0.485 um (0.2 x 29/12) for 29.
+
+Output capacitance (row co_over_gm, C_o/gm of a unit, 35 ps; `signoff sim signoff/tca_array.toml merge`,
+extracted, largest over the nodes): 37.7 ps tt, 42.7 ss_hot with the first wiring (g tracks below the
+rail, o tracks above it, one set per band, drain stubs of the lower row across all g tracks, contacts
+along the whole finger); 33.9 / 38.4 with staggered contacts; 32.9 / 37.3 with the tracks above; 32.7 /
+37.0 (28.6 ss_cold, 29.2 ff_cold) with the drain contacts cut to a third and a quarter of the finger and
+the order ORDER. Of the unit's 9.9 fF at tt, 8.65 fF is the devices' own (the merge bench's deck on
+Magic's netlist with every capacitor taken out, tt; 6.4 fF with the drain junctions scaled to nothing too)
+and 0.5 fF the unit cell's own wiring (Magic's extraction of one unit cell alone: 0.15 fF to g, 0.19 to
+vss, 0.17 to vt): the wiring left is ~1.2 fF a unit on the worst node, and 35 ps at ss_hot would need 0.7.
+The track order and F12 were set on the lufhr8 tca bench with this extraction merged (`signoff sim
+signoff/lufhr8.toml tca --corner tt`, ratio_err_pct, 2.49% with the first wiring): 2.55% with the 12-unit
+nodes outermost in the order 1, 2, 0, 3, 2.49% with 1, 0, 2, 3, 2.31% with a 29-unit node outermost (1, 0,
+3, 2; C_o 0.3 fF a unit higher); a longer 12-unit o track raises it (2.84% at F12 = 1.2, order 1, 2, 0,
+3), a longer 12-unit g track barely moves it; F12 = 0.76 is about the least that reaches the units. (The
+first wiring's trim, on the tca bench before the real buffers were put on the b nodes: 1.96% with
+12/29-long 0.25 um tracks, 1.71% at F12 = 0.8, 1.56% with 0.2 um and F12 = 0.76, 0.73% with its track
+order.)
+
+Dummy units: NMOS drain and gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops
+them). Port labels: g_i on Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.
 """
 import sys
 import gdstk
@@ -64,8 +91,12 @@ SPARES = (((0, 0), (21, 1), (0, 1)), ((21, 2), (0, 3), (21, 3)))   # dummies in 
 WU, H = 3.9, 6.8                 # unit pitch, um
 XP = 0.25                        # PMOS Activ left edge in the unit
 XN = XP + 0.63                   # NMOS Activ left edge (centred under the PMOS)
-W12, W29 = 0.20, 0.605            # track and trunk widths of 12- and 29-unit nodes
-ORDER = (1, 0, 3, 2)             # tracks from the rail outward, by node within the side
+W12, W29 = 0.20, 0.485           # track and trunk widths of 12- and 29-unit nodes (0.2 x 29/12, on grid)
+ORDER = (1, 0, 2, 3)             # o tracks from the strap outward, by node within the side
+G_ORDER = (1, 0, 3, 2)           # g tracks upward across the rail
+G_SPAN = 2.4                     # g tracks within rail +- 1.2 um, clear of both rows' NMOS drain Metal1
+O_FIRST, O_GAP = 2.5, 0.25       # o tracks from 2.5 um off the rail, 0.25 um apart (M4.e)
+SG, XG = 0.3, 2.5                # trunk gaps in the channel: within a side, between the sides
 F12 = 0.76                       # 12-unit track length over 12/29 of a 29-unit track (trimmed on the extraction)
 VIA = 0.19                       # Via1..Via3 side (V*.a); metal end cap 0.05 (V*.c1)
 
@@ -106,8 +137,11 @@ YN0, YN1 = 0.50, 2.50            # NMOS Activ (2 fingers of 2 um)
 YP0, YP1 = 3.15, 6.15            # PMOS Activ (4 fingers of 3 um)
 YBAR0, YBAR1 = 2.70, 3.00        # poly bar joining the fingers, gate contact at its right end
 YS0, YS1 = 2.68, 2.93            # Metal1 drain strap
+YN_MID, YN_D = 1.50, 1.82        # staggered contacts: NMOS sources on the lower half, drain on the top 0.68 um;
+YP_MID, YP_D = 4.65, 3.90        # PMOS sources on the upper half, drains on the lower 0.75 um (two contacts
+                                 # each), so no drain Metal1 runs beside a source's or far along a gate
 X_GATE = (XP + 3.08, XP + 3.53)  # gate via (Metal2 stub) x in up rows, mirrored rows
-X_DRAIN = (XP + 0.95, XP + 1.87) # drain via x in up rows, mirrored rows
+X_DRAIN = XP + 0.78              # drain via x, over the first PMOS drain
 Y_GVIA, Y_DVIA = 2.85, (YS0 + YS1) / 2
 
 
@@ -128,21 +162,29 @@ def unit_cell(name, dummy):
     rect(c, ACTIV, XN, YN0, XN + 1.56, YN1)
     for k in range(3):
         x = XN + 0.07 + 0.63 * k
-        contacts_col(c, x, YN0, YN1)
-        if k == 1 and not dummy:
-            rect(c, M1, x, YN0, x + 0.16, YS1)          # drain up to the strap
+        if dummy:
+            contacts_col(c, x, YN0, YN1)
+            rect(c, M1, x, -0.2, x + 0.16, YN1 - 0.02)  # source and drain down to vss
+        elif k == 1:
+            contacts_col(c, x, YN_D, YN1)               # drain: contacts on the third next to the strap
+            rect(c, M1, x, YN_D, x + 0.16, YS1)
         else:
-            rect(c, M1, x, -0.2, x + 0.16, YN1 - 0.02)  # source (dummy: drain too) down to vss
+            contacts_col(c, x, YN0, YN_MID)             # source: contacts on the half next to vss
+            rect(c, M1, x, -0.2, x + 0.16, YN_MID)
     # PMOS: S D S D S
     rect(c, ACTIV, XP, YP0, XP + 2.82, YP1)
     rect(c, PSD, 0, 2.85, WU, 6.45)
     for k in range(5):
         x = XP + 0.07 + 0.63 * k
-        contacts_col(c, x, YP0, YP1)
-        if k % 2 == 1 and not dummy:
-            rect(c, M1, x, YS0, x + 0.16, YP1)          # drain down to the strap
+        if dummy:
+            contacts_col(c, x, YP0, YP1)
+            rect(c, M1, x, YP0, x + 0.16, H)            # source and drain up to vt
+        elif k % 2 == 1:
+            contacts_col(c, x, YP0, YP_D)               # drain: contacts on the quarter next to the strap
+            rect(c, M1, x, YS0, x + 0.16, YP_D)
         else:
-            rect(c, M1, x, YP0, x + 0.16, H)            # source (dummy: drain too) up to vt
+            contacts_col(c, x, YP_MID, YP1)             # source: contacts on the half next to vt
+            rect(c, M1, x, YP_MID, x + 0.16, H)
     if not dummy:
         # gates: four PMOS fingers, the middle two run on down as the NMOS fingers, joined by a poly bar
         for k in range(4):
@@ -151,7 +193,7 @@ def unit_cell(name, dummy):
         rect(c, GATPOLY, XP + 0.34, YBAR0, XP + 3.23, YBAR1)
         rect(c, CONT, XP + 3.00, 2.77, XP + 3.16, 2.93)
         rect(c, M1, XP + 2.93, YBAR0, XP + 3.70, YBAR1)  # gate pad, room for either stub's via
-        rect(c, M1, XP + 0.70, YS0, XP + 2.12, YS1)      # drain strap
+        rect(c, M1, XP + 0.63, YS0, XP + 2.12, YS1)      # drain strap
     else:
         # dummy: NMOS gates to vss (thin bar above the NMOS, contact at the right), PMOS gates to vt
         # (bar above the PMOS, contact under the vt column), so every dummy device is shorted
@@ -206,16 +248,21 @@ def placement():
 
 
 def track_offsets():
-    """Offsets of one side's four tracks from the band's rail (g below it, o above) and their widths.
-    From the rail outward: a 29-unit node, the two 12-unit nodes, the other 29-unit node (ORDER), so the
-    g and o tracks nearest each other across the rail are a 29-unit node's; 0.6 um clear at the rail."""
+    """Offsets from the band's rail of one side's g tracks (across the rail, between the two rows'
+    NMOS drain contacts) and of its o tracks (over each row's PMOS, just past the drain strap), with
+    their widths. The o tracks of one side lie side by side, in phase; the next band's are past the vt
+    rail."""
     widths = [W12 if n == 12 else W29 for n in N_UNITS[:4]]
-    gap = (H / 2 - 0.6 - sum(widths)) / 3.5
-    y, offs = 0.3, [0.0] * 4
-    for k in ORDER:
-        offs[k] = snap(y + widths[k] / 2)
+    gap = (G_SPAN - sum(widths)) / 3
+    y, g_offs = -G_SPAN / 2, [0.0] * 4
+    for k in G_ORDER:
+        g_offs[k] = snap(y + widths[k] / 2)
         y += widths[k] + gap
-    return offs, widths
+    y, o_offs = O_FIRST, [0.0] * 4
+    for k in ORDER:
+        o_offs[k] = snap(y + widths[k] / 2)
+        y += widths[k] + O_GAP
+    return g_offs, o_offs, widths
 
 
 def column_x(i):
@@ -232,11 +279,11 @@ def build():
     ncol, nrow = NI + NCH + 2, NJ + 2
     wtot, htot = ncol * WU, nrow * H
     xc = wtot / 2                                               # centre of the trunk channel
-    offs, widths = track_offsets()
+    g_offs, o_offs, widths = track_offsets()
     rails = [(2 * b + 2) * H for b in range(NJ // 2)]            # the vss rail of each band
     side_bands = {0: [0, 3], 4: [1, 2]}
-    g_y = lambda k, b: rails[b] - offs[k % 4]                    # g tracks (Metal3) below the rail
-    o_y = lambda k, b: rails[b] + offs[k % 4]                    # o tracks (Metal4) above it
+    g_y = lambda k, b: rails[b] + g_offs[k % 4]                  # g tracks (Metal3) across the rail
+    o_y = lambda k, b, up: rails[b] + (o_offs[k % 4] if up else -o_offs[k % 4])   # o tracks (Metal4)
     place = {}
     for (i, j), k in node.items():
         place[(round(column_x(i) / WU), j + 1)] = k
@@ -262,8 +309,8 @@ def build():
             stub(top, xg, yv, yt)
             via(top, V2, xg, yt)
             # drain stub: Via1 on the strap, Metal2, Via2, a Metal3 pad and Via3 to the o track
-            yt = o_y(k, b)
-            xd, yv = x0 + X_DRAIN[par], ymap(Y_DVIA)
+            yt = o_y(k, b, par == 0)
+            xd, yv = x0 + X_DRAIN, ymap(Y_DVIA)
             via(top, V1, xd, yv)
             stub(top, xd, yv, yt)
             via(top, V2, xd, yt)
@@ -284,11 +331,11 @@ def build():
     top.add(gdstk.Label("vt", (wtot + 0.8, htot / 2), layer=TEXT[M1][0], texttype=TEXT[M1][1]))
     # trunks in the channel over the dummy columns at the centre: Metal2 for g, Metal5 for o (the two
     # may lie over each other); each as wide as its tracks
-    x_at, x = {}, xc - (sum(widths) * 2 + 7 * 0.5) / 2
+    x_at, x = {}, xc - (sum(widths) * 2 + 6 * SG + XG) / 2
     for k in (0, 3, 1, 2, 5, 6, 4, 7):          # one side beside the other, 29-unit trunks between
         w = widths[k % 4]
         x_at[k] = snap(x + w / 2)
-        x += w + 0.5
+        x += w + (XG if k == 2 else SG)
     # tracks: a 29-unit node's runs the whole row; a 12-unit node's, 12/29 of that, centred on the channel
     half29 = xc - 0.3                                            # over the edge dummy columns too
     for k in range(8):
@@ -296,15 +343,19 @@ def build():
         half = half29 if N_UNITS[k] == 29 else snap(half29 * 12 / 29 * F12)
         bands = side_bands[k - k % 4]
         xt = x_at[k]
+        ys = []
         for b in bands:
             rect(top, M3, xc - half, g_y(k, b) - w / 2, xc + half, g_y(k, b) + w / 2)
             via(top, V2, xt, g_y(k, b))
-            rect(top, M4, xc - half, o_y(k, b) - w / 2, xc + half, o_y(k, b) + w / 2)
-            via(top, V4, xt, o_y(k, b))
+            for up in (False, True):
+                yo = o_y(k, b, up)
+                ys.append(yo)
+                rect(top, M4, xc - half, yo - w / 2, xc + half, yo + w / 2)
+                via(top, V4, xt, yo)
         rect(top, M2, xt - w / 2, g_y(k, bands[0]) - e, xt + w / 2, g_y(k, bands[1]) + e)
-        rect(top, M5, xt - w / 2, o_y(k, bands[0]) - e, xt + w / 2, o_y(k, bands[1]) + e)
+        rect(top, M5, xt - w / 2, min(ys) - e, xt + w / 2, max(ys) + e)
         top.add(gdstk.Label(f"g{k}", (xt, g_y(k, bands[0])), layer=TEXT[M3][0], texttype=TEXT[M3][1]))
-        top.add(gdstk.Label(f"o{k}", (xt, o_y(k, bands[0])), layer=TEXT[M4][0], texttype=TEXT[M4][1]))
+        top.add(gdstk.Label(f"o{k}", (xt, o_y(k, bands[0], True)), layer=TEXT[M4][0], texttype=TEXT[M4][1]))
     return lib, node
 
 

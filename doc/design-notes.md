@@ -123,7 +123,31 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   (9.0 fF off at tt, kept); devices split by the terminal Magic put the node on (8.65 fF). The same devices
   written out as separate m = 1 instances differ by 0 fF and 1.7e-5% in gm: the kit's PSP device under m
   shows 2.7-3.9% more drain capacitance than as many separate instances. The schematic uses m as well.
-- **Open: C_o/gm of a unit 37.7 ps at tt** (33.0-42.7 ps over the corners; design law 4: 35 ps), row co_over_gm.
+- **C_o/gm of a unit 37.7 ps at tt, 42.7 at ss_hot** (33.0 ss_cold, 33.6 ff_cold; design law 4 and row
+  co_over_gm: 35 ps at every corner). Cause, from Magic's netlist and the merge bench's deck run by hand on it
+  (tt): of the unit's 11.4 fF, 8.65 fF is the devices' own (6.4 fF intrinsic, 2.26 fF drain junctions at the least
+  drain area of the finger pairs), 2.7 fF the wiring. Magic on one unit cell alone gives 1.0 fF to vt, 0.45 fF to vss
+  and 0.3 fF to g, most of it each drain's Metal1 finger between two source fingers 0.47 um away along the whole
+  finger; in the array 0.65-0.8 fF goes to the g nets, half of it from the lower row's drain stubs, which crossed
+  every g track and ran beside the upper row's gate stubs; the rest is tracks and trunks.
+  Three attempts, figures from `signoff sim signoff/tca_array.toml merge --corner tt|ss_hot` (extracted, largest
+  over the nodes) and `signoff sim signoff/lufhr8.toml tca --corner tt` (ratio_err_pct, 2.49% before):
+  1. Staggered contacts (sources on the half of the finger next to their rail, drains on the half next to the
+     strap), same W, L and drain area: 33.9 ps tt, 38.4 ss_hot, C_o 10.27 fF; ratio 2.44%.
+  2. The wiring redrawn: the g tracks across the vss rail, each row's own o tracks over its PMOS just past the
+     strap, so no drain stub crosses a g track and no gate stub an o track; 29-unit widths 0.485 um (0.2 x 29/12);
+     the two sides' trunks 2.5 um apart: 32.9 ps tt, 37.3 ss_hot, C_o 9.98 fF; but ratio 2.55% (the 12-unit o
+     tracks outermost, facing the other side's across the vt rail, and the 12:29 phase needs the 12-unit nodes'
+     C_o at or below the 29-unit ones').
+  3. Drain contacts cut to the 0.68 um (NMOS) and 0.75 um (PMOS) next to the strap, and the o track order 29, 12,
+     29, 12 from the strap: 32.7 ps tt, 37.0 ss_hot, 28.6 ss_cold, 29.2 ff_cold, C_o 9.89 fF; ratio 2.49%
+     (2.4896, against 2.4905 for the first wiring on the same bench), ratio_err3 2.36% (1.76%); array bench HR3
+     47.0 dB against 45.7 (tt, no samples), worst of 20 samples 41.0 dB at tt (row hr3_mismatch_array, 32 dB). A 29-unit node outermost gave 2.31% at 0.3 fF a unit more C_o.
+  Kept: attempt 3, DRC and LVS clean (`signoff run signoff/tca_array.toml --only drc,lvs`). **Still missed at
+  ss_hot** (37.0 ps, row co_over_gm pending): the devices alone give 32.4 ps there, so 35 ps leaves 0.7 fF of
+  wiring a unit, about what the unit cell's own Metal1 takes (0.5 fF, Magic on one unit alone); the wiring left is
+  1.2 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate bar at the PMOS end instead of
+  under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit, bounded by HR3 worst of 20.
 
 ## Benches and measurement (this round)
 
