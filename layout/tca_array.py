@@ -41,33 +41,36 @@ dummies.
 Wiring (design law 10: a node's wire scales with n_i). The g tracks of a band's side (Metal3) run across
 its vss rail, within 1.2 um of it, between the two rows' NMOS drain contacts; each row has its own o
 tracks (Metal4) over its PMOS, from 2.5 um off the rail (just past the drain strap) outward, packed 0.25
-um apart, in the order ORDER (a 29-unit node, a 12-unit node, the other 29-unit node, the other 12-unit
-node). So a unit's drain stub (Metal2 over its own drain Metal1, Via2-Via3 onto the track) runs from the
-strap away from the rail and crosses no g track, and its gate stub runs toward the rail and crosses no o
-track. Where two bands of opposite sides meet (the vt rails between bands 0 and 1, 2 and 3) their
-outermost o tracks lie 4.4 um apart across the rail: 12-unit tracks, the shortest. The trunks that join a
-node's tracks run in the channel at the centre (Metal2 for g, Metal5 for o), each side's 0.3 um apart, the
-two sides 2.5 um apart. Every unit has the same two Metal2 stubs. A 29-unit node's tracks run the whole
-row; a 12-unit node's run F12 x 12/29 of that, centred on the channel, a little more than its units need
-(dummy wiring). Widths: 0.2 um for 12 units, 0.485 um (0.2 x 29/12) for 29.
+um apart, in the order ORDER: 1, 0, 3, 2 in the row above the rail, 2, 3, 0, 1 in the row below, so the
+two 12-unit nodes' tracks have the same two places, and the two 29-unit nodes' the same two. So a unit's
+drain stub (Metal2 over its own drain Metal1, Via2-Via3 onto the track) runs from the strap away from the
+rail and crosses no g track, and its gate stub runs toward the rail and crosses no o track. Where two
+bands of opposite sides meet (the vt rails between bands 0 and 1, 2 and 3) their outermost o tracks lie
+4.4 um apart across the rail: 29-unit tracks, each of nodes 1, 2, 5, 6 once. The trunks that join a node's
+tracks run in the channel at the centre (Metal2 for g, Metal5 for o), each side's 0.3 um apart, the two
+sides 2.5 um apart. Every unit has the same two Metal2 stubs. A 29-unit node's tracks run the whole row; a
+12-unit node's run F12 x 12/29 of that, centred on the channel, a little more than its units need (dummy
+wiring). Widths: 0.2 um for 12 units, 0.485 um (0.2 x 29/12) for 29.
 
 Output capacitance (row co_over_gm, C_o/gm of a unit, 35 ps; `signoff sim signoff/tca_array.toml merge`,
 extracted, largest over the nodes): 37.7 ps tt, 42.7 ss_hot with the first wiring (g tracks below the
 rail, o tracks above it, one set per band, drain stubs of the lower row across all g tracks, contacts
 along the whole finger); 33.9 / 38.4 with staggered contacts; 32.9 / 37.3 with the tracks above; 32.7 /
-37.0 (28.6 ss_cold, 29.2 ff_cold) with the drain contacts cut to a third and a quarter of the finger and
-the order ORDER. Of the unit's 9.9 fF at tt, 8.65 fF is the devices' own (the merge bench's deck on
-Magic's netlist with every capacitor taken out, tt; 6.4 fF with the drain junctions scaled to nothing too)
-and 0.5 fF the unit cell's own wiring (Magic's extraction of one unit cell alone: 0.15 fF to g, 0.19 to
-vss, 0.17 to vt): the wiring left is ~1.2 fF a unit on the worst node, and 35 ps at ss_hot would need 0.7.
-The track order and F12 were set on the lufhr8 tca bench with this extraction merged (`signoff sim
-signoff/lufhr8.toml tca --corner tt`, ratio_err_pct, 2.49% with the first wiring): 2.55% with the 12-unit
-nodes outermost in the order 1, 2, 0, 3, 2.49% with 1, 0, 2, 3, 2.31% with a 29-unit node outermost (1, 0,
-3, 2; C_o 0.3 fF a unit higher); a longer 12-unit o track raises it (2.84% at F12 = 1.2, order 1, 2, 0,
-3), a longer 12-unit g track barely moves it; F12 = 0.76 is about the least that reaches the units. (The
-first wiring's trim, on the tca bench before the real buffers were put on the b nodes: 1.96% with
-12/29-long 0.25 um tracks, 1.71% at F12 = 0.8, 1.56% with 0.2 um and F12 = 0.76, 0.73% with its track
-order.)
+37.0 with the drain contacts cut to a third and a quarter of the finger and the order 1, 0, 2, 3 in both
+rows; 32.9 / 37.3 (28.9 ss_cold, 29.4 ff_cold) with the order ORDER, kept for the 12:29 ratio. Of the
+unit's 10.0 fF at tt, 8.65 fF is the devices' own (the merge bench's deck on Magic's netlist with every
+capacitor taken out, tt; 6.4 fF with the drain junctions scaled to nothing too) and 0.5 fF the unit cell's
+own wiring (Magic's extraction of one unit cell alone: 0.15 fF to g, 0.19 to vss, 0.17 to vt): the wiring
+left is ~1.3 fF a unit on the worst node, and 35 ps at ss_hot would need 0.7. The track order and F12 were
+set on the lufhr8 tca bench with this extraction merged (`signoff sim signoff/lufhr8.toml tca --corner C`,
+ratio_err_pct, tt / ss_hot / ss_cold / ff_cold; the first wiring 2.49 / 2.17 / 1.93 / 3.67%): with one
+order in both rows 2.55% tt (1, 2, 0, 3), 2.49 / 2.62 / 2.18 / 3.46% (1, 0, 2, 3: the outermost 12-unit
+node's phase 0.35-0.5 degrees off the inner one's at ss_hot), 2.31% tt (1, 0, 3, 2, one 29-unit node
+outermost, its C_o 0.3 fF a unit higher); with ORDER 2.21 / 1.84 / 1.70 / 3.21%; a longer 12-unit o track
+raises it (2.84% at F12 = 1.2, order 1, 2, 0, 3), a longer 12-unit g track barely moves it; F12 = 0.76 is
+about the least that reaches the units. (The first wiring's trim, on the tca bench before the real buffers
+were put on the b nodes: 1.96% with 12/29-long 0.25 um tracks, 1.71% at F12 = 0.8, 1.56% with 0.2 um and
+F12 = 0.76, 0.73% with its track order.)
 
 Dummy units: NMOS drain and gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops
 them). Port labels: g_i on Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.
@@ -92,7 +95,8 @@ WU, H = 3.9, 6.8                 # unit pitch, um
 XP = 0.25                        # PMOS Activ left edge in the unit
 XN = XP + 0.63                   # NMOS Activ left edge (centred under the PMOS)
 W12, W29 = 0.20, 0.485           # track and trunk widths of 12- and 29-unit nodes (0.2 x 29/12, on grid)
-ORDER = (1, 0, 2, 3)             # o tracks from the strap outward, by node within the side
+ORDER = ((1, 0, 3, 2), (2, 3, 0, 1))   # o tracks from the strap outward, by node within the side, in the
+                                       # row above the rail and the row below it
 G_ORDER = (1, 0, 3, 2)           # g tracks upward across the rail
 G_SPAN = 2.4                     # g tracks within rail +- 1.2 um, clear of both rows' NMOS drain Metal1
 O_FIRST, O_GAP = 2.5, 0.25       # o tracks from 2.5 um off the rail, 0.25 um apart (M4.e)
@@ -258,10 +262,13 @@ def track_offsets():
     for k in G_ORDER:
         g_offs[k] = snap(y + widths[k] / 2)
         y += widths[k] + gap
-    y, o_offs = O_FIRST, [0.0] * 4
-    for k in ORDER:
-        o_offs[k] = snap(y + widths[k] / 2)
-        y += widths[k] + O_GAP
+    o_offs = []
+    for order in ORDER:
+        y, offs = O_FIRST, [0.0] * 4
+        for k in order:
+            offs[k] = snap(y + widths[k] / 2)
+            y += widths[k] + O_GAP
+        o_offs.append(offs)
     return g_offs, o_offs, widths
 
 
@@ -283,7 +290,7 @@ def build():
     rails = [(2 * b + 2) * H for b in range(NJ // 2)]            # the vss rail of each band
     side_bands = {0: [0, 3], 4: [1, 2]}
     g_y = lambda k, b: rails[b] + g_offs[k % 4]                  # g tracks (Metal3) across the rail
-    o_y = lambda k, b, up: rails[b] + (o_offs[k % 4] if up else -o_offs[k % 4])   # o tracks (Metal4)
+    o_y = lambda k, b, up: rails[b] + (o_offs[0][k % 4] if up else -o_offs[1][k % 4])   # o tracks (Metal4)
     place = {}
     for (i, j), k in node.items():
         place[(round(column_x(i) / WU), j + 1)] = k

@@ -140,14 +140,20 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
      tracks outermost, facing the other side's across the vt rail, and the 12:29 phase needs the 12-unit nodes'
      C_o at or below the 29-unit ones').
   3. Drain contacts cut to the 0.68 um (NMOS) and 0.75 um (PMOS) next to the strap, and the o track order 29, 12,
-     29, 12 from the strap: 32.7 ps tt, 37.0 ss_hot, 28.6 ss_cold, 29.2 ff_cold, C_o 9.89 fF; ratio 2.49%
-     (2.4896, against 2.4905 for the first wiring on the same bench), ratio_err3 2.36% (1.76%); array bench HR3
-     47.0 dB against 45.7 (tt, no samples), worst of 20 samples 41.0 dB at tt (row hr3_mismatch_array, 32 dB). A 29-unit node outermost gave 2.31% at 0.3 fF a unit more C_o.
-  Kept: attempt 3, DRC and LVS clean (`signoff run signoff/tca_array.toml --only drc,lvs`). **Still missed at
-  ss_hot** (37.0 ps, row co_over_gm pending): the devices alone give 32.4 ps there, so 35 ps leaves 0.7 fF of
-  wiring a unit, about what the unit cell's own Metal1 takes (0.5 fF, Magic on one unit alone); the wiring left is
-  1.2 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate bar at the PMOS end instead of
-  under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit, bounded by HR3 worst of 20.
+     29, 12 from the strap (1, 0, 2, 3): 32.7 ps tt, 37.0 ss_hot, 28.6 ss_cold, 29.2 ff_cold, C_o 9.89 fF; ratio
+     2.49% tt (2.4896 against 2.4905 for the first wiring on the same bench), but 2.62 / 2.18 / 3.46% at ss_hot /
+     ss_cold / ff_cold against 2.17 / 1.93 / 3.67%: the two 12-unit nodes sat in different places (inner and
+     outermost) and their phases parted by 0.35-0.5 degrees at ss_hot. Fix, in the same attempt: the order
+     alternates between the two rows of a band (1, 0, 3, 2 above the rail, 2, 3, 0, 1 below), so the nodes of one
+     weight share the same two places: 32.9 ps tt, 37.3 ss_hot, 28.9 ss_cold, 29.4 ff_cold, C_o 9.97 fF; ratio
+     2.21 / 1.84 / 1.70 / 3.21% (tt / ss_hot / ss_cold / ff_cold), ratio_err3 1.46% tt (1.76% before).
+     Array bench HR3 47.0 dB against 45.7 at tt with no samples (order 1, 0, 2, 3).
+  Kept: attempt 3 with the alternating order, DRC and LVS clean (`signoff run signoff/tca_array.toml --only
+  drc,lvs`). **Still missed at ss_hot** (37.3 ps, row co_over_gm pending): the devices alone give 32.4 ps there,
+  so 35 ps leaves 0.7 fF of wiring a unit, about what the unit cell's own Metal1 takes (0.5 fF, Magic on one unit
+  alone); the wiring left is 1.3 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate
+  bar at the PMOS end instead of under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit,
+  bounded by HR3 worst of 20.
 
 ## Benches and measurement (this round)
 
