@@ -104,7 +104,9 @@ def record(runs, expected=None):
         "one kit device per node and type with m = the node's finger count (merged). The merged netlist is "
         f"{merge_check}. Figure: sigma of |gm| at 403.5 MHz relative to the node's mean, pooled per weight over "
         f"the four nodes of that weight ({4 * (n - 1)} degrees of freedom). Uncertainty: one standard error, for "
-        "normal data.",
+        "normal data. The two netlists of a sample share its seed, but the draws fall on different devices "
+        "(16 merged devices against Magic's 1,560 fingers, dummies included), so the two spreads are taken as "
+        "independent.",
         "",
         "| weight | nodes | sigma unit by unit (%) | sigma merged (%) | unit / merged |",
         "|---|---|---|---|---|",

@@ -154,6 +154,16 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   alone); the wiring left is 1.3 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate
   bar at the PMOS end instead of under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit,
   bounded by HR3 worst of 20.
+- **The merged netlist spreads more than the unit-by-unit one** (`make spread`, doc/merge-spread.md: the merge
+  bench at tt, 100 mismatch samples, each netlist pooled per weight): sigma of node |gm| 0.960% merged against
+  0.816% unit by unit for the 12-unit nodes, 0.635% against 0.502% for the 29-unit ones (unit / merged 0.85 and
+  0.79, +- 0.04). Cause: the kit draws the W and L mismatch (sg13g2_lv_*_dw_mm 4 nm, dl_mm 2 nm in
+  sg13g2_moslv_mismatch.lib) once per instance, with a sigma not divided by m, so a merged device moves all its
+  node's fingers together, where Magic's fingers draw one each; delvto and factuo are divided by sqrt(m l w) and
+  agree. Shown by a hand run (the merge bench's deck on the merged netlist alone, seeds 1..100, with those four
+  parameters set to 0 by a .param after the header): 0.803% and 0.485%, the unit-by-unit figures within their
+  error. The schematic's m = n_i devices carry the same excess, so the mismatch rows of the whole IP read the
+  array's spread high. Open (signoff/pending, merge_spread).
 
 ## Benches and measurement (this round)
 
