@@ -147,7 +147,9 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
      alternates between the two rows of a band (1, 0, 3, 2 above the rail, 2, 3, 0, 1 below), so the nodes of one
      weight share the same two places: 32.9 ps tt, 37.3 ss_hot, 28.9 ss_cold, 29.4 ff_cold, C_o 9.97 fF; ratio
      2.21 / 1.84 / 1.70 / 3.21% (tt / ss_hot / ss_cold / ff_cold), ratio_err3 1.46% tt (1.76% before).
-     Array bench HR3 47.0 dB against 45.7 at tt with no samples (order 1, 0, 2, 3).
+     Array bench at tt (`signoff sim signoff/tca_array.toml array --corner tt`, extracted): HR3 50.5 dB with no
+     samples, worst of 20 samples 42.6 dB (order 1, 0, 2, 3: 47.0 and 41.0; the first wiring 45.7 and 40.5; row
+     hr3_mismatch_array, 32 dB).
   Kept: attempt 3 with the alternating order, DRC and LVS clean (`signoff run signoff/tca_array.toml --only
   drc,lvs`). **Still missed at ss_hot** (37.3 ps, row co_over_gm pending): the devices alone give 32.4 ps there,
   so 35 ps leaves 0.7 fF of wiring a unit, about what the unit cell's own Metal1 takes (0.5 fF, Magic on one unit
