@@ -133,7 +133,49 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   (9.0 fF off at tt, kept); devices split by the terminal Magic put the node on (8.65 fF). The same devices
   written out as separate m = 1 instances differ by 0 fF and 1.7e-5% in gm: the kit's PSP device under m
   shows 2.7-3.9% more drain capacitance than as many separate instances. The schematic uses m as well.
-- **Open: C_o/gm of a unit 37.7 ps at tt** (33.0-42.7 ps over the corners; design law 4: 35 ps), row co_over_gm.
+- **C_o/gm of a unit 37.7 ps at tt, 42.7 at ss_hot** (33.0 ss_cold, 33.6 ff_cold; design law 4 and row
+  co_over_gm: 35 ps at every corner). Cause, from Magic's netlist and the merge bench's deck run by hand on it
+  (tt): of the unit's 11.4 fF, 8.65 fF is the devices' own (6.4 fF intrinsic, 2.26 fF drain junctions at the least
+  drain area of the finger pairs), 2.7 fF the wiring. Magic on one unit cell alone gives 1.0 fF to vt, 0.45 fF to vss
+  and 0.3 fF to g, most of it each drain's Metal1 finger between two source fingers 0.47 um away along the whole
+  finger; in the array 0.65-0.8 fF goes to the g nets, half of it from the lower row's drain stubs, which crossed
+  every g track and ran beside the upper row's gate stubs; the rest is tracks and trunks.
+  Three attempts, figures from `signoff sim signoff/tca_array.toml merge --corner tt|ss_hot` (extracted, largest
+  over the nodes) and `signoff sim signoff/lufhr8.toml tca --corner tt` (ratio_err_pct, 2.49% before):
+  1. Staggered contacts (sources on the half of the finger next to their rail, drains on the half next to the
+     strap), same W, L and drain area: 33.9 ps tt, 38.4 ss_hot, C_o 10.27 fF; ratio 2.44%.
+  2. The wiring redrawn: the g tracks across the vss rail, each row's own o tracks over its PMOS just past the
+     strap, so no drain stub crosses a g track and no gate stub an o track; 29-unit widths 0.485 um (0.2 x 29/12);
+     the two sides' trunks 2.5 um apart: 32.9 ps tt, 37.3 ss_hot, C_o 9.98 fF; but ratio 2.55% (the 12-unit o
+     tracks outermost, facing the other side's across the vt rail, and the 12:29 phase needs the 12-unit nodes'
+     C_o at or below the 29-unit ones').
+  3. Drain contacts cut to the 0.68 um (NMOS) and 0.75 um (PMOS) next to the strap, and the o track order 29, 12,
+     29, 12 from the strap (1, 0, 2, 3): 32.7 ps tt, 37.0 ss_hot, 28.6 ss_cold, 29.2 ff_cold, C_o 9.89 fF; ratio
+     2.49% tt (2.4896 against 2.4905 for the first wiring on the same bench), but 2.62 / 2.18 / 3.46% at ss_hot /
+     ss_cold / ff_cold against 2.17 / 1.93 / 3.67%: the two 12-unit nodes sat in different places (inner and
+     outermost) and their phases parted by 0.35-0.5 degrees at ss_hot. Fix, in the same attempt: the order
+     alternates between the two rows of a band (1, 0, 3, 2 above the rail, 2, 3, 0, 1 below), so the nodes of one
+     weight share the same two places: 32.9 ps tt, 37.3 ss_hot, 28.9 ss_cold, 29.4 ff_cold, C_o 9.97 fF; ratio
+     2.21 / 1.84 / 1.70 / 3.21% (tt / ss_hot / ss_cold / ff_cold), ratio_err3 1.46% tt (1.76% before).
+     Array bench at tt (`signoff sim signoff/tca_array.toml array --corner tt`, extracted): HR3 50.5 dB with no
+     samples, worst of 20 samples 42.6 dB (order 1, 0, 2, 3: 47.0 and 41.0; the first wiring 45.7 and 40.5; row
+     hr3_mismatch_array, 32 dB).
+  Kept: attempt 3 with the alternating order, DRC and LVS clean (`signoff run signoff/tca_array.toml --only
+  drc,lvs`). **Still missed at ss_hot** (37.3 ps, row co_over_gm pending): the devices alone give 32.4 ps there,
+  so 35 ps leaves 0.7 fF of wiring a unit, about what the unit cell's own Metal1 takes (0.5 fF, Magic on one unit
+  alone); the wiring left is 1.3 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate
+  bar at the PMOS end instead of under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit,
+  bounded by HR3 worst of 20.
+- **The merged netlist spreads more than the unit-by-unit one** (`make spread`, doc/merge-spread.md: the merge
+  bench at tt, 100 mismatch samples, each netlist pooled per weight): sigma of node |gm| 0.960% merged against
+  0.816% unit by unit for the 12-unit nodes, 0.635% against 0.502% for the 29-unit ones (unit / merged 0.85 and
+  0.79, +- 0.04). Cause: the kit draws the W and L mismatch (sg13g2_lv_*_dw_mm 4 nm, dl_mm 2 nm in
+  sg13g2_moslv_mismatch.lib) once per instance, with a sigma not divided by m, so a merged device moves all its
+  node's fingers together, where Magic's fingers draw one each; delvto and factuo are divided by sqrt(m l w) and
+  agree. Shown by a hand run (the merge bench's deck on the merged netlist alone, seeds 1..100, with those four
+  parameters set to 0 by a .param after the header): 0.803% and 0.485%, the unit-by-unit figures within their
+  error. The schematic's m = n_i devices carry the same excess, so the mismatch rows of the whole IP read the
+  array's spread high. Open (signoff/pending, merge_spread).
 
 ## Benches and measurement (this round)
 
