@@ -42,9 +42,10 @@ Iac_n 0 xdut.xcore.b4 dc 0 ac -0.5u
 .save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn) i(vdd)
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 
-* step control: reltol 1e-3 and a 10 ps cap in place of the header's 1e-4 and a 5 ps cap (before/after
-* pairs at tt and ff_cold in doc/design-notes.md)
-.options reltol=1e-3
+* step control: trapezoidal integration, reltol 1e-3 and a 15 ps cap in place of the header's gear, 1e-4 and a
+* 5 ps cap: 0.39x the CPU of the 5 ps run at tt; HR5 within 0.18 dB of it (before/after pairs at tt and ff_cold
+* in doc/design-notes.md)
+.options reltol=1e-3 method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,7 +54,7 @@ let iq_op = -i(vdd)*1e3
 echo "iq_op_ma = $&iq_op" > guard_op.txt
 ac lin 3 4e6 12e6
 wrdata hbuf.txt real(v(ip)-v(in)) imag(v(ip)-v(in))
-tran 5p 360n 0 10p
+tran 5p 360n 0 15p
 rusage all
 linearize
 wrdata pins.txt v(rfp) v(rfn)

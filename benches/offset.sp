@@ -33,9 +33,9 @@ Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) i(vdd)
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 
-* step control: reltol 1e-3 and a 10 ps cap in place of the header's 1e-4 and a 5 ps cap (before/after
-* pairs at tt and ff_cold in doc/design-notes.md)
-.options reltol=1e-3
+* step control as in the mixer deck: trapezoidal, reltol 1e-3 and a 15 ps cap in place of the header's gear, 1e-4
+* and a 5 ps cap (before/after pairs at tt and ff_cold in doc/design-notes.md)
+.options reltol=1e-3 method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -47,7 +47,7 @@ echo "$&tsettle $&tstop" > window.txt
 op
 let iq_op = -i(vdd)*1e3
 echo "iq_op_ma = $&iq_op" > guard_op.txt
-tran 5p $&tstop 0 10p
+tran 5p $&tstop 0 15p
 linearize
 wrdata outs.txt v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n)
 wrdata los.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)

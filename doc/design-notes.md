@@ -216,6 +216,27 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
     --corner tt --samples 2 --seed 1`, extracted array): offset_mv 5.1926 -> 5.1975 mV (sample 10001), every
     pair within 0.005 mV, 433 -> 239 CPU-s a sample. Settle 70 -> 45 ns read on the same runs: 5.198 -> 5.155
     and 3.397 -> 3.344 mV, every pair within 0.126 mV. Not run at ff_cold (the offset row runs at tt).
+- **The 10 ps gear step moved HR5 by -0.26 dB once the window had settled** (110-360 ns), against the 5 ps run
+  (gear, reltol 1e-4): the numerical scatter of a 58 dB HR5 is of the order of the 0.1 dB allowed. Pairs on the
+  110-360 ns window (`signoff sim signoff/lufhr8.toml mixer --corner C` on scratch copies of the deck, extracted
+  array of the first wiring; CPU-s of one run with the machine loaded ~8 of 8):
+
+  | step control | tt gain / HR3 / HR5 dB, power mW | ff_cold gain / HR3 / HR5 dB, power mW | CPU-s tt, ff_cold |
+  |---|---|---|---|
+  | gear, reltol 1e-4, 5 ps (reference) | 22.5441 / 44.1761 / 58.5632, 4.70759 | 22.6884 / 41.4498 / 58.4816, 6.82151 | 2112, 2494 |
+  | gear, 1e-3, 10 ps (the deck before) | 22.5405 / 44.145 / 58.3067 (-0.26), 4.70948 | (CI run of cc67728) 22.68 / 41.40 / 58.31 | 1252, - |
+  | trap, 1e-3, 10 ps | 22.5444 / 44.203 / 58.5599, 4.71069 | 22.6882 / 41.3928 / 58.3512 (-0.13), 6.82881 | 1170, 1067 |
+  | trap, 3e-4, 15 ps | 22.5439 / 44.1945 / 58.954 (+0.39), 4.7113 | 22.6901 / 41.3374 (-0.11) / 58.5478, 6.82786 | 1125, 1340 |
+  | **trap, 1e-3, 15 ps (kept)** | 22.5454 / 44.1519 / 58.379 (-0.18), 4.71268 | 22.6881 / 41.4021 / 58.361 (-0.12), 6.83536 | 817, 863 |
+  | trap, 1e-3, 20 ps | 22.5467 / 44.1783 / 57.5652 (-1.00), 4.71725 | 22.6865 / 41.5048 / 57.1202 (-1.36), 6.83156 | 696, 825 |
+
+  No setting tried holds HR5 within 0.1 dB at both corners; gain (0.002 dB), HR3 (0.05 dB) and power (0.2 %) hold
+  with the kept one, which costs 0.39x the reference and 0.65x the deck before, and misses HR5 by 0.08 dB at tt and
+  0.02 dB at ff_cold (signoff/pending, step_control_pair). The same step control in the offset deck (`... offset
+  --corner C --samples 2 --seed 1`, 45 ns settle): every pair within 0.007 mV of the 5 ps run at tt and 0.013 mV at
+  ff_cold, 0.43x its CPU; in the ring deck (`... noise --corner C`): tt nf 13.568 -> 13.572 dB, ring term 2.431 ->
+  2.438 dB; ff_cold nf 11.678 -> 11.677 dB, ring 1.850 -> 1.852 dB against the 10 ps gear deck. The offset settle
+  70 -> 45 ns at ff_cold (kept step control): every pair within 0.018 mV.
 - **The hr_mismatch edge run waited 6 ns for dividers that had settled by 3 ns.** lo_rst is released at 1 ns, lo0
   first rises at 2.8-2.9 ns, and the 16 edges of the cycle from 5.3-5.4 ns equal those of the cycle after it within
   0.001 ps (relative to its lo0 rise; 2 samples each at tt, ss_cold, ff_cold, `signoff sim signoff/lufhr8.toml
