@@ -166,6 +166,11 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   alone); the wiring left is 1.3 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate
   bar at the PMOS end instead of under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit,
   bounded by HR3 worst of 20.
+- **NF with the kept layout** (`signoff sim signoff/lufhr8.toml noise --corner C`, extracted, buffers of the first
+  wiring's runs, 10 ps gear ring deck): nf 13.41 dB at tt (13.57 with the first wiring), 14.41 dB at ss_hot (14.60);
+  ring term 2.46 and 1.62 dB; at tt the TCA units are 28 % of F, the buffers' sources and loads 9 %, the switch terms
+  9.5 %, the ring 43 %. The C_o cut is the NF's third recorded attempt (with the buffer pair's three): nf stays
+  pending.
 - **The merged netlist spreads more than the unit-by-unit one** (`make spread`, doc/merge-spread.md: the merge
   bench at tt, 100 mismatch samples, each netlist pooled per weight): sigma of node |gm| 0.960% merged against
   0.816% unit by unit for the 12-unit nodes, 0.635% against 0.502% for the 29-unit ones (unit / merged 0.85 and
