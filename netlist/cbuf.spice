@@ -13,12 +13,14 @@
 * plus the signal current; a PMOS-input gm-boost amplifier (Mp1/Mp2, NMOS mirror Mn1/Mn2,
 * tail Mt) compares in with the local reference vrefl and drives the Mcg gate, so that in sits
 * at vbref and R_in = 1/(gm_cg (1 + A)). Cb holds in low at 2 fLO. A series Rc-Cc on the
-* amplifier output puts a zero near the in-node pole (gm_cg/C_in, ~10 MHz) so the boost loop
-* has one dominant integrator.
+* amplifier output puts a zero (~21 MHz) above the in-node pole (gm_cg/C_in, ~11 MHz), and the tail
+* capacitor takes the mirror out of the loop near its crossing, so the loop's slow mode,
+* Cc (Rc + 1/gm_p), is short.
 * Figures below: schematic, `signoff sim signoff/lufhr8.toml cbuf --corner C` and `... loops
 * --corner C` (C = tt, ss_cold, ss_hot, ff_cold), cbuf and loops benches with the bias block:
-*   R_in at 4 MHz 148 / 179 / 158 / 67 ohm; boost loop phase margin 60.3 / 60.6 / 63.2 / 56.2 deg;
-*   input noise at 1 MHz 6.79 / 6.42 / 7.57 / 5.40 nV/rtHz (the pair 77 %, its white part and the
+*   R_in at 4 MHz 75.7 / 88.4 / 83.5 / 37.4 ohm; boost loop phase margin 65.7 / 63.7 / 68.4 / 64.2 deg
+*   (crossing 29 / 26 / 27 / 43 MHz);
+*   input noise at 1 MHz 6.79 / 6.42 / 7.58 / 5.40 nV/rtHz (the pair 77 %, its white part and the
 *   kit's gate term; mirror 13 %; Rf 5 %); least Vds - Vdsat of the stack 86.9 / 63.2 / 59.5 / 90.6 mV.
 * Input DC sigma, by hand from the kit's mismatch coefficients: pair sqrt(2) x 2.2 mV um / sqrt(320 um2)
 * = 0.17 mV; mirror sqrt(2) x 3.9 mV um / sqrt(168 um2) x gm_n/gm_p (0.31) = 0.13 mV; current
@@ -40,9 +42,11 @@ XMl2  out vbpc xl vdd sg13_lv_pmos w=32u l=0.5u ng=8 m=1
 * gm-boost amplifier: tail 120 uA (24 units of the PMOS bias line), twice the pair current of the
 * first circuit, for the input noise (design law 4)
 XMt   s   vbp vdd vdd sg13_lv_pmos w=8u  l=1u   ng=2 m=24
-* tail node held to vdd (~5.4 pF): above the mirror's pole Mp1 works more as a common source with
-* its full gm, where the mirror alone would halve it (boost margin 55.4 -> 60.3 deg at tt from 1.9 pF)
-XCs   s   vdd cap_cmim w=60u l=60u
+* tail node held to vdd (~18 pF, 110 um square): above the tail node's corner (2 gm_p / Cs, ~18 MHz) Mp1
+* works as a common source with its full gm, so the mirror's pole (~22 MHz) leaves the loop: this is what
+* lets the lead zero sit above the in-node pole (below). With that zero, 5.4 pF (60 um) gave 42.6 deg at
+* tt and 10.8 pF (85 um) 55.6 deg (53.1 at ff_cold)
+XCs   s   vdd cap_cmim w=110u l=110u
 * PMOS input pair at 60 uA each, W/L = 320 (gm/ID ~20 at tt, 1.2 mS): white noise ~3.6 nV/rtHz a
 * device; WL = 320 um2: sigma(dVth) 0.12 mV a device and little flicker at 1 MHz. W/L = 160 gave
 * 7.96 nV/rtHz at tt.
@@ -53,11 +57,13 @@ XMp2  d   vrefl s vdd sg13_lv_pmos w=320u l=1u ng=32 m=1
 * its Vdsat at ss_hot)
 XMn1  d   d   vss vss sg13_lv_nmos w=24u l=7u   ng=4 m=1
 XMn2  g   d   vss vss sg13_lv_nmos w=24u l=7u   ng=4 m=1
-* lead network on the amplifier output: Rc ~3.8 kohm (274 um of 0.5 um rsil), Cc ~3.3 pF: the
-* zero near the in-node pole; Rc sets the loop gain above it (crossing ~20 MHz at tt), and Rc with
-* Mcg's gate capacitance is the next pole
-XRc   g   gc  vss rsil w=0.5u l=27.4u b=9
-XCc   gc  vss cap_cmim w=47u l=47u
+* lead network on the amplifier output: Rc ~7.5 kohm (550 um of 0.5 um rsil), Cc ~1.0 pF (26 um square):
+* zero at 21 MHz, above the in-node pole (~11 MHz); Rc sets the loop gain above it (crossing ~29 MHz at
+* tt), and Rc with Mcg's gate capacitance is the next pole. Cc (Rc + 1/gm_p) ~8.5 ns is the loop's slow
+* mode, the tail of every settling after a step in the b node's DC current (3.8 kohm / 3.3 pF, with the
+* zero on the in-node pole: 15 ns)
+XRc   g   gc  vss rsil w=0.5u l=55u b=9
+XCc   gc  vss cap_cmim w=26u l=26u
 * Cb: 72 x 72 um = 7.8 pF typ, >= 7 pF at cap bcs (-10 %)
 XCb   in  vss cap_cmim w=72u l=72u
 * local reference resistor, 100 ohm (1.3 nV/rtHz), no cap: vbref is low-impedance and its noise is

@@ -70,8 +70,9 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   run at ss_cold / ss_hot / ff_cold.
 - **Baseband pole set by the input split, not R_L C_L.** The -3 dB point of a buffer pair is mostly set by the
   input current dividing between Cb and the rising input resistance: cutting C_L's area by 11% moved it only
-  +2.5%. C_L is 18.1 um square: 34.5 / 31.1 / 33.7 / 52.7 MHz at tt / ss_cold / ss_hot / ff_cold, inside
-  31-53 MHz with 0.1 MHz to spare at ss_cold and 0.3 MHz at ff_cold.
+  +2.5%. C_L was 18.1 um square: 34.5 / 31.1 / 33.7 / 52.7 MHz at tt / ss_cold / ss_hot / ff_cold, inside
+  31-53 MHz with 0.1 MHz to spare at ss_cold and 0.3 MHz at ff_cold. With the faster boost loop (below) R_L C_L
+  sets more of it: C_L 27 um, 34.0 / 31.6 / 33.8 / 52.4 MHz.
 - **Buffer input noise above 5 nV/rtHz** (first circuit 12.5 at tt; the boost pair 76%). Three attempts (cbuf
   bench, tt and ss_hot): (1) pair 160/1 um at 60 uA per side, twice the first current: 7.96 and 8.87 nV/rtHz;
   (2) pair 240/1.5 um: 7.72 and 8.58, the input device only 51 mV above saturation; (3) pair 320/1 um with the
@@ -81,6 +82,47 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   cb_noise (5 nV/rtHz) stays in signoff/pending with 5.40-7.57 nV/rtHz.
 - **A zero-volt ammeter in the start-up leg** was an ideal source inside the bias block. Fix: removed; the
   start-up bench reads the start-up device's own drain current.
+- **The boost loop's slow mode set the outputs' settling after the LO's release.** The loop is of type 2 (the
+  amplifier integrates on Cc, the b node on C_in); with the lead zero on the in-node pole (Rc 3.8 kohm, Cc 3.3 pF)
+  a step in a b node's DC current (the switches' charge injection at the release) leaves a closed-loop mode of
+  Cc (Rc + 1/gm_p) = 15 ns carrying ~1/(1 + gm_p Rc) of the step, seen in the Cc node (gc) of every buffer. In a
+  copy of the offset deck (sample 10001, tt, extracted array, run to 100 ns with the b, g and gc nodes saved;
+  scratch, not a committed bench) the differential outputs reached 0.1 mV of their final value at ~57 ns (45
+  pair -204 uV at 45 ns). Fix: the zero above the in-node pole, 21 MHz (Rc 7.5 kohm, Cc 1.0 pF: slow mode
+  8.5 ns), and the tail capacitor 5.4 -> 18 pF, which takes the mirror's pole out of the loop (with the new
+  zero, 5.4 pF gave 42.6 deg and 10.8 pF 55.6 deg at tt); C_L 18.1 -> 27 um to put the pole back in 31-53 MHz.
+  Boost loop 65.7 / 68.4 / 63.7 / 64.2 deg (crossing 29-43 MHz), CMFB 75.8 / 76.0 / 78.2 / 71.9 deg at tt /
+  ss_hot / ss_cold / ff_cold (`signoff sim signoff/lufhr8.toml loops --corner C`); R_in 75.7 / 83.5 / 88.4 /
+  37.4 ohm, pole 34.0 / 33.8 / 31.6 / 52.4 MHz, noise 6.79 / 7.58 / 6.42 / 5.40 nV/rtHz, margins unchanged
+  (`... cbuf --corner C`); start-up 1.31 / 1.49 / 1.49 / 1.13 us (`... startup --corner C`, was 1.26 / 1.46 /
+  1.42 / 1.12). The same offset-deck copy: every pair within 0.1 mV of its final value from 37 ns and within
+  20 uV from 47 ns; `signoff sim signoff/lufhr8.toml offset --corner tt --samples 2 --seed 1` (45 ns settle):
+  offset_mv 5.225 / 3.416 mV (was 5.155 / 3.344), cycle-to-cycle drift 0.8-10.8 uV (was 1.3-23.5 uV).
+  Tried on the way (cbuf and loops decks copied with the changed cells, tt): a shorter mirror (L 4 or 5.5 um
+  at the same W/L) took Mp2 to 35-49 mV over its saturation voltage at ss_hot (row 50); Cc 2 pF with Rc
+  3.8 kohm left 48.7 deg.
+- **The mixer's tail is not the boost loop's.** In a copy of the mixer deck (tt, extracted array, run to
+  250 ns, the b, g and gc nodes saved, tones and DC fitted over 130-250 ns and subtracted; settledness also
+  computed as meas/guards.py does, over windows ending at 250 ns) the new loop leaves the I pair's gc node
+  within ~20 uV from ~55 ns, yet the differential outputs keep a tail of time constant ~20-25 ns (Q 110 uV at
+  80 ns, 176 uV with the old loop), the Q pair's b nodes (b2 - b6 ~0.3 mV) and boost outputs (~0.5 mV) carry it
+  alike with either loop, and the guard's 20 uV is met from an 80 ns start with either loop (70 ns: 26-29 uV).
+  The TCA header line (itca) and rail (vt) move by under 8 uV after the release (probed, old loop); the source
+  of this tail is not found yet.
+- **The 12:29 ratio against a larger Cb** (tca_ratio, 1.5 %; figures from copies of the tca bench's run decks
+  with the changed cells, extracted array). The error goes as 17 C_o,u / C_b: a 29-unit node's own output
+  capacitance divides its current against the b node's capacitance 2.4 times more than a 12-unit node's.
+  (1) Cb 72 -> 102 um (15.6 pF), loop unchanged: 1.37 % tt, 1.08 % ss_cold, 2.05 % ff_cold. (2) Cb 125 um
+  (23.5 pF), loop unchanged: 1.44 % ff_cold. (3) Cb 125 um with the loop retuned (Cc 2.4 pF, Rc 8.2 kohm, tail
+  15 pF): 0.95 / 1.06 / 0.84 / 1.44 % at tt / ss_hot / ss_cold / ff_cold, all met, but the in-node pole falls
+  to ~4 MHz: the buffer pair's pole 26.5 / 25.8 / 23.7 / 40.6 MHz (row 31-53), boost margin 59.7 / 62.7 /
+  59.8 / 56.0 deg, and the settling slower than the old loop's. Not taken: the ratio (2.47 % tt, 3.64 %
+  ff_cold with this round's buffers, `signoff sim signoff/lufhr8.toml tca --corner C`) stays open; both rows
+  need a boost loop that crosses far above the in-node pole of a 3x Cb, or C_o,u cut on the TCA side.
+- **Crossing ff, 1.08 V, 85 C, rsil and cap_cmim wcs** (`signoff sim crossings/crossings.toml cbuf --corner
+  ff_hot_wcs` and `... loops`): with this round's loop, R_in 146 ohm (was 290; row 200) and boost margin
+  68.3 deg; the pair's pole 22.8 MHz (was 23.7; row 31-53), set by R_L and C_L at rsil wcs and 85 C, which the
+  four corners' centring (31.6-52.4 MHz) cannot also cover. Open.
 
 ## LO phase generator (clkbuf, dff, divider, retimer, shaper, lodrv, phasegen)
 
