@@ -101,14 +101,24 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   Tried on the way (cbuf and loops decks copied with the changed cells, tt): a shorter mirror (L 4 or 5.5 um
   at the same W/L) took Mp2 to 35-49 mV over its saturation voltage at ss_hot (row 50); Cc 2 pF with Rc
   3.8 kohm left 48.7 deg.
-- **The mixer's tail is not the boost loop's.** In a copy of the mixer deck (tt, extracted array, run to
-  250 ns, the b, g and gc nodes saved, tones and DC fitted over 130-250 ns and subtracted; settledness also
-  computed as meas/guards.py does, over windows ending at 250 ns) the new loop leaves the I pair's gc node
-  within ~20 uV from ~55 ns, yet the differential outputs keep a tail of time constant ~20-25 ns (Q 110 uV at
-  80 ns, 176 uV with the old loop), the Q pair's b nodes (b2 - b6 ~0.3 mV) and boost outputs (~0.5 mV) carry it
-  alike with either loop, and the guard's 20 uV is met from an 80 ns start with either loop (70 ns: 26-29 uV).
-  The TCA header line (itca) and rail (vt) move by under 8 uV after the release (probed, old loop); the source
-  of this tail is not found yet.
+- **The mixer's slower tail is not the boost loop's alone.** In a copy of the mixer deck (tt, extracted array,
+  run to 250 ns, the b, g and gc nodes saved, tones and DC fitted over 130-250 ns and subtracted) the new loop
+  leaves the I pair's gc node within ~20 uV from ~55 ns, yet the differential outputs keep a tail of time
+  constant ~20-25 ns (Q 110 uV at 80 ns, 176 uV with the old loop), which the Q pair's b nodes (b2 - b6
+  ~0.3 mV) and boost outputs (~0.5 mV) carry alike with either loop. The TCA header line (itca) and rail (vt)
+  move by under 8 uV after the release (probed, new loop); the source of this tail is not found yet. The
+  settledness guard of meas/guards.py over 250 ns windows, read on the outs of `signoff sim signoff/lufhr8.toml
+  mixer --corner tt` (extracted array), start 80 / 90 / 100 / 110 ns: I 18.9 / 3.9 / 5.4 / 3.2 uV, Q 25.2 /
+  12.5 / 1.5 / 4.6 uV with this round's loop; the same deck with the old cells (scratch copy of that run):
+  I 45.0 / 27.5 / 16.6 / 8.2 uV, Q 67.4 / 32.3 / 13.6 / 7.5 uV. The 20 uV guard is met from 90 ns (was
+  100 ns); at ss_hot from 90 ns (80 ns: 0.0 and 18.5 uV) and at ff_cold from 60 ns (this round's loop).
+- **The old loop's peaking had lifted the conversion gain.** Its zero on the in-node pole peaked the buffer's
+  response: 10.34 kohm at 4 MHz against 10.05 kohm at 100 kHz (cbuf bench, tt), +0.25 dB; the new loop is flat
+  (10.08 kohm). `signoff sim signoff/lufhr8.toml mixer --corner C` with this round's buffers: gain 22.32 / 19.04 /
+  22.56 dB, HR3 43.05 / 46.37 / 41.12 dB, HR5 64.75 / 58.62 / 57.56 dB, power 4.71 / 4.40 / 6.83 mW at tt /
+  ss_hot / ff_cold (ss_cold not run); the same tt deck with the old cells: gain 22.54 dB, HR3 44.15 dB, HR5
+  58.31 dB, 4.71 mW. So -0.22 dB of gain and -1.1 dB of HR3 at tt (ss_hot and ff_cold against the README's
+  figures of cc67728: -0.19 / -0.12 dB gain, -0.6 / -0.3 dB HR3), every row still met.
 - **The 12:29 ratio against a larger Cb** (tca_ratio, 1.5 %; figures from copies of the tca bench's run decks
   with the changed cells, extracted array). The error goes as 17 C_o,u / C_b: a 29-unit node's own output
   capacitance divides its current against the b node's capacitance 2.4 times more than a 12-unit node's.
@@ -116,8 +126,9 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   (23.5 pF), loop unchanged: 1.44 % ff_cold. (3) Cb 125 um with the loop retuned (Cc 2.4 pF, Rc 8.2 kohm, tail
   15 pF): 0.95 / 1.06 / 0.84 / 1.44 % at tt / ss_hot / ss_cold / ff_cold, all met, but the in-node pole falls
   to ~4 MHz: the buffer pair's pole 26.5 / 25.8 / 23.7 / 40.6 MHz (row 31-53), boost margin 59.7 / 62.7 /
-  59.8 / 56.0 deg, and the settling slower than the old loop's. Not taken: the ratio (2.47 % tt, 3.64 %
-  ff_cold with this round's buffers, `signoff sim signoff/lufhr8.toml tca --corner C`) stays open; both rows
+  59.8 / 56.0 deg, and the settling slower than the old loop's. Not taken: the ratio (2.47 / 2.15 / 1.92 /
+  3.64 % at tt / ss_hot / ss_cold / ff_cold with this round's buffers, `signoff sim signoff/lufhr8.toml tca
+  --corner C`) stays open; both rows
   need a boost loop that crosses far above the in-node pole of a 3x Cb, or C_o,u cut on the TCA side.
 - **Crossing ff, 1.08 V, 85 C, rsil and cap_cmim wcs** (`signoff sim crossings/crossings.toml cbuf --corner
   ff_hot_wcs` and `... loops`): with this round's loop, R_in 146 ohm (was 290; row 200) and boost margin
