@@ -295,6 +295,27 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   ff_cold, 0.43x its CPU; in the ring deck (`... noise --corner C`): tt nf 13.568 -> 13.572 dB, ring term 2.431 ->
   2.438 dB; ff_cold nf 11.678 -> 11.677 dB, ring 1.850 -> 1.852 dB against the 10 ps gear deck. The offset settle
   70 -> 45 ns at ff_cold (kept step control): every pair within 0.018 mV.
+- **The mixer's remaining start-up tail comes with the RF tones.** With the tones off (a copy of the mixer deck with
+  arf = 0, tt, no mismatch, this round's buffers, run to 150 ns) the differential outputs sit within 0.3 uV of their
+  final value from 10 ns; with the tones on they carry a ~20-25 ns tail (guard met from 90 ns at tt). The tones
+  start at 0 and the IF tones at the LO's release, so the tail is the IF path's or the RF stage's response to
+  that start, not the LO's charge injection; its stage is not found yet.
+- **Mixer window, before/after** (the same runs, `signoff sim signoff/lufhr8.toml mixer --corner C`, this round's
+  buffers and array layout, trapezoidal 15 ps deck, the post's window moved): 110-360 -> 90-340 ns: tt gain
+  22.5370 -> 22.5368 dB, HR3 46.451 -> 46.462 dB, HR5 61.784 -> 61.733 dB, power 4.7127 mW both, guard drift 2.1 / 1.9
+  -> 4.3 / 12.4 uV; ff_cold gain 22.7911 both, HR3 43.616 -> 43.619 dB, HR5 53.834 -> 53.816 dB, drift under 1 uV;
+  ss_cold HR3 49.979 -> 49.934 dB, HR5 59.392 -> 59.209 dB (-0.18), drift 3.9 / 1.3 -> 0.6 / 16.8 uV. From 80 ns
+  the guard trips at tt and ss_cold (25.9, 29.7 uV). Kept: the 110 ns start, which the 90 ns window's figures
+  confirm at tt and ff_cold (within 0.06 dB) and which leaves the guard 18 uV of margin; 90 ns would save 20 ns of
+  360 with 3 uV of margin at ss_cold.
+- **The offset deck's settle, 45 -> 40 ns**, with this round's buffers (boost loop slow mode ~8.5 ns): the 2-cycle
+  means recomputed from 35, 37 and 40 ns on the runs of `signoff sim signoff/lufhr8.toml offset --corner C --samples
+  2 --seed 1` (45 ns deck): from 40 ns every pair within 0.036 mV of the 45 ns figure at tt and 0.006 mV at ff_cold,
+  offset_mv 5.2556 -> 5.2498 and 3.4485 -> 3.4354 mV at tt, 4.7867 -> 4.7895 and 2.9656 -> 2.9675 mV at ff_cold,
+  guard drift 26 uV at most; from 35 ns 0.111 mV. Kept: 40 ns.
+- **HR5 at ff_cold fell to 53.8 dB** with this round's buffers and array layout together (58.3 dB in the CI run of
+  cc67728; 57.6 dB with the new buffers on the first wiring, 58.4 dB with the trapezoidal deck alone), still over
+  the 35 dB row and the 40 dB aim; tt 61.8 dB, ss_cold 59.4 dB.
 - **The hr_mismatch edge run waited 6 ns for dividers that had settled by 3 ns.** lo_rst is released at 1 ns, lo0
   first rises at 2.8-2.9 ns, and the 16 edges of the cycle from 5.3-5.4 ns equal those of the cycle after it within
   0.001 ps (relative to its lo0 rise; 2 samples each at tt, ss_cold, ff_cold, `signoff sim signoff/lufhr8.toml
