@@ -55,7 +55,7 @@ and writes `doc/crossings.md`.
 
 ## Results
 
-Figures of the clean-clone CI run of commit cc67728 (`.ci/run` with an empty HOME, 8 cores: `make test`, both
+Figures of the clean-clone CI run of commit eca978e (`.ci/run` with an empty HOME, 8 cores: `make test`, both
 configurations), simulated in ngspice with the kit's models. **ext**: the drawn array as Magic's capacitance
 extraction (the array's own configuration unit by unit; the whole-IP and lufhr8 block benches with each node's
 units merged into one kit device), every other block schematic. **sch**: schematic only. tt is 1.2 V 27 C;
@@ -65,62 +65,66 @@ signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BEN
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|
-| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 22.54, 22.54 | 19.23, 19.23 | 21.06, 21.06 | 22.68, 22.69 | ext |
-| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 44.1 | 47.0 | 46.5 | 41.4 | ext |
-| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 58.3 | 58.6 | 51.7 | 58.3 | ext |
-| I/Q phase error (mixer) | < 1 deg, stretch | 0.002 | 0.001 | 0.002 | 0.002 | ext |
-| supply power, LO running (mixer) | <= 5 mW at tt | 4.71 | 4.40 | 3.25 | 6.83 | ext |
-| HR3 worst of 20 samples (hr_mismatch) | >= 32 dB (40 stretch) | 40.19 | | | | ext |
-| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 6.13 | | | | ext |
-| DSB NF at 1 MHz, estimate at 290 K (noise) | <= 12 dB | 13.57 | 14.60 | 14.42 | 11.68 | ext |
-| ring share of that NF (noise) | <= 1 dB | 2.43 | 1.61 | 2.68 | 1.85 | ext |
-| NF without the ring (noise) | budget 10.5 dB at ss_hot | 11.14 | 12.99 | 11.74 | 9.83 | ext |
-| bias start-up, worst of 3 events (startup) | <= 2 us | 1.26 | 1.46 | 1.42 | 1.12 | sch |
-| least loop phase margin (loops) | >= 45 deg | 60.3 | 63.2 | 60.4 | 56.2 | ext |
-| 12:29 node gm ratio error, real buffers on b (tca) | <= 1.5 % | 2.49 | 2.17 | 1.93 | 3.67 | ext |
-| sum(C_t) at the TCA nodes (tca) | <= 0.65 pF | 2.38 | 2.26 | 2.30 | 2.77 | ext |
+| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 22.54, 22.54 | 19.27, 19.27 | 21.01, 21.02 | 22.79, 22.79 | ext |
+| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 46.5 | 52.4 | 50.0 | 43.6 | ext |
+| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 61.8 | 66.8 | 59.4 | 53.8 | ext |
+| I/Q phase error (mixer) | < 1 deg, stretch | 0.001 | 0.001 | 0.006 | 0.001 | ext |
+| supply power, LO running (mixer) | <= 5 mW at tt | 4.71 | 4.40 | 3.25 | 6.84 | ext |
+| HR3 worst of 20 samples (hr_mismatch) | >= 32 dB (40 stretch) | 42.21 | | | | ext |
+| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 6.33 | | | | ext |
+| DSB NF at 1 MHz, estimate at 290 K (noise) | <= 12 dB | 13.45 | 14.40 | 14.30 | 11.51 | ext |
+| ring share of that NF (noise) | <= 1 dB | 2.51 | 1.61 | 2.75 | 1.87 | ext |
+| NF without the ring (noise) | budget 10.5 dB at ss_hot | 10.94 | 12.79 | 11.54 | 9.64 | ext |
+| bias start-up, worst of 3 events (startup) | <= 2 us | 1.31 | 1.49 | 1.49 | 1.13 | sch |
+| least loop phase margin: boost, CMFB, TCA self-bias (loops) | >= 45 deg | 60.7 | 66.9 | 59.9 | 60.8 | ext |
+| 12:29 node gm ratio error, real buffers on b (tca) | <= 1.5 % | 2.19 | 1.83 | 1.69 | 3.19 | ext |
+| sum(C_t) at the TCA nodes (tca) | <= 0.65 pF | 2.27 | 2.16 | 2.15 | 2.73 | ext |
 | TCA header drop (tca) | >= 0.12 V | 0.415 | 0.263 | 0.170 | 0.546 | ext |
-| buffer input resistance at 4 MHz (cbuf) | <= 200 ohm | 148 | 158 | 179 | 67 | sch |
-| buffer input noise at 1 MHz (cbuf) | <= 5 nV/rtHz | 6.79 | 7.57 | 6.42 | 5.40 | sch |
-| baseband pole (cbuf) | 31-53 MHz | 34.5 | 33.7 | 31.1 | 52.7 | sch |
+| buffer input resistance at 4 MHz (cbuf) | <= 200 ohm | 75.7 | 83.5 | 88.4 | 37.4 | sch |
+| buffer input noise at 1 MHz (cbuf) | <= 5 nV/rtHz | 6.79 | 7.58 | 6.42 | 5.40 | sch |
+| baseband pole (cbuf) | 31-53 MHz | 34.0 | 33.8 | 31.6 | 52.4 | sch |
 | buffers' least saturation margin (cbuf) | >= 50 mV | 86.9 | 59.5 | 63.2 | 90.6 | sch |
 | LO order errors, 4 release points (phasegen) | 0 | 0 | 0 | 0 | 0 | sch |
 | LO spacing error (phasegen) | <= 31.3 ps | 2.43 | 3.86 | 3.88 | 1.46 | sch |
-| array HR3 worst of 20, ideal edges (tca_array: array) | >= 32 dB | 40.55 | | | | ext |
+| array HR3 worst of 20, ideal edges (tca_array: array) | >= 32 dB | 42.70 | | | | ext |
 | merged against unit-by-unit node gm (tca_array: merge) | <= 0.05 % | 0.031 | 0.00004 | 0.00002 | 0.00001 | ext |
-| merged against unit-by-unit node C_o (tca_array: merge) | <= 0.1 fF | 9.03 | 12.6 | 8.65 | 7.15 | ext |
-| C_o/gm of a unit (tca_array: merge) | <= 35 ps | 37.7 | 42.7 | 33.0 | 33.6 | ext |
+| merged against unit-by-unit node C_o (tca_array: merge) | <= 0.1 fF | 9.03 | 12.8 | 8.65 | 7.15 | ext |
+| C_o/gm of a unit (tca_array: merge) | <= 35 ps | 32.9 | 37.3 | 28.9 | 29.4 | ext |
 
 The drawn array: zero DRC errors in the kit's KLayout deck, an LVS match (Magic and netgen), 7,073 um2; the
 planted layout fault (one unit's gate strapped to the neighbouring node) fails LVS, the planted start-up fault
 (start-up device on the wrong core line) fails the startup row. Both configurations end SIGNOFF OPEN: every
 failing item stands in signoff/pending. The noise estimate prints each contributor's part of F (at tt: the
-source 4.6 %, TCA units 28 %, R_f 3.5 %, buffers' sources and loads 9 %, switch terms of the white-noise paper
-9.7 %, ring 43 %). Outside the corners (`make crossings`, doc/crossings.md, schematic) the blocks hold but at ff,
-1.08 V, 85 C with rsil and cap_cmim wcs, where the buffers' input resistance (290 ohm) and pole (23.7 MHz) miss
-(pending); the whole mixer at ss, 1.08 V, -20 C, rsil and cap_cmim bcs reads 19.08 dB, HR3 42.5 dB, HR5 51.7 dB.
+source 4.8 %, TCA units 28 %, R_f 3.4 %, buffers' sources and loads 8.9 %, switch terms of the white-noise paper
+9.3 %, ring 44 %). `make spread` (doc/merge-spread.md, outside CI, extracted, 100 samples at tt) shows the merged
+netlist's node gm spread 1.18x (12-unit nodes) and 1.27x (29-unit) the unit-by-unit one: the kit draws W and L
+mismatch once per instance, not divided by m, so the whole-IP mismatch rows read the array's spread high (pending).
+Outside the corners see `doc/crossings.md` (`make crossings`, schematic).
 
-Simulation cost: the clean-clone `.ci/run` of commit cc67728 on 8 cores took 26.3 minutes of wall time and 178
-CPU-minutes (user and system, `/usr/bin/time`), over the 150 CPU-minute budget (pending, ci_cost): on 2 cores it
-would take about 90 minutes (178 / 2, an estimate: not run on 2 cores). Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one
-thread a run, so an upper bound of the CPU time):
+Simulation cost: the clean-clone `.ci/run` of commit eca978e on 8 cores took 22.7 minutes of wall time and 146.6
+CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about
+75 minutes (146.6 / 2, an estimate: not run on 2 cores). Each mixer run takes ~14 minutes, over the 12-minute
+limit (pending, ci_cost). Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one thread
+a run, so an upper bound of the CPU time; 151.7 in all):
 
 | configuration | bench or fault (runs) | minutes |
 |---|---|---|
-| lufhr8 | mixer (4) | 69.8 |
-| lufhr8 | offset (20) | 53.4 |
-| lufhr8 | noise (4) | 19.1 |
-| lufhr8 | hr_mismatch (20) | 16.1 |
-| lufhr8 | phasegen (4) | 10.6 |
-| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 2.0 |
+| lufhr8 | mixer (4) | 56.2 |
+| lufhr8 | offset (20) | 36.6 |
+| lufhr8 | noise (4) | 20.9 |
+| lufhr8 | hr_mismatch (20) | 14.6 |
+| lufhr8 | phasegen (4) | 14.2 |
+| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 2.8 |
 | lufhr8 | fault no_startup | 0.4 |
-| tca_array | array (20), merge (4), DRC, LVS, extraction | 7.2 + 0.5 |
-| both | make layout, extracted, unit tests (150) | ~3 |
+| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 5.9 + 0.4 |
+| both | make layout, extracted, unit tests (154) | ~3 |
 
-Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset and ring decks now run with
-reltol 1e-3 and a 10 ps cap (0.59x the CPU of the 5 ps run at tt; before/after pairs in doc/design-notes.md).
-The mixer's window starts at 110 ns, where its outputs' start-up tail is within the 20 uV settledness guard, so
-a run covers 360 ns (17.5 minutes).
+Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset and ring decks run with
+trapezoidal integration, reltol 1e-3 and a 15 ps cap (0.39x the CPU of the 5 ps run at tt; before/after pairs in
+doc/design-notes.md: HR5 moves 0.18 dB at tt, over the 0.1 dB allowed, pending step_control_pair). The mixer's
+window starts at 110 ns, where its outputs' start-up tail is within the 20 uV settledness guard (that tail comes
+with the RF tones: with them off the outputs settle by 10 ns), so a run covers 360 ns. The offset deck settles
+40 ns; the hr_mismatch edge run 4 ns.
 
 ## Documents
 
