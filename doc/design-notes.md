@@ -337,15 +337,23 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
 
 ## Crossings (doc/crossings.md, `make crossings`, schematic)
 
-- **ff, 1.08 V, 85 C, rsil and cap_cmim wcs: the buffers' boost loop runs short.** Input resistance 290 ohm
-  (200 in the corners' row) and the buffer pair's -3 dB point 23.7 MHz (31-53 MHz); the loops still have
-  56-67 deg of margin. Open (signoff/pending, crossing_ff_hot_wcs).
-- **The same crossing: the start-up bench prints 4 us** with the bias working: the delivered current 23.9 uA is
-  33% over the hand value 18.0 uA, whose corner scaling (1/(mu R_B^2) with temperature and rsil) has no process
-  term. Open (same pending row).
+Figures of `make crossings` on commit 0074518 (this round's buffers and array layout) unless named.
+
+- **ff, 1.08 V, 85 C, rsil and cap_cmim wcs: the buffers' boost loop ran short** (first round's loop): input
+  resistance 290 ohm (200 in the corners' row). Fix: the faster boost loop (above): 146 ohm, boost margin 68.3 deg.
+  **Still open:** the buffer pair's -3 dB point, 22.8 MHz (31-53 MHz), set by R_L C_L at rsil wcs and 85 C, which the
+  four corners' centring (31.6-52.4 MHz) cannot also cover (signoff/pending, crossing_ff_hot_wcs).
+- **The same crossing: the start-up bench printed 4 us** with the bias working: 23.9 uA delivered against an
+  18.0 uA hand value with no process or supply term. Fix: the hand value of meas/guards.py core_current (20.6 uA
+  there; note under "Current buffers, CMFB and bias"); with the first round's buffers the bench then read 1.506 us.
+  **New with this round's buffers:** the enable event prints 4 us again, because while en is low the pairs still
+  draw 1.24 % of their running current at the end of the 1 us off time (limit 1 %): the 18 pF boost tail capacitor
+  (s to vdd) discharges through the off devices, whose leakage is largest at ff and 85 C (0.5 % for itca). The
+  supply ramp settles in 1.563 us, the re-enable in 0.569 us. Open (same pending row).
 - ss, 1.08 V, -20 C, rsil and cap_cmim bcs: every block bench within the corners' rows, but the rows missed at the
-  corners too (tca_ratio 2.7%, sum(C_t), buffer noise); the whole mixer reads gain 19.08 dB, HR3 42.5 dB, HR5 51.7 dB, 4.25 mW (schematic array). sf and
-  fs at 1.08 V, -20 C: the same; the buffers' saturation margin is 50.06 mV at sf (row 50 mV).
+  corners too (tca_ratio, sum(C_t), buffer noise); the whole mixer reads gain 18.98 dB, HR3 42.3 dB, HR5 51.6 dB,
+  4.25 mW (schematic array). sf and fs at 1.08 V, -20 C: the same; the buffers' saturation margin is 50.06 mV at sf
+  (row 50 mV); start-up 1.32 / 1.35 us.
 
 ## Integration (hrmcore, lufhr8, benches)
 
