@@ -63,9 +63,7 @@ def core_current(res="typ", vdd=1.2):
     (vdd - 1.2 V)). The bias block's .op lies within 16 % of it at the four corners and the four crossings:
     -0.1 % tt, +4.5 % ss_cold, -12.8 % ss_hot, -4.8 % ff_cold, +15.9 % ff 1.08 V 85 C wcs, -13.6 % ss 1.08 V
     -20 C bcs, +1.8 % sf and -0.4 % fs at 1.08 V -20 C."""
-    if res not in RSIL_OHM_SQ:
-        raise ValueError(f"no rsil corner {res!r}")
-    return CORE_TT_A * (RSIL_OHM_SQ["typ"] / RSIL_OHM_SQ[res]) ** 2 * (1 + CORE_PER_VOLT * (float(vdd) - 1.2))
+    return CORE_TT_A / rsil_scale(res, 27.0) ** 2 * (1 + CORE_PER_VOLT * (float(vdd) - 1.2))
 
 
 def hand_iq_ma(res="typ", temp=None):

@@ -108,7 +108,6 @@ def test_hand_current_follows_the_rsil_corner():
         guards.hand_iq_ma("nominal")
 
 
-
 def test_core_current_follows_rsil_and_supply():
     assert guards.core_current("typ", 1.2) == pytest.approx(28.7e-6, rel=1e-12)
     assert guards.core_current("bcs", 1.2) == pytest.approx(28.7e-6 * (7.0 / 6.02) ** 2, rel=1e-12)
@@ -117,6 +116,7 @@ def test_core_current_follows_rsil_and_supply():
     assert abs(23.9e-6 / guards.core_current("wcs", 1.08) - 1) < 0.25
     with pytest.raises(ValueError):
         guards.core_current("nominal")
+
 
 # ---- settledness (review finding B10) -------------------------------------------------------------------------
 TS = np.arange(0, 282e-9, 5e-12)
