@@ -7,12 +7,15 @@
 #   make spread  node gm spread of the drawn array, unit by unit against merged, 100 mismatch samples at tt
 #                -> doc/merge-spread.md (tools/merge_spread.py; outside `make test`, ~15 CPU-minutes)
 #   make crossings  each block's shortest bench at four crossings outside the sign-off corners -> doc/crossings.md
+#   make datasheet RUN="..."  doc/datasheet.md and its plots from the folders a whole sign-off left in
+#                build/signoff (tools/datasheet.py; RUN names that run, e.g. "clean-clone CI run of commit abc1234";
+#                outside `make test`: run it after one)
 #   make tables  gm/ID and inverter delay tables of the kit's sg13_lv devices (sizing), and doc/gmid.png
 PYTHON ?= python3
 CONFIG := signoff/lufhr8.toml
 PIP_PINS := numpy==2.4.6 pytest==8.3.4 matplotlib==3.10.8 gdstk==0.9.61
 
-.PHONY: deps sim test unit signoff tables lock crossings layout extracted png spread
+.PHONY: deps sim test unit signoff tables lock crossings layout extracted png spread datasheet
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q $(PIP_PINS)
@@ -47,6 +50,10 @@ spread: deps extracted
 	rm -rf build/spread
 	-signoff sim signoff/tca_array.toml merge --corner tt --samples $(SPREAD_SAMPLES) --out build/spread -j 1 > build/spread.log 2>&1
 	$(PYTHON) tools/merge_spread.py build/spread doc/merge-spread.md $(SPREAD_SAMPLES)
+
+datasheet: deps
+	@test -n "$(RUN)" || { echo 'make datasheet RUN="the run that made build/signoff (e.g. clean-clone CI run of commit abc1234)"' >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py build/signoff doc/ --run "$(RUN)"
 
 tables: deps
 	$(PYTHON) tools/gmid_tables.py
