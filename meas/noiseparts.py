@@ -36,7 +36,9 @@ def read_print(path, tolerance=0.01):
     if "onoise_spectrum" not in values:
         raise NoisePrintError(f"{path}: no onoise_spectrum")
     names = [n[len("onoise_"):] for n in values if n.startswith("onoise_") and n != "onoise_spectrum"]
-    devices = {n: values["onoise_" + n] for n in names if any(m.startswith(n + "_") for m in names)}
+    # a device total is a name that another name extends by '_': every prefix of a name up to one of its '_'
+    extended = {m[:i] for m in names for i, c in enumerate(m) if c == "_"}
+    devices = {n: values["onoise_" + n] for n in names if n in extended}
     if not devices:
         raise NoisePrintError(f"{path}: no device contributions")
     if any(not math.isfinite(v) or v < 0 for v in devices.values()):

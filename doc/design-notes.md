@@ -313,6 +313,18 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   2 --seed 1` (45 ns deck): from 40 ns every pair within 0.036 mV of the 45 ns figure at tt and 0.006 mV at ff_cold,
   offset_mv 5.2556 -> 5.2498 and 3.4485 -> 3.4354 mV at tt, 4.7867 -> 4.7895 and 2.9656 -> 2.9675 mV at ff_cold,
   guard drift 26 uV at most; from 35 ns 0.111 mV. Kept: 40 ns.
+- **A smooth onset of the RF tones lengthened the mixer's start-up tail** (fourth attempt on the mixer's run
+  time). A copy of the mixer deck whose three tones rise under a 30 ns raised-cosine envelope (the same 50 ohm
+  sources; `signoff sim` of the copy at tt, extracted array, run to 360 ns, the post's window moved on the same
+  run): settledness drift I / Q from a 90 ns start 24.3 / 31.0 uV (trips the 20 uV guard; 4.3 / 12.4 uV with the
+  tones switched on at 0), from 100 ns 2.9 / 15.4 uV, from 110 ns 6.2 / 2.3 uV; figures from 110 ns gain 22.5369
+  dB, HR3 46.437 dB, HR5 61.951 dB (the deck's own 22.5370 / 46.451 / 61.784). Cause: the tail is the IF path's
+  slow mode (~20-25 ns) excited by the IF tones' start, and a 30 ns envelope is short against the 250 ns IF
+  period, so it removes nothing of that start and only delays it. Not kept.
+- **The noise bench spent ~6 s of Python a phase** reading ngspice's per-device print: meas/noiseparts.py told
+  device totals from their parts by testing every name against every other (O(n^2) on ~4,000 names). Fix: one
+  set of the prefixes that end at an underscore; the same 284 devices and sums on devs_bb0.txt of a tt run, 5.9 s
+  -> 0.5 s a file, about 50 s of the bench's 255 s span at tt.
 - **HR5 at ff_cold fell to 53.8 dB** with this round's buffers and array layout together (58.3 dB in the CI run of
   cc67728; 57.6 dB with the new buffers on the first wiring, 58.4 dB with the trapezoidal deck alone), still over
   the 35 dB row and the 40 dB aim; tt 61.8 dB, ss_cold 59.4 dB.
