@@ -44,8 +44,8 @@ Iac_n 0 xdut.xcore.b4 dc 0 ac -0.5u
 
 * step control: trapezoidal integration, reltol 1e-3 and a 15 ps cap in place of the header's gear, 1e-4 and a
 * 5 ps cap: 0.39x the CPU of the 5 ps run at tt; HR5 within 0.18 dB of it (before/after pairs at tt and ff_cold
-* in doc/design-notes.md)
-.options reltol=1e-3 method=trap
+* in doc/design-notes.md); KLU, ngspice's other sparse solver: the same timepoints and iterations, ~9 % less CPU
+.options reltol=1e-3 method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -178,8 +178,9 @@ Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
 Istep0 0 xdut.xcore.xp0.x1.vrefl PWL(0 0 {t_step}n 0 {t_edge}n {step}u)
 Istep4 0 xdut.xcore.xp0.x2.vrefl PWL(0 0 {t_step}n 0 {t_edge}n -{step}u)
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) v(xdut.xcore.b0) v(xdut.xcore.b4) v(xdut.lo0)
-* step control as in the mixer deck: trapezoidal, reltol 1e-3 and a 15 ps cap (before/after pairs in doc/design-notes.md)
-.options reltol=1e-3 method=trap
+* step control as in the mixer deck: trapezoidal, reltol 1e-3 and a 15 ps cap (before/after pairs in doc/design-notes.md);
+* KLU as in the mixer deck (a transient: the .noise decks keep the default solver)
+.options reltol=1e-3 method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -34,8 +34,8 @@ Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
 .save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 
 * step control as in the mixer deck: trapezoidal, reltol 1e-3 and a 15 ps cap in place of the header's gear, 1e-4
-* and a 5 ps cap (before/after pairs at tt and ff_cold in doc/design-notes.md)
-.options reltol=1e-3 method=trap
+* and a 5 ps cap (before/after pairs at tt and ff_cold in doc/design-notes.md); KLU as in the mixer deck
+.options reltol=1e-3 method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

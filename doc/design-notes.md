@@ -325,6 +325,16 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   device totals from their parts by testing every name against every other (O(n^2) on ~4,000 names). Fix: one
   set of the prefixes that end at an underscore; the same 284 devices and sums on devs_bb0.txt of a tt run, 5.9 s
   -> 0.5 s a file, about 50 s of the bench's 255 s span at tt.
+- **KLU in the whole-IP transients** (mixer, offset and the noise bench's ring deck; the .noise decks keep the
+  default solver, which KLU breaks). Same decks otherwise; `signoff sim` at tt, extracted array, the machine shared
+  with other runs: offset nominal run 3,913 timepoints and 15,133 iterations with either solver, transient 114.6
+  -> 104.0 CPU-s; offset samples 10001 / 10002 (`--samples 2 --seed 1`) offset_mv 5.2498 / 3.4354 mV with either,
+  225 -> 212 s a sample; mixer gain 22.537 dB, HR3 46.451 dB, HR5 61.784 dB, power 4.7127 mW, drift 2.10 / 1.87 uV
+  with either, 31,083 timepoints, 750 s span (the 5 ps-free deck before it ~770-840 s under like load); noise nf
+  13.4508 dB and ring gains with either, ring deck 145 -> 127 s. KLU's first operating-point attempt reports a
+  singular matrix and completes by gmin stepping, to the same operating point (iq_op 2.8418 mA). The edge run of
+  hr_mismatch (gear, reltol 1e-4, 5 ps cap, phase generator alone) gained nothing (26.5-28.6 s either way): not
+  changed.
 - **HR5 at ff_cold fell to 53.8 dB** with this round's buffers and array layout together (58.3 dB in the CI run of
   cc67728; 57.6 dB with the new buffers on the first wiring, 58.4 dB with the trapezoidal deck alone), still over
   the 35 dB row and the 40 dB aim; tt 61.8 dB, ss_cold 59.4 dB.
