@@ -313,6 +313,28 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   2 --seed 1` (45 ns deck): from 40 ns every pair within 0.036 mV of the 45 ns figure at tt and 0.006 mV at ff_cold,
   offset_mv 5.2556 -> 5.2498 and 3.4485 -> 3.4354 mV at tt, 4.7867 -> 4.7895 and 2.9656 -> 2.9675 mV at ff_cold,
   guard drift 26 uV at most; from 35 ns 0.111 mV. Kept: 40 ns.
+- **A smooth onset of the RF tones lengthened the mixer's start-up tail** (fourth attempt on the mixer's run
+  time). A copy of the mixer deck whose three tones rise under a 30 ns raised-cosine envelope (the same 50 ohm
+  sources; `signoff sim` of the copy at tt, extracted array, run to 360 ns, the post's window moved on the same
+  run): settledness drift I / Q from a 90 ns start 24.3 / 31.0 uV (trips the 20 uV guard; 4.3 / 12.4 uV with the
+  tones switched on at 0), from 100 ns 2.9 / 15.4 uV, from 110 ns 6.2 / 2.3 uV; figures from 110 ns gain 22.5369
+  dB, HR3 46.437 dB, HR5 61.951 dB (the deck's own 22.5370 / 46.451 / 61.784). Cause: the tail is the IF path's
+  slow mode (~20-25 ns) excited by the IF tones' start, and a 30 ns envelope is short against the 250 ns IF
+  period, so it removes nothing of that start and only delays it. Not kept.
+- **The noise bench spent ~6 s of Python a phase** reading ngspice's per-device print: meas/noiseparts.py told
+  device totals from their parts by testing every name against every other (O(n^2) on ~4,000 names). Fix: one
+  set of the prefixes that end at an underscore; the same 284 devices and sums on devs_bb0.txt of a tt run, 5.9 s
+  -> 0.5 s a file, about 50 s of the bench's 255 s span at tt.
+- **KLU in the whole-IP transients** (mixer, offset and the noise bench's ring deck; the .noise decks keep the
+  default solver, which KLU breaks). Same decks otherwise; `signoff sim` at tt, extracted array, the machine shared
+  with other runs: offset nominal run 3,913 timepoints and 15,133 iterations with either solver, transient 114.6
+  -> 104.0 CPU-s; offset samples 10001 / 10002 (`--samples 2 --seed 1`) offset_mv 5.2498 / 3.4354 mV with either,
+  225 -> 212 s a sample; mixer gain 22.537 dB, HR3 46.451 dB, HR5 61.784 dB, power 4.7127 mW, drift 2.10 / 1.87 uV
+  with either, 31,083 timepoints, 750 s span (the 5 ps-free deck before it ~770-840 s under like load); noise nf
+  13.4508 dB and ring gains with either, ring deck 145 -> 127 s. KLU's first operating-point attempt reports a
+  singular matrix and completes by gmin stepping, to the same operating point (iq_op 2.8418 mA). The edge run of
+  hr_mismatch (gear, reltol 1e-4, 5 ps cap, phase generator alone) gained nothing (26.5-28.6 s either way): not
+  changed.
 - **HR5 at ff_cold fell to 53.8 dB** with this round's buffers and array layout together (58.3 dB in the CI run of
   cc67728; 57.6 dB with the new buffers on the first wiring, 58.4 dB with the trapezoidal deck alone), still over
   the 35 dB row and the 40 dB aim; tt 61.8 dB, ss_cold 59.4 dB.
