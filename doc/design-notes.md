@@ -330,7 +330,8 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   with other runs: offset nominal run 3,913 timepoints and 15,133 iterations with either solver, transient 114.6
   -> 104.0 CPU-s; offset samples 10001 / 10002 (`--samples 2 --seed 1`) offset_mv 5.2498 / 3.4354 mV with either,
   225 -> 212 s a sample; mixer gain 22.537 dB, HR3 46.451 dB, HR5 61.784 dB, power 4.7127 mW, drift 2.10 / 1.87 uV
-  with either, 31,083 timepoints, 750 s span (the 5 ps-free deck before it ~770-840 s under like load); noise nf
+  with either, 31,083 timepoints, a 750 s span (without KLU: 768 CPU-s in another `signoff sim` run of the same deck at tt that morning, ~840 s a run
+  in the CI run of eca978e); noise nf
   13.4508 dB and ring gains with either, ring deck 145 -> 127 s. KLU's first operating-point attempt reports a
   singular matrix and completes by gmin stepping, to the same operating point (iq_op 2.8418 mA). The edge run of
   hr_mismatch (gear, reltol 1e-4, 5 ps cap, phase generator alone) gained nothing (26.5-28.6 s either way): not
