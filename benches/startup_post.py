@@ -11,6 +11,16 @@ Failing figures: settle_us = 4 when any event does not settle, when an enable ev
 off, when a final itca is more than 25 % off the hand value (meas/guards.py core_current: the core's 28.7 uA
 at typical, scaled with the corner's rsil as 1/R_B^2 and with its supply), or when the
 start-up leg still carries more than 0.1 % of that core current at the end of an event window.
+
+A fourth event, the sequencer's, reads startup_seq.txt (wrdata: time and i(itca), i(pairs' supply), i(start-up
+leg), v(en), the sequencer's lo_rst): the supply ramps from 11.5 us while the sequencer (its RTL in
+d_cosim) raises en through the kit's buffer and later releases lo_rst. Its settle time (both currents within
+1 %, from the ramp's start, the same measure as the others) must come before lo_rst falls. It prints
+settle_seq_us, seq_en_us and seq_lo_rst_us (en rising through vdd/2 and lo_rst falling through half its 1.2 V
+logic level, both from the ramp's start) and lo_rst_margin_us (lo_rst's fall less the settle time). The row's
+figure stays the worst of the three events above; settle_us = 4 when the fourth fails: no settling, a final
+itca off or the leg still on (as above), en not low before the ramp, en not rising once, lo_rst not falling
+exactly once, lo_rst falling before en rises or before the currents have settled.
 """
 import os
 import sys
@@ -27,6 +37,9 @@ FAIL_US = 4.0
 EVENTS = [("ramp", 0.0, 4.0e-6, None),
           ("en", 5.0e-6, 8.0e-6, (4.0e-6, 5.0e-6)),
           ("reen", 8.05e-6, 11.0e-6, (8.0e-6, 8.05e-6))]
+SEQ_FROM = 11.0e-6      # the sequencer drives en from here
+SEQ_T0 = 11.5e-6        # its supply ramp starts (and wake rises)
+LOGIC_HIGH = 1.2        # the sequencer's logic level (the deck's dac_bridge)
 OFF_FRACTION = 0.01     # en low for 1 us: each current below 1 % of its final value
 DIP_FRACTION = 0.5      # en low for 50 ns: each current dips below half of its final value
 LONG_LOW = 0.5e-6       # a low time at least this long is held to OFF_FRACTION, a shorter one to DIP_FRACTION
@@ -36,15 +49,16 @@ class StartupDataError(ValueError):
     """Missing or garbled startup.txt."""
 
 
-def load(path):
+def load(path, columns=3):
+    """time and `columns` vectors from a wrdata file (each vector written as a time, value pair)."""
     if not path.is_file():
         raise StartupDataError(f"missing {path}")
     try:
         a = np.loadtxt(path, ndmin=2)
     except ValueError as exc:
         raise StartupDataError(f"garbled {path}: {exc}") from exc
-    if a.ndim != 2 or a.shape[1] != 6 or a.shape[0] < 100:
-        raise StartupDataError(f"{path} has shape {a.shape}, expected N x 6")
+    if a.ndim != 2 or a.shape[1] != 2 * columns or a.shape[0] < 100:
+        raise StartupDataError(f"{path} has shape {a.shape}, expected N x {2 * columns}")
     if not np.all(np.isfinite(a)):
         raise StartupDataError(f"{path} holds values that are not numbers")
     t = a[:, 0]
@@ -52,7 +66,62 @@ def load(path):
     keep = np.concatenate(([True], np.diff(t) > 0))
     if not np.all(np.diff(t[keep]) > 0):
         raise StartupDataError(f"{path}: time does not rise")
-    return t[keep], a[keep, 1], a[keep, 3], a[keep, 5]
+    return (t[keep], *(a[keep, 2 * k + 1] for k in range(columns)))
+
+
+def crossings(t, y, level, rising):
+    """Interpolated times where y crosses level upward (rising) or downward."""
+    above = y > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    k = k[above[k + 1] == rising]
+    return [float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i])) for i in k]
+
+
+def evaluate_seq(t, iit, ipairs, isu, ven, vlo, i_hand, vdd):
+    """The sequencer's event: (lines, failures). Times in the lines are from the ramp's start, SEQ_T0."""
+    lines, failed = [], []
+    w = t >= SEQ_T0
+    if w.sum() < 10 or t[-1] < SEQ_T0 + 1e-6:
+        raise StartupDataError("too few samples in the sequencer's event")
+    settle, finals = [], {}
+    for label, y in (("itca", iit), ("pairs", ipairs)):
+        ts, final = settle_time(t[w], y[w], band=0.01, t0=SEQ_T0)
+        finals[label] = final
+        if ts is None:
+            failed.append(f"seq: {label} never settles within 1 %")
+        else:
+            settle.append(ts)
+    if abs(finals["itca"] - i_hand) > 0.25 * i_hand:
+        failed.append(f"seq: final itca {finals['itca'] * 1e6:.2f} uA is more than 25 % off {i_hand * 1e6:.2f} uA")
+    su_end = abs(float(np.mean(isu[w][-5:])))
+    if su_end > 1e-3 * i_hand:
+        failed.append(f"seq: start-up leg still carries {su_end * 1e9:.2f} nA")
+    before = (t >= SEQ_FROM + 0.1e-6) & (t < SEQ_T0)
+    if before.sum() < 2 or np.max(ven[before]) > 0.1 * vdd:
+        failed.append("seq: en is not low before the ramp")
+    en_up = [x for x in crossings(t, ven, vdd / 2, True) if x >= SEQ_T0]
+    lo_down = [x for x in crossings(t, vlo, LOGIC_HIGH / 2, False) if x >= SEQ_FROM]
+    if len(en_up) != 1:
+        failed.append(f"seq: en rises {len(en_up)} times after the ramp starts, expected once")
+    if len(lo_down) != 1:
+        failed.append(f"seq: lo_rst falls {len(lo_down)} times, expected once")
+    s_us = max(settle) * 1e6 if len(settle) == 2 else float("nan")
+    lines.append(f"settle_seq_us = {s_us:.4f}")
+    if en_up:
+        lines.append(f"seq_en_us = {(en_up[0] - SEQ_T0) * 1e6:.4f}")
+    if lo_down:
+        lo_us = (lo_down[0] - SEQ_T0) * 1e6
+        lines.append(f"seq_lo_rst_us = {lo_us:.4f}")
+        if en_up and lo_down[0] <= en_up[0]:
+            failed.append("seq: lo_rst falls before en rises")
+        if len(settle) == 2:
+            margin = lo_us - s_us
+            lines.append(f"lo_rst_margin_us = {margin:.4f}")
+            if margin <= 0:
+                failed.append(f"seq: lo_rst falls {-margin:.3f} us before the currents settle")
+    lines.append(f"event seq: final itca {finals['itca'] * 1e6:.3f} uA, start-up leg {su_end * 1e9:.3f} nA "
+                 "at the record's end")
+    return lines, failed
 
 
 def switched_off(t, y, final, low):
@@ -117,11 +186,17 @@ def evaluate(t, iit, ipairs, isu, i_hand):
 def main():
     d = Path(os.environ.get("SIGNOFF_DIR", "."))
     i_hand = guards.core_current(os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_VDD", "1.2"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         data = load(d / "startup.txt")
         figure, failed, lines = evaluate(*data, i_hand)
+        seq_lines, seq_failed = evaluate_seq(*load(d / "startup_seq.txt", 5), i_hand, vdd)
     except StartupDataError as exc:
         sys.exit(f"startup_post: {exc}")
+    lines += seq_lines
+    if seq_failed:
+        failed += seq_failed
+        figure = FAIL_US
     for line in lines:
         print(line)
     for f in failed:
