@@ -8,11 +8,13 @@
 #                -> doc/merge-spread.md (tools/merge_spread.py; outside `make test`, ~15 CPU-minutes)
 #   make crossings  each block's shortest bench at four crossings outside the sign-off corners -> doc/crossings.md
 #   make tables  gm/ID and inverter delay tables of the kit's sg13_lv devices (sizing), and doc/gmid.png
+#   make rtl     the power-up sequencer's self-checking Icarus bench (benches/seq_sim.py, as the seq_sim bench)
+#   make flow    the sequencer through the kit's stock OpenROAD flow, slow and fast (flow/run_flow.py, build/seq_flow)
 PYTHON ?= python3
 CONFIG := signoff/lufhr8.toml
 PIP_PINS := numpy==2.4.6 pytest==8.3.4 matplotlib==3.10.8 gdstk==0.9.61
 
-.PHONY: deps sim test unit signoff tables lock crossings layout extracted png spread
+.PHONY: deps sim test unit signoff tables lock crossings layout extracted png spread rtl flow
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q $(PIP_PINS)
@@ -54,6 +56,12 @@ tables: deps
 
 crossings: deps
 	bash tools/crossings.sh
+
+rtl:
+	$(PYTHON) benches/seq_sim.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

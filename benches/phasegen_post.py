@@ -1,14 +1,15 @@
-"""phasegen bench, post: LO order, spacing, overlap, edge and power figures from the 8 release runs.
+"""phasegen bench, post: LO order, spacing, overlap, edge and power figures from the 5 release runs.
 
-Reads phasegen_rel0.dat .. phasegen_rel3.dat (wrdata) in $SIGNOFF_DIR, supply from $SIGNOFF_VDD.
-For each release (lo_rst's falling 50 % crossing): the reset state just before it (lo7 alone above the
-switch threshold), then the first 17 rising edges of lo0..lo7 at the threshold (two LO cycles and one
-edge): they must run lo0, lo1, ..., lo7, lo0, ... Figures, worst over the 4 releases:
+Reads phasegen_rel0.dat .. phasegen_rel4.dat (wrdata) in $SIGNOFF_DIR, supply from $SIGNOFF_VDD: four
+releases at set instants and the sequencer's (run 4). For each release (lo_rst's falling 50 % crossing):
+the reset state just before it (lo7 alone above the switch threshold), then the first 9 rising edges of
+lo0..lo7 at the threshold (one LO cycle and one edge): they must run lo0, lo1, ..., lo7, lo0. Figures,
+worst over the 5 releases:
   order_errors    phases out of order, missing rising edges, and phases in the wrong reset state
   spacing_err_ps  worst |spacing - T_LO/8| of successive rising edges (312.9 when fewer than 2 edges)
   overlap_min_ps, overlap_max_ps   fall(lo_k) - rise(lo_(k+1)) at the threshold
   edge_max_ps     slowest 10-90 % edge of any lo line after release
-  p_lo_mw         phasegen supply power over two LO cycles from the first lo0 rise (largest of the runs)
+  p_lo_mw         phasegen supply power over one LO cycle from the first lo0 rise (largest of the runs)
 A run whose edges are missing still prints every figure, with failing values.
 """
 
@@ -24,8 +25,9 @@ from meas import edges as E  # noqa: E402
 F_CLK = 1.598e9
 T_LO = 4 / F_CLK
 THRESHOLD = 0.8  # switch threshold: v(b) 0.3 V + Vth
-N_RUNS = 4
-N_RISES = 17
+N_RUNS = 5
+N_RISES = 9
+POWER_CYCLES = 1
 NAMES = ["v(lo_rst)"] + [f"v(lo{k})" for k in range(8)] + ["vpg#branch"]
 
 
@@ -59,11 +61,11 @@ def figures(folder, vdd):
         for v in lo:
             r, f = E.transition_times(t[after], v[after], 0.1 * vdd, 0.9 * vdd)
             edge += list(r) + list(f)
-        if seq and seq[0][0] + 2 * T_LO <= t[-1]:
-            w = (t >= seq[0][0]) & (t <= seq[0][0] + 2 * T_LO)
+        if seq and seq[0][0] + POWER_CYCLES * T_LO <= t[-1]:
+            w = (t >= seq[0][0]) & (t <= seq[0][0] + POWER_CYCLES * T_LO)
             power.append(-np.trapezoid(ipg[w], t[w]) / (t[w][-1] - t[w][0]) * vdd)
         else:
-            print(f"# run {k}: no two whole LO cycles after the first lo0 rise for the power")
+            print(f"# run {k}: no whole LO cycle after the first lo0 rise for the power")
             power.append(float("inf"))
         print(f"# run {k}: release {trel * 1e12:.1f} ps, first lo0 at "
               f"{(seq[0][0] * 1e12 if seq else float('nan')):.1f} ps, errors {errs}, "

@@ -1,8 +1,10 @@
 // lufhr8_seq for ngspice's d_cosim (simulation="ivlng"), with the bench's reference clock: the shim maps
 // ports by direction and position, so the sequencer's ports are gathered here into one input and one output
 // vector. A d_cosim instance's node list [a b c] reaches a vector as {a, b, c}: its first node is bit 2.
-//   instance inputs  [ref_on rst_n wake]  -> din  = {ref_on, rst_n, wake}
-//   instance outputs [en lo_rst ready]    <- dout = {en, lo_rst, ready}
+//   instance inputs  [ref_on rst_n wake]    -> din  = {ref_on, rst_n, wake}
+//   instance outputs [en lo_rst_n ready]    <- dout = {en, ~lo_rst, ready}
+// lo_rst leaves inverted: d_cosim holds every output at ZERO until Icarus's first output arrives (its delay
+// later), and ZERO is then the reset state of all three; the deck's kit inverter makes lo_rst.
 // The reference clock is made here, a square of period T_REF_NS that runs while ref_on is high (the first
 // rising edge half a period after ref_on rises): inside Icarus it costs the analog solver no breakpoints.
 // A deck may compile it with another period and wait (iverilog -P); the sequencer's F_REF_KHZ follows.
@@ -23,6 +25,8 @@ module lufhr8_seq_cosim #(
         #(T_REF_NS / 2.0) ref_clk = ~ref_clk;
     end
 
+    logic lo_rst;
     lufhr8_seq #(.F_REF_KHZ(F_REF_KHZ), .T_WAIT_NS(T_WAIT_NS)) seq (
-        .ref_clk(ref_clk), .rst_n(din[1]), .wake(din[0]), .en(dout[2]), .lo_rst(dout[1]), .ready(dout[0]));
+        .ref_clk(ref_clk), .rst_n(din[1]), .wake(din[0]), .en(dout[2]), .lo_rst(lo_rst), .ready(dout[0]));
+    assign dout[1] = ~lo_rst;
 endmodule

@@ -1,4 +1,4 @@
-lufhr8 start-up bench: the bias with its real loads, three start events
+lufhr8 start-up bench: the bias with its real loads, three start events and the sequencer's
 * Schematic bench. Loads: four cbpair (8 cbuf, 4 cmfb) on every bias line, and at itca the TCA
 * with its header (netlist/tca.spice), RF pins at rest through 50 ohm, its nodes on the switch core
 * held in phase 7 (the reset state of the LO) with the buffer inputs of the pairs.
@@ -12,8 +12,11 @@ lufhr8 start-up bench: the bias with its real loads, three start events
 * kit's standard-cell buffer sg13g2_buf_1 (two inverters) on vdd and switch S2. The sequencer is reset
 * from 0 to 50 ns and idles (wake low, en low: the IP goes off at 11 us); vdd falls to 0 from
 * 11 to 11.1 us, and ramps 0 -> {vdd} in 1 us from 11.5 us, when wake rises with a 16 MHz reference
-* running from 11.3 us (first edge 11.331 us). The sequencer then raises en (2-3 reference cycles) and releases lo_rst 40
-* cycles later (2.5 us); ready follows 2 cycles after. The run ends at 14.4 us.
+* running from 11.3 us (first edge 11.331 us). The sequencer then raises en (2-3 reference cycles, plus
+* the cosim's 1 ns delay) and releases lo_rst 40 cycles later (2.5 us); ready follows 2 cycles after.
+* The run ends at 14.4 us.
+* The sequencer's lo_rst (it leaves the cosim inverted) is read after a kit inverter sg13g2_inv_1 on the
+* always-on 1.2 V; its reference runs inside Icarus (benches/seq_cosim.sv), costing the solver no breakpoints.
 * Written for startup_post.py: startup.txt (time, i(itca), i(pairs' supply), i(start-up leg)) and
 * startup_seq.txt (the same three, then v(en) and the sequencer's lo_rst).
 .include netlist/cbpair.spice
@@ -36,11 +39,14 @@ Vrstn rstna 0 pwl(0 0 50n 0 50.1n 1.2)
 Vwake wakea 0 pwl(0 0 11.5u 0 11.5001u 1.2)
 Aadc  [ona rstna wakea] [ond rstnd waked] seqadc
 .model seqadc adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
-Aseq  [ond rstnd waked] [end lorstd readyd] seqrtl
+Aseq  [ond rstnd waked] [end lorstnd readyd] seqrtl
 .model seqrtl d_cosim simulation="ivlng" sim_args=["seq.vvp"]
-Adac  [end lorstd readyd] [enl lo_rst_seq ready_seq] seqdac
+Adac  [end lorstnd readyd] [enl lorstna ready_seq] seqdac
 .model seqdac dac_bridge out_low=0 out_high=1.2 t_rise=50p t_fall=50p
 Xenb  enq enl vdd 0 sg13g2_buf_1
+* the sequencer's lo_rst (it leaves inverted) through a kit inverter of the always-on 1.2 V logic
+Vao   vao 0 1.2
+Xlri  lo_rst_seq lorstna vao 0 sg13g2_inv_1
 XB    en itca vbn vbp vbpc vbref vcmref vdd 0 bias
 Vit   hd itca 0
 Xtca  rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 hd vdd 0 tca

@@ -4,7 +4,9 @@ current_design lufhr8_seq
 # 16 MHz crystal reference
 set clk_period 62.5
 create_clock -name ref_clk -period $clk_period [get_ports ref_clk]
-set_clock_uncertainty 0.25 [get_clocks ref_clk]
+# setup: crystal jitter and margin; hold: the tree's skew is propagated, so only a small margin
+set_clock_uncertainty -setup 0.25 [get_clocks ref_clk]
+set_clock_uncertainty -hold 0.05 [get_clocks ref_clk]
 
 # wake is asynchronous to ref_clk: two flops synchronise it, so no path from it is timed.
 set_false_path -from [get_ports wake]

@@ -393,3 +393,56 @@ Figures of `make crossings` on commit 0074518 (this round's buffers and array la
 - **The tca bench's C_t run had floating nodes.** With every switch off, the AC-coupled t nodes had no DC
   path and ngspice fell back to a transient operating point at every corner. Fix: each t node is held at its
   working 0.3 V through 1 Gohm (a millionth of its reactance at 403.5 MHz): sum(C_t) 2.26 pF at tt as before.
+
+## Sequencer (lufhr8_seq: rtl/, benches seq_sim and seq_flow, its events in the startup and phasegen benches)
+
+The sequencer runs on a 16 MHz crystal reference: wake through two flops, en, a wait of 40 cycles (2.5 us:
+0.5 us over the 2 us start-up row, 1 us over its worst measured event), lo_rst released, ready two cycles
+later; wake low takes ready low and lo_rst high together and en low a cycle later. Figures of this round:
+`signoff sim signoff/lufhr8.toml seq_sim` 0 failures and 0 unknown outputs in 14,644 compared cycles (ready
+reached 85 times, 84 waits cut short, 20 cuts between release and ready, 16 resets with en high, 35 short
+pulses; under 1 s of CPU); `seq_flow` (ORFS ihp-sg13g2, 112 cells, 70 um core): 0 routing DRC markers, 0
+antenna nets, 0 unrouted nets, 0 slew or capacitance violators, worst setup slack 48.90 ns (slow), worst
+hold slack 0.134 ns (fast; 0.389 ns slow), 3.0 CPU-minutes for the flow and both reports. The startup
+bench's sequencer event (schematic, this round): settle 1.22 / 1.18 / 1.36 / 1.10 us from the ramp's start
+and lo_rst 2.645 us after it, a margin of 1.43 / 1.46 / 1.28 / 1.55 us at tt / ss_hot / ss_cold / ff_cold;
+the row's three events as before (1.314 / 1.49 / 1.485 / 1.134 us). The phasegen bench's sequencer release
+(about 2.9 ns) gave 0 order errors and the same spacing as the other four at every corner (2.43 / 3.86 /
+3.88 / 1.46 ps).
+
+- **The bench's reset test first counted nothing.** rst_n started at 0, so its fall at 3 ns was no event
+  and the bench judged no output until the first directed reset; an RTL flop without reset passed. Fix:
+  rst_n starts unknown; the same RTL mutant now shows unknown outputs from 4 ns.
+- **Icarus 13's $isunknown flagged known outputs** (en 0, lo_rst 1, ready 0 counted unknown on every cycle).
+  Fix: the bench tests the reduction XOR of the outputs for x.
+- **The first floorplan failed PDN-0185**: a 45 um core is too narrow for the platform's TopMetal straps
+  (they need more than 53.6 um), and synthesis gave 1,580 um2 (77 % of it). Fix: a 70 um core.
+- **The flow buried the synchroniser in hold buffers**: with one clock uncertainty of 0.25 ns for setup
+  and hold, the fast corner's short flop-to-flop paths took 31 delay cells (141 cells in all). The tree's
+  skew is propagated, so the hold margin need not hold jitter: 0.25 ns for setup, 0.05 ns for hold; 2 delay
+  cells, 112 cells, hold slack 0.134 ns at fast.
+- **XSPICE devices slowed the start-up deck.** With any 'A' device ngspice cuts trtol from 7 to 1: events
+  1-3 took 3,297 timepoints for 11 us in place of 2,684. Fix: `set xtrtol=7` (2,692 timepoints). A
+  16 MHz PULSE reference through an adc_bridge then cost ~700 timepoints a microsecond in the new event
+  against 200 (every edge a breakpoint): the run took 2.1x. Fix: the reference runs inside Icarus
+  (benches/seq_cosim.sv, gated by a ref_on input): the deck costs 29.4 s against 27.6 s at tt before the
+  event (user time, one run each on a loaded machine).
+- **d_cosim's Icarus runs once in an ngspice process.** After `alterparam` and `reset` the second
+  instantiation printed 'mismatched XSPICE/co-simulator input counts: 3/0' (a warning only) and the
+  transient hung. Fix: the phasegen deck holds the sequencer only under `.if (seqrel == 1)` and runs it
+  last; the other four releases have the same netlist as before.
+- **d_cosim holds every output at ZERO until Icarus's first output arrives** (its delay, 0.5-1 ns), so a
+  lo_rst taken straight from it would start low and the phasegen's operating point would be out of reset.
+  Fix: the wrapper gives lo_rst inverted (ZERO is then the reset state of all three outputs) and a kit
+  inverter, sg13g2_inv_1, makes lo_rst. A port-count mismatch or a failed load is only a message in
+  ngspice, so both benches judge the sequencer by its effect: the startup post fails unless en rises once
+  and lo_rst falls once, after the bias settles; the phasegen post needs lo_rst to fall once.
+- **The phasegen bench's releases ran longer than order and spacing need** (11.5 ns: two LO cycles after
+  the first lo0). The first and second cycles after a release agree within 0.05 ps in spacing and overlap,
+  so each run now ends at 8.6 ns with 9 rises (one cycle and one edge; the ninth came at 7.9 ns at tt and
+  8.04 ns at the ss corners) and the power over one cycle. Pair at tt, schematic (4 runs of 11.5 ns
+  before, 5 runs of 8.6 ns with the sequencer's after): order errors 0 / 0, spacing 2.43 / 2.43 ps,
+  overlap 16.63-17.04 / 16.65-17.04 ps, slowest edge 39.51 / 39.51 ps, p_lo 1.292 / 1.291 mW; 10,520 /
+  9,880 timepoints; 154 / 160 s of user time (the second run on a machine loaded 5 against 3.6). The four
+  corners took 634.9 s of user time in all (10.6 CPU-minutes, two runs at once), against 14.2 minutes in
+  the README's tally of CI (a span sum, an upper bound); the 8 CPU-minute budget is still missed.
