@@ -18,6 +18,8 @@
 *   sumct_pf       sum over the eight t nodes of Im(Y_t)/w at 403.5 MHz, switches all off (switch
 *                  junctions and overlaps, Cout in series with the node output); cu_ff = sumct / 164 units
 *   cin_pf         input capacitance per side, Im(I_rfp / V_rfp)/w at 403.5 MHz, balanced drive
+* It writes the eight complex node gm at each tone to gm1.txt, gm3.txt and gm5.txt (frequency, then the real and
+* imaginary part of g0..g7), from which benches/tca_post.py prints the model's HR3 and HR5 with ideal LO edges.
 .include netlist/tca.spice
 .include netlist/cbpair.spice
 
@@ -78,6 +80,7 @@ it7 0 t7 dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
 op
 let itot = -i(vdd)*1e3
 let vtv = v(xtca.vt)
@@ -98,6 +101,8 @@ foreach f $fl
   let g5 = -i(vb3)/v(rfn)
   let g6 = -i(vb2)/v(rfn)
   let g7 = -i(vb1)/v(rfn)
+  let hk = 2*$k + 1
+  wrdata gm{$&hk}.txt real(g0) imag(g0) real(g1) imag(g1) real(g2) imag(g2) real(g3) imag(g3) real(g4) imag(g4) real(g5) imag(g5) real(g6) imag(g6) real(g7) imag(g7)
   let emax = 0
   foreach a 0 3 4 7
     foreach b 1 2 5 6

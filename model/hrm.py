@@ -135,3 +135,12 @@ def noise_ratio(n):
 
 def noise_ratio_db(n):
     return 10 * math.log10(noise_ratio(n))
+
+
+def hr_own_tones(gms, rise, fall, period, harmonic, pair=(0, 4)):
+    """HR of the harmonic (dB) with each tone through the node gm at its own frequency (review finding B8):
+    gms maps 1 and the harmonic to the eight node gm as measured (same sign on all eight); the wanted tone
+    converts through gms[1], the harmonic's tone through gms[harmonic]."""
+    if 1 not in gms or harmonic not in gms:
+        raise ValueError(f"need the node gm at the wanted tone and at harmonic {harmonic}")
+    return hr_db(signed(gms[1]), rise, fall, period, harmonic, pair, harmonic_gains=signed(gms[harmonic]))

@@ -1,0 +1,377 @@
+"""model bench (command): the model's conversion gain from block runs at the corner, against the transistors' from
+the IP's own single-tone transient.
+
+Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the drawn array as its extraction):
+  1. blocks.sp: the tca (array, header, coupling) into the switch core held in LO phase 0, the real bias block and
+     the real buffer pairs on the b nodes, each b node behind a 0 V sense source, with the analog core's estimated
+     wire loads and the output pins' 200 fF. .op; .ac at 403.5 MHz: the node gm into the buffers g_b,i and each
+     buffer's input impedance Z_b; .ac of the I pair with 1 A of differential current injected at b0 - b4: its
+     transimpedance Z_T at 4 MHz and swept 0.1-100 MHz (20 points a decade); .ac at 403.5 MHz with every switch
+     off and 1 A injected into each t node: the node's output admittance Y_t,i. A lone R_L (the pair's rsil, 0.6 V
+     common mode) gives R_L at the corner.
+  2. gt.sp: the tca with its bias, each t node held at the b nodes' DC level through a 0 V sense source: the short-
+     circuit node gm g_t,i at 403.5 MHz.
+  3. sw.sp: the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a 29-unit
+     and a 12-unit node's switch: R_on.
+  4. edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core, the 16 LO edge times of one cycle.
+  5. tran.sp: the whole IP (the mixer deck's stimulus and step control) with one tone, 403.5 MHz (IF 4 MHz), from
+     50 ohm per side; the tone at the pins and at the I output by joint least-squares sine fits over the window,
+     behind the mixer bench's guards (quiescent current, output common mode, LO order, settledness 20 uV).
+The model (model/gain.py): the share of each node's current that reaches its buffer a_i = 1 / (1 + Y_t,i (R_on,i +
+Z_b)), g_b,i = a_i g_t,i, commutated with the 16 edges (model/hrm.py), G = |c_1| / 2 x R_L x |H(4 MHz)|, H = Z_T /
+R_L. Prints gain_error_db = |model - transistors| in dB, model_gain_db, tran_gain_db and every block figure, and
+writes gain_if.txt (IF in Hz, the model's gain in dB: the gain at 4 MHz scaled by |H(IF)| / |H(4 MHz)|).
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas import deck, edges, guards, nodegm, tones  # noqa: E402
+from model import gain, hrm  # noqa: E402
+
+
+def _bench(name):
+    """benches/NAME.py as a module (the benches are scripts, not a package)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+hr_mismatch = _bench("hr_mismatch")   # its edge run (phasegen into the switch core) and its edge reader
+
+F_CLK = 1.598e9
+F_LO = F_CLK / 4
+T_LO = 1 / F_LO
+F_RF = 403.5e6
+F_IF = F_RF - F_LO
+PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8"]
+PHASE0_BUFFER = hr_mismatch.PHASE0_BUFFER   # in LO phase 0 node i feeds b_(8 - i) mod 8 (swcore)
+WEIGHTS = hrm.WEIGHTS
+ARF = 4e-3          # differential amplitude of the tone at the source (open circuit), as each tone of the mixer bench
+# Fit window: LO released at 2 ns (stimulus.inc); the IF starts from zero there, and its start-up tail is within the
+# 20 uV settledness guard from 66 ns at tt (19.7 uV; 8.5 uV from 70 ns; doc/design-notes.md, section Model)
+TSTART = 70e-9
+TSTOP = TSTART + 40 * T_LO   # 40 whole LO cycles, 100.1 ns
+STEP = 15e-12       # the mixer deck's step control: trapezoidal, reltol 1e-3, 15 ps cap
+RF_PHASE_DEG = 0.0  # phase of the tone at rfp (rfn: + 180)
+# frequencies fitted jointly with the wanted tone at the pins: the LO kick-back (fLO and 2 fLO) and the IF carried
+# back up by the switches to fLO - IF; the output is fitted with DC at the IF and its second harmonic (a 100 ns
+# window holds 0.4 and 0.8 of their periods, so the 8 MHz product, ~-55 dBc, would otherwise read as drift)
+PIN_FREQS = (F_RF, F_LO, F_LO - F_IF, 2 * F_LO)
+OUT_FREQS = (F_IF, 2 * F_IF)
+
+# the analog core's estimated wire loads (netlist/hrmcore.spice) and the output pins' next stage (stimulus.inc)
+WIRES = ("".join(f"Cw_t{i} t{i} 0 {0.5 * w:g}f\n" for i, w in enumerate(WEIGHTS))
+         + "".join(f"Cw_b{j} b{j} 0 20f\n" for j in range(8))
+         + "".join(f"Cw_{n} {n} 0 50f\n" for n in ("vbn", "vbp", "vbpc", "vbref", "vcmref"))
+         + "".join(f"Cl_o{j}{s} o{j}{s} 0 200f\n" for j in range(4) for s in "pn"))
+
+
+def pin(i):
+    return "rfp" if i < 4 else "rfn"
+
+
+def pairs(expr):
+    """wrdata columns real(e) imag(e) of each expression."""
+    return " ".join(f"real({e}) imag({e})" for e in expr)
+
+
+BLOCKS = """
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vrfp sp 0 dc 0 ac 0.5
+Rsp sp rfp 50
+Vrfn sn 0 dc 0 ac 0.5 180
+Rsn sn rfn 50
+Xtca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd 0 tca
+Xsw t0 t1 t2 t3 t4 t5 t6 t7 bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 lo0 0 0 0 0 0 0 0 0 swcore
+Vlo0 lo0 0 {{vdd}}
+Xbias en itca vbn vbp vbpc vbref vcmref vdd 0 bias
+""" + "".join(f"Vs{j} bs{j} b{j} 0\n" for j in range(8)) + "".join(
+    f"Xp{j} b{j} b{j + 4} o{j}p o{j}n vbn vbp vbpc vbref vcmref vdd 0 cbpair\n" for j in range(4)) + WIRES + """
+* the I pair's transimpedance: differential current into b0 - b4 (off in the other runs)
+Iz_p 0 b0 dc 0 ac 0
+Iz_n 0 b4 dc 0 ac 0
+* each t node's output admittance with every switch off: 1 A into the nodes of rfp and out of those of rfn, as the
+* signal drives them, so that the two sides' currents cancel on the shared rail vt (off in the other runs); the t
+* nodes held at the b level through 1 Gohm (a millionth of their reactance at 403.5 MHz) for an operating point
+""" + "".join(f"It{i} {f'0 t{i}' if i < 4 else f't{i} 0'} dc 0 ac 0\nRdc{i} t{i} vtd 1g\n"
+            for i in range(8)) + """Vtd vtd 0 0.3
+* a lone R_L: the pair's rsil (w = 1 um, 10 segments of 72 um), 10 mV across it at the 0.6 V output common mode
+XRLm rla rlb 0 rsil w=1u l=72u b=9
+Vrla rla 0 0.61
+Vrlb rlb 0 0.6
+.control
+set wr_singlescale
+op
+let vb = v(b0)
+let rl = 0.01/abs(i(vrlb))
+echo "$&vb $&rl" > op.txt
+ac lin 1 {f_rf} {f_rf}
+wrdata gmb.txt """ + pairs(f"-i(vs{j})/v({pin(i)})" for i, j in enumerate(PHASE0_BUFFER)) + """
+wrdata zb.txt """ + pairs(f"v(b{j})/i(vs{j})" for j in PHASE0_BUFFER) + """
+alter vrfp ac = 0
+alter vrfn ac = 0
+alter iz_p ac = 0.5
+alter iz_n ac = -0.5
+ac lin 1 {f_if} {f_if}
+wrdata zt4.txt real(v(o0p)-v(o0n)) imag(v(o0p)-v(o0n))
+ac dec 20 0.1meg 100meg
+wrdata ztf.txt real(v(o0p)-v(o0n)) imag(v(o0p)-v(o0n))
+alter iz_p ac = 0
+alter iz_n ac = 0
+alter vlo0 dc = 0
+* the node gm is referred to the voltage at its own pin, so the output admittance is taken with the pins held
+alter rsp = 1m
+alter rsn = 1m
+""" + "".join(f"alter it{i} ac = 1\n" for i in range(8)) + """ac lin 1 {f_rf} {f_rf}
+wrdata yt.txt """ + pairs(f"{'' if i < 4 else '-'}1/v(t{i})" for i in range(8)) + """
+.endc
+"""
+
+GT = """
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vrfp sp 0 dc 0 ac 0.5
+Rsp sp rfp 50
+Vrfn sn 0 dc 0 ac 0.5 180
+Rsn sn rfn 50
+Xtca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd 0 tca
+Xbias en itca vbn vbp vbpc vbref vcmref vdd 0 bias
+""" + "".join(f"Vt{i} t{i} tq 0\n" for i in range(8)) + """Vtq tq 0 {vb}
+.control
+set wr_singlescale
+ac lin 1 {f_rf} {f_rf}
+wrdata gt.txt """ + pairs(f"-i(vt{i})/v({pin(i)})" for i in range(8)) + """
+.endc
+"""
+
+# the switch on-resistance in phase 0 (lo0 on: t1 feeds b7, t0 feeds b0), gate at vdd, 1 mV across
+SW = """
+Vdd vdd 0 {{vdd}}
+Vlo0 lo0 0 {{vdd}}
+Vb b 0 {vb}
+Vt1 t1 b 1m
+Vt0 t0 b 1m
+Xsw t0 t1 b b b b b b b b b b b b b b lo0 0 0 0 0 0 0 0 0 swcore
+.control
+op
+let r29 = 1m/abs(i(vt1))
+let r12 = 1m/abs(i(vt0))
+echo "$&r29 $&r12" > sw.txt
+.endc
+"""
+
+# the whole IP with the wanted tone alone: the mixer deck with one tone, its stimulus and step control
+TRAN = f'.include "{ROOT / "benches" / "stimulus.inc"}"\n' + """
+Vw_p sp 0 SIN(0 {arf_half} {f_rf} 0 0 {phase})
+Rs_p sp rfp 50
+Vw_n sn 0 SIN(0 {arf_half} {f_rf} 0 0 {phase_n})
+Rs_n sn rfn 50
+Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
+.save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn) i(vdd)
+.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+.options reltol=1e-3 method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iq_op = -i(vdd)*1e3
+echo "iq_op_ma = $&iq_op" > guard_op.txt
+tran 5p {tstop}n 0 {step}p
+rusage all
+linearize
+wrdata tran_pins.txt v(rfp) v(rfn)
+wrdata tran_outs.txt v(ip) v(in) v(qp) v(qn)
+wrdata tran_los.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+.endc
+"""
+
+OUTPUTS = {
+    "blocks": ("op.txt", "gmb.txt", "zb.txt", "zt4.txt", "ztf.txt", "yt.txt"),
+    "gt": ("gt.txt",),
+    "sw": ("sw.txt",),
+    "edges": ("los.txt",),
+    "tran": ("guard_op.txt", "tran_pins.txt", "tran_outs.txt", "tran_los.txt"),
+}
+
+
+def fresh(folder, run):
+    """Delete a run's result files before it runs, so that a failed run leaves none behind."""
+    for name in OUTPUTS[run]:
+        (Path(folder) / name).unlink(missing_ok=True)
+
+
+def numbers(path, count):
+    """The whitespace-separated numbers of a one-line file, exactly count of them, finite."""
+    words = Path(path).read_text().split()
+    try:
+        values = [float(w) for w in words]
+    except ValueError as err:
+        raise ValueError(f"{Path(path).name}: unparsed value ({err})") from err
+    if len(values) != count or not all(math.isfinite(v) for v in values):
+        raise ValueError(f"{Path(path).name}: expected {count} finite numbers, got {words!r}")
+    return values
+
+
+def complex_row(path, freq, count=8):
+    """count complex values of a one-row wrdata file (frequency first) written at freq."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (1, 1 + 2 * count) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{Path(path).name}: expected one row of frequency and {count} complex values, "
+                         f"got {data.shape}")
+    if abs(data[0, 0] / freq - 1) > 1e-6:
+        raise ValueError(f"{Path(path).name}: written at {data[0, 0]:g} Hz, not {freq:g} Hz")
+    return data[0, 1::2] + 1j * data[0, 2::2]
+
+
+def sweep(path):
+    """(f, Z) of a wrdata file of one complex value per frequency, rising frequency."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{Path(path).name}: expected rows of frequency and one complex value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{Path(path).name}: frequencies do not rise")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def pole_hz(freqs, h):
+    """-3 dB frequency of |h| against its value at the lowest frequency (interpolated on log f)."""
+    mag = np.abs(h) / abs(h[0])
+    below = np.flatnonzero(mag < 1 / math.sqrt(2))
+    if not len(below) or below[0] == 0:
+        raise ValueError("the pair's response never falls 3 dB inside the sweep")
+    k = below[0]
+    x = np.log(freqs[k - 1:k + 1])
+    y = mag[k - 1:k + 1] - 1 / math.sqrt(2)
+    return float(math.exp(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def block_figures(folder):
+    """The model's parameters from the block runs and the model's gain, as (figures, gain_if rows)."""
+    folder = Path(folder)
+    vb, r_l = numbers(folder / "op.txt", 2)
+    g_b = nodegm.read(folder / "gmb.txt", F_RF)
+    z_b = complex_row(folder / "zb.txt", F_RF)
+    z_t4 = complex_row(folder / "zt4.txt", F_IF, count=1)[0]
+    f_sweep, z_sweep = sweep(folder / "ztf.txt")
+    y_t = complex_row(folder / "yt.txt", F_RF)
+    g_t = nodegm.read(folder / "gt.txt", F_RF)
+    r29, r12 = numbers(folder / "sw.txt", 2)
+    r_on = np.array([r12 if w == 12 else r29 for w in WEIGHTS])
+    rise, fall = hr_mismatch.lo_edges(folder)
+
+    share = gain.share(y_t, r_on, z_b)
+    share_sim = g_b / g_t
+    g_model = share * g_t
+    h4 = z_t4 / r_l
+    gain_db = gain.conversion_gain_db(g_model, rise, fall, T_LO, r_l, h4)
+    following = np.concatenate([rise[1:], [rise[0] + T_LO]])
+    fig = {}
+    for i in range(8):
+        fig[f"ext_gt_node{i}_ms"] = abs(g_t[i]) * 1e3
+    fig["ext_gtot_ms"] = float(np.sum(np.abs(g_t))) * 1e3
+    fig["ext_ct_node0_ff"] = y_t[0].imag / (2 * math.pi * F_RF) * 1e15
+    fig["ext_ct_node1_ff"] = y_t[1].imag / (2 * math.pi * F_RF) * 1e15
+    fig["sch_ron12_ohm"] = r12
+    fig["sch_ron29_ohm"] = r29
+    fig["sch_zb_ohm"] = float(np.mean(np.abs(z_b)))
+    fig["sch_vb_v"] = vb
+    fig["sch_rl_ohm"] = r_l
+    fig["sch_h4"] = abs(h4)
+    fig["sch_pole_mhz"] = pole_hz(f_sweep, z_sweep) / 1e6
+    fig["sch_overlap_ps"] = float(np.mean(fall - following)) * 1e12
+    fig["model_share12"] = float(np.mean(np.abs(share[[0, 3, 4, 7]])))
+    fig["model_share29"] = float(np.mean(np.abs(share[[1, 2, 5, 6]])))
+    fig["model_share_err_pct"] = float(np.max(np.abs(share / share_sim - 1))) * 100
+    fig["model_gain_factor"] = gain.commutation(g_model, rise, fall, T_LO) / float(np.sum(np.abs(g_model)))
+    fig["model_gain_db"] = gain_db
+    ifs = gain.gain_vs_if(gain_db, h4 * r_l, f_sweep, z_sweep)
+    return fig, list(zip(f_sweep, ifs))
+
+
+def tran_gain(folder, start=None, stop=None):
+    """The transistors' gain (dB) from the single-tone run, and its guards: the 4 MHz tone of the differential I
+    output over the 403.5 MHz tone of the differential pin voltage, each by a joint least-squares fit over the
+    window (PIN_FREQS at the pins, DC and OUT_FREQS at the output)."""
+    folder = Path(folder)
+    start = TSTART if start is None else start
+    stop = TSTOP if stop is None else stop
+    t_pin, (rfp, rfn) = edges.read_wrdata(folder / "tran_pins.txt", ["v(rfp)", "v(rfn)"])
+    t_out, (ip, inn, qp, qn) = edges.read_wrdata(folder / "tran_outs.txt", ["v(ip)", "v(in)", "v(qp)", "v(qn)"])
+    t_lo, los = edges.read_wrdata(folder / "tran_los.txt", [f"v(xdut.lo{k})" for k in range(8)])
+    tw, vw = tones.window(t_pin, rfp - rfn, start, stop)
+    v_pin = tones.sine_fit(tw, vw, PIN_FREQS)[F_RF]
+    tw, vw = tones.window(t_out, ip - inn, start, stop)
+    v_out = tones.sine_fit(tw, vw, OUT_FREQS)[F_IF]
+    iq = guards.read_op(folder / "guard_op.txt")
+    checks = guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, start, stop, os.environ.get("SIGNOFF_RES", "typ"))
+    checks += guards.settledness(t_out, (ip - inn, qp - qn), start, stop, guards.SETTLE_LIMIT_V["mixer"], OUT_FREQS)
+    return tones.db(v_out / v_pin), checks
+
+
+def cpu_seconds(folder, run):
+    """CPU time of a run from ngspice's `rusage all` print in its log ('Total analysis time (seconds) = x'
+    where given, else the elapsed CPU)."""
+    text = (Path(folder) / f"{run}.log").read_text()
+    found = re.findall(r"Total (?:CPU|analysis) time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise ValueError(f"{run}.log: no CPU time from rusage")
+    return float(found[-1])
+
+
+def write_gain_if(folder, rows):
+    lines = ["# if_hz gain_db (model: the model's conversion gain at 4 MHz, block runs of the model bench at "
+             f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, scaled by |H(IF)| / |H(4 MHz)| of the I pair's .ac)"]
+    lines += [f"{f:.6e} {g:.6f}" for f, g in rows]
+    (Path(folder) / "gain_if.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_blocks(folder):
+    fresh(folder, "blocks")
+    deck.run(folder, "blocks", BLOCKS.format(f_rf=F_RF, f_if=F_IF), PARENTS)
+    vb = numbers(Path(folder) / "op.txt", 2)[0]
+    fresh(folder, "gt")
+    deck.run(folder, "gt", GT.format(vb=vb, f_rf=F_RF), PARENTS)
+    fresh(folder, "sw")
+    deck.run(folder, "sw", SW.format(vb=vb), PARENTS)
+    fresh(folder, "edges")
+    deck.run(folder, "edges", hr_mismatch.EDGE_DECK, PARENTS)
+
+
+def run_tran(folder, stop=None):
+    fresh(folder, "tran")
+    # 0.1 ns past the window, so that the record (linearized on 5 ps) covers its end
+    deck.run(folder, "tran", TRAN.format(arf_half=ARF / 2, f_rf=F_RF, phase=RF_PHASE_DEG, phase_n=RF_PHASE_DEG + 180,
+                                          tstop=f"{((stop or TSTOP) + 0.1e-9) * 1e9:.4f}", step=f"{STEP * 1e12:g}"),
+             PARENTS)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run_blocks(folder)
+    fig, rows = block_figures(folder)
+    write_gain_if(folder, rows)
+    run_tran(folder)
+    tran_db, checks = tran_gain(folder)
+    print("note: model_* and gain_error_db are figures of the model; ext_* and tran_gain_db come from runs that "
+          "hold the drawn array as its extraction; sch_* from schematic blocks (pair, switch core, phase generator)")
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}")
+    print(f"tran_cpu_s = {cpu_seconds(folder, 'tran'):.6g}")
+    # a tripped guard prints failing figures in place of the transistors' gain and the model's error
+    guards.report(checks, {"tran_gain_db": tran_db, "gain_error_db": abs(fig["model_gain_db"] - tran_db)},
+                  {"tran_gain_db": -99.0, "gain_error_db": 99.0})
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,112 @@
+"""DSB noise factor of the mixer from its terms, each part of F printed beside the total.
+
+The terms are those that the noise bench measures at the corner (ngspice has no periodic noise analysis, so F is an
+estimate): with the switches frozen in each of the N phases, the output noise density at the I output with every
+device noisy (total_k) and the source's own share (source_k); the frozen runs' noise summed per contributor group
+(the TCA units, R_f, the TCA bias, the switches, the buffers' current sources and loads, the CMFB, the buffers'
+amplifiers, the rest), averaged over the phases; one buffer's input noise S_v,CB and the gains from one buffer input
+to the four output pairs with the LO running (the ring); the switch core's figures for the white-noise paper's
+switch terms; the pair's transimpedance |Z_T|^2 at the IF. Per L. Lubich, "White noise in harmonic rejecting
+current commutating passive FET mixers", section 2, the frozen average holds white RF noise folded from every LO
+harmonic, by K = pi^2 / (N^2 sin^2(pi/N)) against the wanted harmonic alone, so the DSB reference is the source's
+frozen share divided by K, referred to T0 = 290 K (the run's source noise is at the corner's temperature T):
+
+    ref = mean(source_k) (T0 / T) / K
+    F = mean(source_k) (T0 / T) / ref  +  mean(total_k - source_k) / ref  +  (S_ring + S_direct + S_indirect) / ref
+      =              K                 +           added                  +   ring + switch_direct + switch_indirect
+
+with S_ring = 2 sum(gain_p^2) S_v,CB (each pair sees every gain twice, from CB j and CB j + 4), and the paper's
+section 3 switch terms at the output, |Z_T|^2 times eq. 9 (direct) and eq. 14 (indirect; f0 = g / (2 pi C_t)), with
+gamma = 1 (a switch in deep triode is a resistor's 4 k T g). The 'added' part splits into the contributor groups,
+each group's mean density over ref (the groups must add up to 'added' within 2 %). Baseband noise is in 'added'
+and so takes the factor K too (0.22 dB high at N = 8), as in the noise bench.
+"""
+
+import math
+
+import numpy as np
+
+from model import switchnoise
+from model.hrm import noise_ratio
+
+T0 = 290.0
+SWITCH_KEYS = ("beta_max", "v_eff", "slope", "t_lo", "g_max", "f0")
+
+
+def _densities(name, values, n):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (n,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"{name} must hold {n} positive finite noise densities (one a phase), got {values!r}")
+    return values
+
+
+def _density(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+        raise ValueError(f"{name} must be a finite noise density, 0 or more, got {value!r}")
+    return float(value)
+
+
+def ring_density(s_cb, gains):
+    """Output density (V^2/Hz) at one pair from the eight buffer inputs' noise s_cb (V^2/Hz each) through the gains
+    from one buffer input to the four output pairs (V/V, LO running): 2 sum(gain^2) s_cb."""
+    s_cb = _density("S_v,CB", s_cb)
+    gains = np.asarray(gains, dtype=float)
+    if gains.shape != (4,) or not np.all(np.isfinite(gains)):
+        raise ValueError(f"need the gains to the four output pairs, got {gains!r}")
+    return 2 * float(np.sum(gains ** 2)) * s_cb
+
+
+def switch_densities(switch, z_t2, kelvin, n=8, gamma=1.0):
+    """(direct, indirect): the white-noise paper's switch terms (eq. 9, eq. 14) at the output, V^2/Hz: |Z_T|^2
+    times each differential current density. switch holds beta_max (A/V^2) and g_max (S) of the 'unity' switch
+    (the widest switch's over its weight), v_eff (V), the LO slope (V/s), t_lo (s) and f0 (Hz)."""
+    missing = [key for key in SWITCH_KEYS if key not in switch]
+    if missing:
+        raise ValueError(f"switch terms need {', '.join(missing)}")
+    z_t2 = _density("|Z_T|^2", z_t2)
+    direct = switchnoise.direct(kelvin, gamma, n, switch["beta_max"], switch["v_eff"], switch["slope"], switch["t_lo"])
+    indirect = switchnoise.indirect(kelvin, gamma, n, switch["g_max"], switch["f0"], 1 / switch["t_lo"])
+    return z_t2 * direct, z_t2 * indirect
+
+
+def noise_factor(totals, sources, groups, s_cb, ring_gains, switch, z_t2, kelvin, n=8):
+    """The noise factor and its parts, referred to 290 K. Returns {'source': K, 'added': the frozen runs' own noise,
+    'ring', 'switch_direct', 'switch_indirect', 'F'} and, under 'groups', each contributor group's part of 'added'.
+    totals, sources: the frozen runs' output densities (V^2/Hz), one a phase; groups: {name: mean output density
+    (V^2/Hz) over the phases} of the contributors other than the source; s_cb, ring_gains: one buffer's input
+    density and the ring's gains; switch, z_t2: as switch_densities; kelvin: the run's temperature."""
+    totals = _densities("totals", totals, n)
+    sources = _densities("sources", sources, n)
+    if np.any(sources > totals * (1 + 1e-9)):
+        raise ValueError("the source's share exceeds the total noise")
+    if not (isinstance(kelvin, (int, float)) and math.isfinite(kelvin) and kelvin > 0):
+        raise ValueError(f"the run's temperature must be a positive number of kelvin, got {kelvin!r}")
+    if not groups or "source" in groups:
+        raise ValueError("groups must name the contributors other than the source, at least one")
+    group_density = {name: _density(f"group {name}", value) for name, value in groups.items()}
+    added = float(np.mean(totals - sources))
+    if added > 0 and abs(sum(group_density.values()) / added - 1) > 0.02:
+        raise ValueError(f"the groups add up to {sum(group_density.values()):.4g} V^2/Hz against {added:.4g} added")
+    k = noise_ratio(n)
+    source_t0 = float(np.mean(sources)) * T0 / kelvin
+    ref = source_t0 / k   # the source's noise converted at the wanted harmonic alone, both sidebands, at 290 K
+    direct, indirect = switch_densities(switch, z_t2, kelvin, n)
+    parts = {"source": source_t0 / ref, "added": added / ref, "ring": ring_density(s_cb, ring_gains) / ref,
+             "switch_direct": direct / ref, "switch_indirect": indirect / ref}
+    parts["F"] = sum(parts.values())
+    parts["groups"] = {name: value / ref for name, value in group_density.items()}
+    return parts
+
+
+def nf_db(parts):
+    """10 log10 F."""
+    return 10 * math.log10(parts["F"])
+
+
+def shares_pct(parts):
+    """Each part's share of F in %: the source, each group, the ring and the two switch terms."""
+    f = parts["F"]
+    out = {"source": 100 * parts["source"] / f}
+    out.update({name: 100 * value / f for name, value in parts["groups"].items()})
+    out.update({name: 100 * parts[name] / f for name in ("ring", "switch_direct", "switch_indirect")})
+    return out   # the groups hold 'added' to within 2 %, so the shares sum to 100 % within that
