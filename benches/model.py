@@ -7,16 +7,18 @@ Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the dr
      wire loads and the output pins' 200 fF. .op; .ac at 403.5 MHz: the node gm into the buffers g_b,i and each
      buffer's input impedance Z_b; .ac of the I pair with 1 A of differential current injected at b0 - b4: its
      transimpedance Z_T at 4 MHz and swept 0.1-100 MHz (20 points a decade); .ac at 403.5 MHz with every switch
-     off and 1 A injected into each t node: the node's output admittance Y_t,i. A lone R_L (the pair's rsil, 0.6 V
-     common mode) gives R_L at the corner.
+     off, the RF pins held and 1 A injected into each t node (in antiphase on the rfn nodes, as the signal drives
+     them): the node's output admittance Y_t,i. A lone R_L (the pair's rsil, 0.6 V common mode) gives R_L at the
+     corner.
   2. gt.sp: the tca with its bias, each t node held at the b nodes' DC level through a 0 V sense source: the short-
      circuit node gm g_t,i at 403.5 MHz.
   3. sw.sp: the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a 29-unit
      and a 12-unit node's switch: R_on.
   4. edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core, the 16 LO edge times of one cycle.
-  5. tran.sp: the whole IP (the mixer deck's stimulus and step control) with one tone, 403.5 MHz (IF 4 MHz), from
-     50 ohm per side; the tone at the pins and at the I output by joint least-squares sine fits over the window,
-     behind the mixer bench's guards (quiescent current, output common mode, LO order, settledness 20 uV).
+  5. tran.sp: the whole IP (the mixer deck's stimulus; its step control with a 25 ps cap) with one tone, 403.5 MHz
+     (IF 4 MHz), from 50 ohm per side; the tone at the pins and at the I output by joint least-squares sine fits
+     over the window, behind the mixer bench's guards (quiescent current, output common mode, LO order,
+     settledness 20 uV).
 The model (model/gain.py): the share of each node's current that reaches its buffer a_i = 1 / (1 + Y_t,i (R_on,i +
 Z_b)), g_b,i = a_i g_t,i, commutated with the 16 edges (model/hrm.py), G = |c_1| / 2 x R_L x |H(4 MHz)|, H = Z_T /
 R_L. Prints gain_error_db = |model - transistors| in dB, model_gain_db, tran_gain_db and every block figure, and
@@ -58,13 +60,17 @@ PHASE0_BUFFER = hr_mismatch.PHASE0_BUFFER   # in LO phase 0 node i feeds b_(8 - 
 WEIGHTS = hrm.WEIGHTS
 ARF = 4e-3          # differential amplitude of the tone at the source (open circuit), as each tone of the mixer bench
 # Fit window: LO released at 2 ns (stimulus.inc); the IF starts from zero there, and its start-up tail is within the
-# 20 uV settledness guard from 66 ns at tt (19.7 uV; 8.5 uV from 70 ns; doc/design-notes.md, section Model)
+# 20 uV settledness guard from 66 ns at tt (19.7 uV; 8.5 uV from 70 ns; doc/design-notes.md, section Model); from 70 ns
+# the four corners read at most 13.6 uV (ss_hot)
 TSTART = 70e-9
 TSTOP = TSTART + 40 * T_LO   # 40 whole LO cycles, 100.1 ns
-STEP = 15e-12       # the mixer deck's step control: trapezoidal, reltol 1e-3, 15 ps cap
+STEP = 25e-12       # trapezoidal, reltol 1e-3 (the mixer deck's), a 25 ps cap in place of its 15 ps: the four corners'
+                    # bench 29.4 -> 22.1 CPU-minutes, the transistors' gain within 0.03 dB (before/after pairs at the
+                    # four corners in doc/design-notes.md, section Model)
 RF_PHASE_DEG = 0.0  # phase of the tone at rfp (rfn: + 180)
 # frequencies fitted jointly with the wanted tone at the pins: the LO kick-back (fLO and 2 fLO) and the IF carried
-# back up by the switches to fLO - IF; the output is fitted with DC at the IF and its second harmonic (a 100 ns
+# back up by the switches to fLO - IF (each under 1 uV at tt, where they move the pin tone by 0.0003 dB); the output
+# is fitted with DC at the IF and its second harmonic (a 100 ns
 # window holds 0.4 and 0.8 of their periods, so the 8 MHz product, ~-55 dBc, would otherwise read as drift)
 PIN_FREQS = (F_RF, F_LO, F_LO - F_IF, 2 * F_LO)
 OUT_FREQS = (F_IF, 2 * F_IF)
@@ -171,7 +177,7 @@ echo "$&r29 $&r12" > sw.txt
 .endc
 """
 
-# the whole IP with the wanted tone alone: the mixer deck with one tone, its stimulus and step control
+# the whole IP with the wanted tone alone: the mixer deck with one tone, its stimulus, its step control but the cap
 TRAN = f'.include "{ROOT / "benches" / "stimulus.inc"}"\n' + """
 Vw_p sp 0 SIN(0 {arf_half} {f_rf} 0 0 {phase})
 Rs_p sp rfp 50
@@ -320,8 +326,8 @@ def tran_gain(folder, start=None, stop=None):
 
 
 def cpu_seconds(folder, run):
-    """CPU time of a run from ngspice's `rusage all` print in its log ('Total analysis time (seconds) = x'
-    where given, else the elapsed CPU)."""
+    """CPU time (s) of a run from ngspice's `rusage all` print in its log ('Total analysis time (seconds) = x',
+    user and system time of the analyses)."""
     text = (Path(folder) / f"{run}.log").read_text()
     found = re.findall(r"Total (?:CPU|analysis) time \(seconds\) = ([0-9.eE+-]+)", text)
     if not found:

@@ -393,3 +393,61 @@ Figures of `make crossings` on commit 0074518 (this round's buffers and array la
 - **The tca bench's C_t run had floating nodes.** With every switch off, the AC-coupled t nodes had no DC
   path and ngspice fell back to a transient operating point at every corner. Fix: each t node is held at its
   working 0.3 V through 1 Gohm (a millionth of its reactance at 403.5 MHz): sum(C_t) 2.26 pF at tt as before.
+
+## Model (model/gain.py, model/nf.py, benches/model.py, benches/tca_post.py)
+
+Figures from `signoff sim signoff/lufhr8.toml model --corner C` (the drawn array as its extraction, every other block
+schematic) unless a note names another run. The model's conversion gain: each node a Norton source g_t (into a short at
+t) with output admittance Y_t; the share of its current that reaches its buffer a = 1 / (1 + Y_t (R_on + Z_b));
+commutated with the 16 LO edges of the phase generator's block run; G = |c_1| / 2 x R_L x |H(4 MHz)|.
+
+- **The share equation missed the simulated share by 6.2 %.** The first cut took Y_t from 1 A injected into all eight
+  t nodes alike with the RF source's 50 ohm on the pins. The node gm is referred to the voltage at its own pin, so Y_t
+  must be taken with the pins held; and driving both sides alike put their currents on the shared rail vt, where the
+  signal's two sides cancel. Fix: the pins held (the source resistors altered to 1 mohm) and the rfn nodes driven in
+  antiphase. Worst node |a / (g_b / g_t) - 1| 6.2 % -> 4.0 % (pins held) -> 1.6 % (both); model gain at tt 22.463 ->
+  22.685 -> 22.385 dB, against 22.468 dB from the transistors (the tt run's block deck rerun by hand).
+- **Found, not mended: the switches' on-resistance takes 1.7 to 4.2 dB of the conversion gain.** The share is 0.80-0.82
+  at tt, 0.77-0.78 at ss_cold, 0.62-0.63 at ss_hot and 0.80-0.82 at ff_cold (model_share12, model_share29). R_on of a
+  12-unit node's switch is 507 ohm at tt and 1,362 ohm at ss_hot (gate at 1.08 V, b nodes at 0.34 V), against the
+  node's output impedance at 403.5 MHz, |1 / Y_t| ~ 1.9 kohm at tt (12 units; Y_t = 0.39 + j0.34 mS, as much
+  conductance as susceptance: the self-bias loop through R_f and the units' output conductance). The switch core's comment puts R_on at ~1/20 of that
+  impedance; it is ~1/4 at tt and ~2/3 at ss_hot, where the gain is 19.2 dB against the 18 dB row. A wider switch
+  moves eq. 9's direct noise and the LO drivers' load; not tried.
+- **The transient's window: where the single tone's guard passes.** The IF starts from zero at the LO's release
+  (2 ns), so the I output starts ~36 mV from its steady state (tt) and settles in a fast part (-36 mV at 5 ns, -3.1 mV
+  at 20 ns) and a slower one (+0.9 mV at 30 ns, +0.16 mV at 50 ns), residuals from the steady state fitted over
+  60-189.8 ns. Windows of 40 LO cycles (100.1 ns) read from one 190 ns run at tt (15 ps cap), DC with 4 and 8 MHz
+  fitted: guard drift (I, Q) 24.0 / 35.6 uV from 60 ns (trips), 4.4 / 19.7 uV from 66 ns, 2.0 / 8.5 uV from 70 ns;
+  gain 22.500, 22.470, 22.468 dB, and 22.480 dB from 80 ns, 22.495 dB from 88 ns; the whole 60-189.8 ns (4, 8, 12 MHz)
+  22.531 dB. Kept: 70-170.1 ns. Not used: the 4 MHz tone alone trips the guard from every start up to 88 ns (28-50
+  uV: the 8 MHz product, ~-55 dBc, is 0.8 of a period in the window and reads as drift); with 4, 8 and 12 MHz the
+  guard passes from 50 ns (14.0 / 13.0 uV) where the gain reads 23.20 dB, 0.7 dB off (three tones on 0.4 of a period
+  take up the tail). On a 100 ns window the guard sees only part of a tail: a 0.33 mV tail (17 ns) at the window's
+  start reads 19 uV and moves the gain by 0.07 dB (synthetic case in tests/test_model_bench.py).
+- **A tone phase that starts I at its zero crossing did not shorten the window.** The tone at rfp shifted by 62 deg
+  (190 ns run at tt): the slow part grew (+4.8 mV at 10 ns, +1.9 mV at 30 ns) and the guard passes only from ~76 ns.
+  Not kept. Its windows from 72 ns read 22.53 dB against 22.47 dB at phase 0: a 100 ns window's reading moves by
+  ~0.06 dB with the tone's phase.
+- **Step control, before/after pairs** (window 70-170.1 ns; trapezoidal, reltol 1e-3; 15 ps cap, the mixer deck's,
+  against 25 ps): tran_gain_db tt 22.4676 -> 22.4848, ss_hot 19.2138 -> 19.1861, ss_cold 20.9064 -> 20.8875, ff_cold
+  22.7746 -> 22.7886 dB (within 0.03 dB); gain_error_db 0.083 -> 0.100, 0.037 -> 0.065, 0.018 -> 0.0005, 0.170 ->
+  0.184 dB; accepted timepoints tt 14,707 -> 11,209 (904 rejected), ff_cold 15,239 -> 11,950 (2,538 rejected). CPU of
+  the whole bench at a corner (user + system of `signoff sim`, one thread, the machine shared with other runs):
+  tt 465 -> 344 s, ss_hot 420 -> 298 s, ss_cold 423 -> 293 s, ff_cold 459 -> 390 s: the four corners 29.4 -> 22.1
+  CPU-minutes, of which the block runs take ~48 s a corner (the phase generator's edge run ~27 s). An earlier tt pair
+  on a less loaded machine: the transient 376 -> 322 s. Kept: 25 ps, which leaves the four corners under 30
+  CPU-minutes with room for the machine's load; the 20-minute aim is missed by ~2 minutes.
+- **The fault's row.** Node 0's R_f drawn at the 29-unit width (tests/faults/rf_node0_for_29.patch) moves node 0's gm
+  at 403.5 MHz by -12 % and +14 deg (tca bench, tt: 1.83 mS at 24.4 deg against 2.08 mS at 10.6 deg); tca_ratio reads
+  27 %, but that row fails already. The model's HR3 from the tca bench's node gm (ideal edges, each harmonic at its own
+  tone) is 50.6 / 56.9 / 54.3 / 48.1 dB at tt / ss_hot / ss_cold / ff_cold and 44.1 / 41.5 / 41.6 / 44.2 dB with the
+  fault (the patch applied to a copy, `signoff sim ... tca --corner C` there). A row at 40 dB (the 35 dB row less an
+  edges' share of up to 6.5 ps of skew, adding in phase) would not catch the slip; the row (model_hr3) holds the
+  architecture's budget for the systematic HR3, 45 dB at every corner, which the transconductors' share alone must
+  meet. Screened on copies and not taken: node 0's Cout or Cin at m = 29 (38.5 and 37.3 dB at tt), larger but not the
+  slip that the review named.
+- **The noise factor from its terms (model/nf.py) against the noise bench's own combination**: a run of the noise
+  bench's decks at tt (extracted array) combined both ways reads nf 13.4508 dB, with the same parts (source 4.76 %,
+  TCA units 27.7 %, R_f 3.44 %, buffers' sources and loads 8.90 %, ring 43.9 %, switch terms 1.84 % direct and
+  7.51 % indirect); its contributor groups add up to the frozen runs' added noise (ratio 1.000).
