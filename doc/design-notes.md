@@ -446,7 +446,7 @@ commutated with the 16 LO edges of the phase generator's block run; G = |c_1| / 
   edges' share of up to 6.5 ps of skew, adding in phase) would not catch the slip; the row (model_hr3) holds the
   architecture's budget for the systematic HR3, 45 dB at every corner, which the transconductors' share alone must
   meet. Screened on copies and not taken: node 0's Cout or Cin at m = 29 (38.5 and 37.3 dB at tt), larger but not the
-  slip that the review named.
+  slip that review finding P5 names (doc/review.md).
 - **The noise factor from its terms (model/nf.py) against the noise bench's own combination**: a run of the noise
   bench's decks at tt (extracted array) combined both ways reads nf 13.4508 dB, with the same parts (source 4.76 %,
   TCA units 27.7 %, R_f 3.44 %, buffers' sources and loads 8.90 %, ring 43.9 %, switch terms 1.84 % direct and
