@@ -22,10 +22,11 @@ Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
      switch off (tca with its bias into the switch core, .ac at 403.5 MHz); the LO slope S at the switch
      threshold from lo0 in the ring transient. Eq. 9 (direct) and eq. 14 (indirect, f0 = g / (2 pi C_t)) with
      gamma = 1 (a switch in deep triode is a resistor's 4kTg) give two more output densities, times |Z_T|^2.
-Then meas/nf.py, per phase total = |Z_T|^2 S_i,total + S_bb and source = |Z_T|^2 S_i,source:
-F = K (mean total + S_ring + S_switch) / mean source, with K = pi^2/(N^2 sin^2(pi/N)) the folding factor (white
-RF noise at every LO harmonic) and S_ring = 2 sum(gain^2) S_v,CB, referred to T0 = 290 K (the source's share
-scaled by 290/T). The frozen runs' per-device noise (ngspice's print of each device's output density) is summed
+Then the model's noise factor (model/nf.py), from per phase total = |Z_T|^2 S_i,total + S_bb and source =
+|Z_T|^2 S_i,source: F = K (mean total + S_ring + S_switch) / mean source, with K = pi^2/(N^2 sin^2(pi/N)) the
+folding factor (white RF noise at every LO harmonic) and S_ring = 2 sum(gain^2) S_v,CB, referred to T0 = 290 K
+(the source's share scaled by 290/T); meas/nf.py gives the source's density and the frozen estimate.
+The frozen runs' per-device noise (ngspice's print of each device's output density) is summed
 into contributor groups, and each group's part of the noise factor is printed beside the ring's and the two
 switch terms'. The frozen on-switches also carry some of the indirect mechanism at 403.5 MHz, so the switch
 group and the eq. 14 term overlap a little: the estimate errs high there.
@@ -43,7 +44,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import deck, edges, guards, nf, noiseparts  # noqa: E402
-from model import switchnoise  # noqa: E402
+from model import nf as model_nf, switchnoise  # noqa: E402
 
 F_IF = 1e6
 F_RF = 403.5e6
@@ -299,14 +300,14 @@ def main():
     slope = lo_slope(folder)
     s_cb = float(np.mean(cbs))
     z2 = float(np.mean(np.square(zs)))
-    s_direct = z2 * switchnoise.direct(kelvin, 1.0, 8, beta29 / SIN_29, v_eff, slope, 4 / 1.598e9)
     f0 = switchnoise.corner_frequency(g29, c_t1)
-    s_indirect = z2 * switchnoise.indirect(kelvin, 1.0, 8, g29 / SIN_29, f0, F_LO)
-    extras = {"ring": nf.ring_density(s_cb, gains), "switch_direct": s_direct, "switch_indirect": s_indirect}
-    parts = nf.factor_parts(totals, sources, extras=extras, kelvin=kelvin)
-    f_total = sum(parts.values())
-    mean_groups = {name: float(np.mean([g[name] for g in groups])) for name in groups[0]}
-    reference = parts["added"] / float(np.mean(np.array(totals) - np.array(sources)))  # factor per V^2/Hz
+    # the 'unity' switch of the paper: the 29-unit node's switch over its weight sin(3 pi / 8)
+    switch = {"beta_max": beta29 / SIN_29, "v_eff": v_eff, "slope": slope, "t_lo": 4 / 1.598e9,
+              "g_max": g29 / SIN_29, "f0": f0}
+    mean_groups = {name: float(np.mean([g[name] for g in groups])) for name in groups[0] if name != "source"}
+    # the model's noise factor from these terms (model/nf.py): K, the frozen runs' added noise, ring, switch terms
+    parts = model_nf.noise_factor(totals, sources, mean_groups, s_cb, gains, switch, z2, kelvin)
+    f_total = parts["F"]
     fig = {"nf_frozen_db": nf.frozen_nf_db(totals, sources, kelvin=kelvin),
            "vn_cb_nv": math.sqrt(s_cb) * 1e9,
            "baseband_share_pct": 100 * float(np.mean(bbs)) / float(np.mean(totals))}
@@ -316,9 +317,8 @@ def main():
                 "lo_slope_v_per_ns": slope * 1e-9})
     # each part of the noise factor, in % of F (referred to 290 K); the frozen groups split the 'added' part
     fig["share_source_pct"] = 100 * parts["source"] / f_total
-    fig.update({f"share_{name}_pct": 100 * value * reference / f_total
-                for name, value in mean_groups.items() if name != "source"})
-    fig.update({f"share_{name}_pct": 100 * parts[name] / f_total for name in extras})
+    fig.update({f"share_{name}_pct": 100 * value / f_total for name, value in parts["groups"].items()})
+    fig.update({f"share_{name}_pct": 100 * parts[name] / f_total for name in ("ring", "switch_direct", "switch_indirect")})
     fig["ring_term_db"] = 10 * math.log10(f_total / (f_total - parts["ring"]))
     fig["switch_terms_db"] = 10 * math.log10(f_total / (f_total - parts["switch_direct"] - parts["switch_indirect"]))
     fig["nf_without_ring_db"] = 10 * math.log10(f_total - parts["ring"])
