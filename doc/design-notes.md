@@ -487,9 +487,10 @@ commutated with the 16 LO edges of the phase generator's block run; G = |c_1| / 
   at tt, 0.77-0.78 at ss_cold, 0.62-0.63 at ss_hot and 0.80-0.82 at ff_cold (model_share12, model_share29). R_on of a
   12-unit node's switch is 507 ohm at tt and 1,362 ohm at ss_hot (gate at 1.08 V, b nodes at 0.34 V), against the
   node's output impedance at 403.5 MHz, |1 / Y_t| ~ 1.9 kohm at tt (12 units; Y_t = 0.39 + j0.34 mS, as much
-  conductance as susceptance: the self-bias loop through R_f and the units' output conductance). The switch core's comment puts R_on at ~1/20 of that
-  impedance; it is ~1/4 at tt and ~2/3 at ss_hot, where the gain is 19.2 dB against the 18 dB row. A wider switch
-  moves eq. 9's direct noise and the LO drivers' load; not tried.
+  conductance as susceptance: the self-bias loop through R_f and the units' output conductance). The switch core's
+  comment put R_on at ~1/20 of that impedance (now set to these figures); it is ~1/4 at tt and ~2/3 at ss_hot, where
+  the gain is 19.2 dB against the 18 dB row. A wider switch moves eq. 9's direct noise and the LO drivers' load; not
+  tried.
 - **The transient's window: where the single tone's guard passes.** The IF starts from zero at the LO's release
   (2 ns), so the I output starts ~36 mV from its steady state (tt) and settles in a fast part (-36 mV at 5 ns, -3.1 mV
   at 20 ns) and a slower one (+0.9 mV at 30 ns, +0.16 mV at 50 ns), residuals from the steady state fitted over
