@@ -68,12 +68,14 @@ and writes `doc/crossings.md`.
 
 ## Results
 
-Figures of the clean-clone CI run of commit eca978e (`.ci/run` with an empty HOME, 8 cores: `make test`, both
-configurations), simulated in ngspice with the kit's models. **ext**: the drawn array as Magic's capacitance
+Figures of the clean-clone CI run of commit 52c7d5f (`.ci/run` with an empty HOME, 8 cores: `make test`, both
+configurations), simulated in ngspice with the kit's models; `doc/datasheet.md` prints the same run row by row. **ext**: the drawn array as Magic's capacitance
 extraction (the array's own configuration unit by unit; the whole-IP and lufhr8 block benches with each node's
 units merged into one kit device), every other block schematic. **sch**: schematic only. tt is 1.2 V 27 C;
 ss_hot ss 1.08 V 85 C; ss_cold ss 1.08 V -20 C; ff_cold ff 1.32 V -20 C (rsil and cap_cmim corners as in
-signoff/lufhr8.limits.toml). Mismatch rows: 20 fixed-seed samples at tt. A row missed at any corner stands in
+signoff/lufhr8.limits.toml). **model**: the model's figures (block runs feeding model/), held to a whole-IP
+transient with the array extracted. **RTL**, **routed**: the sequencer in Icarus, and through the OpenROAD flow.
+Mismatch rows: 20 fixed-seed samples at tt. A row missed at any corner stands in
 signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BENCH --corner C` reruns one.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | netlist |
@@ -89,6 +91,7 @@ signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BEN
 | ring share of that NF (noise) | <= 1 dB | 2.51 | 1.61 | 2.75 | 1.87 | ext |
 | NF without the ring (noise) | budget 10.5 dB at ss_hot | 10.94 | 12.79 | 11.54 | 9.64 | ext |
 | bias start-up, worst of 3 events (startup) | <= 2 us | 1.31 | 1.49 | 1.49 | 1.13 | sch |
+| start-up driven by the sequencer's RTL: bias settled / lo_rst released (startup, 4th event) | lo_rst after the bias | 1.22 / 2.64 | 1.18 / 2.64 | 1.36 / 2.64 | 1.10 / 2.64 | sch |
 | least loop phase margin: boost, CMFB, TCA self-bias (loops) | >= 45 deg | 60.7 | 66.9 | 59.9 | 60.8 | ext |
 | 12:29 node gm ratio error, real buffers on b (tca) | <= 1.5 % | 2.19 | 1.83 | 1.69 | 3.19 | ext |
 | sum(C_t) at the TCA nodes (tca) | <= 0.65 pF | 2.27 | 2.16 | 2.15 | 2.73 | ext |
@@ -97,16 +100,23 @@ signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BEN
 | buffer input noise at 1 MHz (cbuf) | <= 5 nV/rtHz | 6.79 | 7.58 | 6.42 | 5.40 | sch |
 | baseband pole (cbuf) | 31-53 MHz | 34.0 | 33.8 | 31.6 | 52.4 | sch |
 | buffers' least saturation margin (cbuf) | >= 50 mV | 86.9 | 59.5 | 63.2 | 90.6 | sch |
-| LO order errors, 4 release points (phasegen) | 0 | 0 | 0 | 0 | 0 | sch |
+| LO order errors, 4 release points and one by the sequencer's RTL (phasegen) | 0 | 0 | 0 | 0 | 0 | sch |
 | LO spacing error (phasegen) | <= 31.3 ps | 2.43 | 3.86 | 3.88 | 1.46 | sch |
 | array HR3 worst of 20, ideal edges (tca_array: array) | >= 32 dB | 42.70 | | | | ext |
 | merged against unit-by-unit node gm (tca_array: merge) | <= 0.05 % | 0.031 | 0.00004 | 0.00002 | 0.00001 | ext |
 | merged against unit-by-unit node C_o (tca_array: merge) | <= 0.1 fF | 9.03 | 12.8 | 8.65 | 7.15 | ext |
 | C_o/gm of a unit (tca_array: merge) | <= 35 ps | 32.9 | 37.3 | 28.9 | 29.4 | ext |
+| conversion gain, model / transistors' single tone (model) | | 22.39 / 22.48 | 19.25 / 19.19 | 20.89 / 20.89 | 22.61 / 22.79 | model / ext |
+| model gain against the transistors (model) | <= 1 dB | 0.10 | 0.06 | 0.0005 | 0.18 | model |
+| model HR3 from the tca bench's node gm, ideal edges (tca) | >= 45 dB | 50.6 | 56.9 | 54.3 | 48.1 | model |
+| sequencer bench: failures, unknown outputs after reset (seq_sim) | 0, 0 | 0, 0 | | | | RTL |
+| sequencer flow: violations; worst setup, hold slack, slow and fast, 5 % derate (seq_flow) | 0; >= 0 ns | 0; 48.90, 0.134 ns | | | | routed |
 
 The drawn array: zero DRC errors in the kit's KLayout deck, an LVS match (Magic and netgen), 7,073 um2; the
 planted layout fault (one unit's gate strapped to the neighbouring node) fails LVS, the planted start-up fault
-(start-up device on the wrong core line) fails the startup row. Both configurations end SIGNOFF OPEN: every
+(start-up device on the wrong core line) fails the startup row, the planted model fault (node 0's R_f drawn at the
+29-unit width) takes the model's HR3 to 41.5-44.2 dB and fails model_hr3, and the planted logic fault (ready raised
+in the cycle that lo_rst falls) fails the sequencer's bench. Both configurations end SIGNOFF OPEN: every
 failing item stands in signoff/pending. The noise estimate prints each contributor's part of F (at tt: the
 source 4.8 %, TCA units 28 %, R_f 3.4 %, buffers' sources and loads 8.9 %, switch terms of the white-noise paper
 9.3 %, ring 44 %). `make spread` (doc/merge-spread.md, outside CI, extracted, 100 samples at tt) shows the merged
@@ -114,27 +124,30 @@ netlist's node gm spread 1.18x (12-unit nodes) and 1.27x (29-unit) the unit-by-u
 mismatch once per instance, not divided by m, so the whole-IP mismatch rows read the array's spread high (pending).
 Outside the corners see `doc/crossings.md` (`make crossings`, schematic).
 
-Simulation cost: the clean-clone `.ci/run` of commit eca978e on 8 cores took 22.7 minutes of wall time and 146.6
-CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about
-75 minutes (146.6 / 2, an estimate: not run on 2 cores). Each mixer run takes ~14 minutes, over the 12-minute
-limit (pending, ci_cost). Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one thread
-a run, so an upper bound of the CPU time; 151.7 in all):
+Simulation cost: the clean-clone `.ci/run` of commit 52c7d5f on 8 cores took 25.3 minutes of wall time and 162.7
+CPU-minutes (user and system, `/usr/bin/time`): over the 150 CPU-minute budget by 12.7 (pending, ci_cost); on 2
+cores it would take about 81 minutes (162.7 / 2, an estimate: not run on 2 cores). Each mixer run takes ~12.9
+minutes, over the 12-minute limit. Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one
+thread a run, so an upper bound of the CPU time; 159.2 in all):
 
 | configuration | bench or fault (runs) | minutes |
 |---|---|---|
-| lufhr8 | mixer (4) | 56.2 |
-| lufhr8 | offset (20) | 36.6 |
-| lufhr8 | noise (4) | 20.9 |
-| lufhr8 | hr_mismatch (20) | 14.6 |
-| lufhr8 | phasegen (4) | 14.2 |
-| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 2.8 |
-| lufhr8 | fault no_startup | 0.4 |
-| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 5.9 + 0.4 |
-| both | make layout, extracted, unit tests (154) | ~3 |
+| lufhr8 | mixer (4) | 51.4 |
+| lufhr8 | offset (20) | 35.1 |
+| lufhr8 | model (4) | 23.0 |
+| lufhr8 | hr_mismatch (20) | 13.6 |
+| lufhr8 | noise (4) | 13.5 |
+| lufhr8 | phasegen (4) | 8.8 |
+| lufhr8 | seq_flow (1), seq_sim (1) | 2.7 |
+| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 3.2 |
+| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.3 |
+| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 6.3 + 0.1 |
+| both | make layout, extracted, unit tests (284) | ~3.5 |
 
 Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset and ring decks run with
-trapezoidal integration, reltol 1e-3 and a 15 ps cap (0.39x the CPU of the 5 ps run at tt; before/after pairs in
-doc/design-notes.md: HR5 moves 0.18 dB at tt, over the 0.1 dB allowed, pending step_control_pair). The mixer's
+trapezoidal integration, reltol 1e-3, a 15 ps cap and the KLU solver (0.39x the CPU of the 5 ps run at tt, and
+KLU 5-12 % less again; before/after pairs in doc/design-notes.md: HR5 moves 0.18 dB at tt, over the 0.1 dB
+allowed, pending step_control_pair). The model bench's single-tone transient runs 70-170 ns on a 25 ps cap. The mixer's
 window starts at 110 ns, where its outputs' start-up tail is within the 20 uV settledness guard (that tail comes
 with the RF tones: with them off the outputs settle by 10 ns), so a run covers 360 ns. The offset deck settles
 40 ns; the hr_mismatch edge run 4 ns.

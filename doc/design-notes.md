@@ -336,6 +336,13 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   singular matrix and completes by gmin stepping, to the same operating point (iq_op 2.8418 mA). The edge run of
   hr_mismatch (gear, reltol 1e-4, 5 ps cap, phase generator alone) gained nothing (26.5-28.6 s either way): not
   changed.
+- **The whole CI ran over its CPU budget with the model and sequencer benches in.** The clean-clone `.ci/run` of
+  52c7d5f took 162.7 CPU-minutes and 25.3 minutes of wall time on 8 cores (146.6 and 22.7 for eca978e before them):
+  the model bench added 23.0, the flow 2.7; KLU, the noise bench's linear-time print reader and the shorter phase
+  generator releases took back ~13 (mixer 56.2 -> 51.4, noise 20.9 -> 13.5, phasegen 14.2 -> 8.8 minutes of run
+  spans). Cause: the whole IP costs ~2.1 CPU-s a simulated ns (~440 MOS; 85 % of the CPU is the devices'
+  evaluation), and the guards need 360 ns a mixer run, 45 ns an offset sample and 170 ns a model run. Not mended
+  (pending ci_cost, with the attempts).
 - **HR5 at ff_cold fell to 53.8 dB** with this round's buffers and array layout together (58.3 dB in the CI run of
   cc67728; 57.6 dB with the new buffers on the first wiring, 58.4 dB with the trapezoidal deck alone), still over
   the 35 dB row and the 40 dB aim; tt 61.8 dB, ss_cold 59.4 dB.
