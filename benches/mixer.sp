@@ -1,7 +1,7 @@
 lufhr8 mixer bench: the whole IP, three tones in one transient
 * Wanted tone 403.5 MHz (IF 4 MHz), 3fLO + 8 MHz = 1206.5 MHz (IF 8 MHz), 5fLO + 12 MHz = 2009.5 MHz
 * (IF 12 MHz), all driven at once from 50 ohm per side through the bench balun (ideal antiphase halves of
-* each tone). fLO = 399.5 MHz from a 1.598 GHz differential clock, 40 ps edges, 50 ohm per side.
+* each tone). fLO = 399.5 MHz from a 1.598 GHz differential clock, 32 ps edges (10-90 %), 50 ohm per side.
 * The deck starts from a .op with lo_rst held (only lo7 on), releases lo_rst at 2 ns, settles, and
 * writes the pins, the outputs and the LO lines over a window of 250 ns (whole periods of 4, 8 and
 * 12 MHz). benches/mixer_post.py reads them: pin tones by least-squares fit at their own frequencies,

@@ -1,6 +1,6 @@
 lufhr8 offset bench: baseband differential output offset of one mismatch sample, LO running
 * The whole IP with the RF pins at rest (50 ohm per side to ground through the bench balun), the LO running
-* from a 1.598 GHz differential clock (40 ps edges, 50 ohm per side). Starts from a .op with lo_rst held
+* from a 1.598 GHz differential clock (32 ps edges, 10-90 %, 50 ohm per side). Starts from a .op with lo_rst held
 * (only lo7 on), releases lo_rst at 2 ns, waits tsettle = 40 ns (measured, below), and averages the DC of
 * each of the four output pairs over 2 LO cycles (40 to 45.01 ns). benches/offset_post.py prints each pair's
 * offset and offset_mv, the worst magnitude of the four, after the guards of every whole-IP deck, settledness

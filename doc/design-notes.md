@@ -343,6 +343,23 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   spans). Cause: the whole IP costs ~2.1 CPU-s a simulated ns (~440 MOS; 85 % of the CPU is the devices'
   evaluation), and the guards need 360 ns a mixer run, 45 ns an offset sample and 170 ns a model run. Not mended
   (pending ci_cost, with the attempts).
+- **The bench clock's corners cost a fifth of every whole-IP transient.** The PULSE clock's four corners a
+  period are breakpoints, where ngspice lands a timepoint and restarts from a cut step: 86 timepoints a ns in the
+  mixer deck against 67 from its 15 ps cap alone. Fix: benches/stimulus.inc drives clkp and clkn as complementary
+  tanh edges of the same 32 ps 10-90 % time (40 ps trapezoid ramps before), no breakpoints. Pairs, PULSE ->
+  smooth clock, the same decks otherwise (`signoff sim`, extracted array, the machine shared): offset nominal tt
+  3,913 -> 3,038 timepoints, 15,133 -> 12,317 iterations; offset samples 10001 / 10002 (tt, `--samples 2 --seed
+  1`) 5.2498 -> 5.2465 and 3.4354 -> 3.4288 mV, drift 26 uV at most either way; mixer tt gain 22.537 -> 22.534 dB,
+  HR3 46.451 -> 46.566 dB, HR5 61.784 -> 62.323 dB, power 4.7127 -> 4.7146 mW, LO spacing in the deck 2.17 ->
+  3.13 ps, 750 -> 626 s; mixer ff_cold (against the CI run of 52c7d5f) gain 22.7911 -> 22.791 dB, HR3 43.616 ->
+  43.774 dB, HR5 53.834 -> 54.172 dB, power 6.8353 -> 6.8365 mW, 815 -> 668 s; model tt tran_gain 22.485 -> 22.434
+  dB, gain_error 0.100 -> 0.049 dB; noise tt nf 13.4508 -> 13.4482 dB, ring 2.510 -> 2.503 dB, ring deck 127 ->
+  116 s. The step-control pair against a 5 ps gear run (reltol 1e-4), both with the smooth clock: tt gain 22.536,
+  HR3 46.542, HR5 62.237 dB, power 4.7104 mW (the 15 ps deck -0.002, +0.024, +0.086 dB, +0.09 %); ff_cold 22.791,
+  43.615, 53.859 dB, 6.8255 mW (0.000, +0.159, +0.313 dB, +0.16 %). With the PULSE clock the 15 ps deck stood at
+  -0.18 dB (tt) and -0.12 dB (ff_cold) on HR5: tt is now within the 0.1 dB allowed, ff_cold further from it
+  (pending step_control_pair). The clock's shape moves the 5 ps reference itself by +0.28 dB HR5 at tt. Kept: the
+  smooth clock, for the CI budget.
 - **HR5 at ff_cold fell to 53.8 dB** with this round's buffers and array layout together (58.3 dB in the CI run of
   cc67728; 57.6 dB with the new buffers on the first wiring, 58.4 dB with the trapezoidal deck alone), still over
   the 35 dB row and the 40 dB aim; tt 61.8 dB, ss_cold 59.4 dB.
