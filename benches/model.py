@@ -64,9 +64,10 @@ ARF = 4e-3          # differential amplitude of the tone at the source (open cir
 # the four corners read at most 13.6 uV (ss_hot)
 TSTART = 70e-9
 TSTOP = TSTART + 40 * T_LO   # 40 whole LO cycles, 100.1 ns
-STEP = 25e-12       # trapezoidal, reltol 1e-3 (the mixer deck's), a 25 ps cap in place of its 15 ps: the four corners'
-                    # bench 29.4 -> 22.1 CPU-minutes, the transistors' gain within 0.03 dB (before/after pairs at the
-                    # four corners in doc/design-notes.md, section Model)
+STEP = 15e-12       # trapezoidal, reltol 1e-3, a 15 ps cap: the mixer deck's. A 25 ps cap held the gain within 0.03 dB
+                    # with the PULSE clock, but with the smooth clock of stimulus.inc its numerical ripple tripped the
+                    # settledness guard at ss_hot, ss_cold and ff_cold (23.8-35.5 uV), and a 20 ps cap at ff_cold
+                    # (24.4 uV); 15 ps reads 14.2 uV at most (pairs in doc/design-notes.md, section Model)
 RF_PHASE_DEG = 0.0  # phase of the tone at rfp (rfn: + 180)
 # frequencies fitted jointly with the wanted tone at the pins: the LO kick-back (fLO and 2 fLO) and the IF carried
 # back up by the switches to fLO - IF (each under 1 uV at tt, where they move the pin tone by 0.0003 dB); the output

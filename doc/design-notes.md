@@ -552,3 +552,11 @@ commutated with the 16 LO edges of the phase generator's block run; G = |c_1| / 
   bench's decks at tt (extracted array) combined both ways reads nf 13.4508 dB, with the same parts (source 4.76 %,
   TCA units 27.7 %, R_f 3.44 %, buffers' sources and loads 8.90 %, ring 43.9 %, switch terms 1.84 % direct and
   7.51 % indirect); its contributor groups add up to the frozen runs' added noise (ratio 1.000).
+- **The smooth clock tripped the model's guard on a 25 ps cap.** With the stimulus's tanh clock (no breakpoints;
+  section Benches) the clean-clone CI run of e98af64 printed failing figures for model_gain at ss_hot, ss_cold and
+  ff_cold: the single tone's settledness drift over 70-170 ns read 27.9 uV (ss_hot, Q), 23.8 uV (ss_cold, I) and
+  35.5 uV (ff_cold, I) against 20 uV; tt passed (1.2 / 6.4 uV, gain_error 0.049 dB). Without the clock's breakpoints
+  the 25 ps cap is what the LO edges get, and the outputs carry that numerical ripple. Cap 20 ps: ff_cold still trips
+  (8.3 / 24.4 uV), the other corners pass. Fix: the mixer deck's 15 ps cap: drift at most 14.2 uV (ss_hot), gain_error
+  0.077 / 0.029 / 0.023 / 0.173 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim` at each corner, eight runs on
+  eight cores: the transient 316-371 CPU-s).
