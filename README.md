@@ -68,7 +68,7 @@ and writes `doc/crossings.md`.
 
 ## Results
 
-Figures of the clean-clone CI run of commit 52c7d5f (`.ci/run` with an empty HOME, 8 cores: `make test`, both
+Figures of the clean-clone CI run of commit 159c9ac (`.ci/run` with an empty HOME, 8 cores: `make test`, both
 configurations), simulated in ngspice with the kit's models; `doc/datasheet.md` prints the same run row by row. **ext**: the drawn array as Magic's capacitance
 extraction (the array's own configuration unit by unit; the whole-IP and lufhr8 block benches with each node's
 units merged into one kit device), every other block schematic. **sch**: schematic only. tt is 1.2 V 27 C;
@@ -80,16 +80,16 @@ signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BEN
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|
-| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 22.54, 22.54 | 19.27, 19.27 | 21.01, 21.02 | 22.79, 22.79 | ext |
-| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 46.5 | 52.4 | 50.0 | 43.6 | ext |
-| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 61.8 | 66.8 | 59.4 | 53.8 | ext |
-| I/Q phase error (mixer) | < 1 deg, stretch | 0.001 | 0.001 | 0.006 | 0.001 | ext |
+| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 22.53, 22.53 | 19.27, 19.27 | 21.02, 21.02 | 22.79, 22.79 | ext |
+| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 46.6 | 52.4 | 49.9 | 43.8 | ext |
+| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 62.3 | 66.6 | 59.2 | 54.2 | ext |
+| I/Q phase error (mixer) | < 1 deg, stretch | 0.001 | 0.000 | 0.000 | 0.004 | ext |
 | supply power, LO running (mixer) | <= 5 mW at tt | 4.71 | 4.40 | 3.25 | 6.84 | ext |
 | HR3 worst of 20 samples (hr_mismatch) | >= 32 dB (40 stretch) | 42.21 | | | | ext |
-| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 6.33 | | | | ext |
-| DSB NF at 1 MHz, estimate at 290 K (noise) | <= 12 dB | 13.45 | 14.40 | 14.30 | 11.51 | ext |
-| ring share of that NF (noise) | <= 1 dB | 2.51 | 1.61 | 2.75 | 1.87 | ext |
-| NF without the ring (noise) | budget 10.5 dB at ss_hot | 10.94 | 12.79 | 11.54 | 9.64 | ext |
+| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 6.32 | | | | ext |
+| DSB NF at 1 MHz, estimate at 290 K (noise) | <= 12 dB | 13.45 | 14.41 | 14.30 | 11.51 | ext |
+| ring share of that NF (noise) | <= 1 dB | 2.50 | 1.62 | 2.76 | 1.86 | ext |
+| NF without the ring (noise) | budget 10.5 dB at ss_hot | 10.94 | 12.79 | 11.54 | 9.65 | ext |
 | bias start-up, worst of 3 events (startup) | <= 2 us | 1.31 | 1.49 | 1.49 | 1.13 | sch |
 | start-up driven by the sequencer's RTL: bias settled / lo_rst released (startup, 4th event) | lo_rst after the bias | 1.22 / 2.64 | 1.18 / 2.64 | 1.36 / 2.64 | 1.10 / 2.64 | sch |
 | least loop phase margin: boost, CMFB, TCA self-bias (loops) | >= 45 deg | 60.7 | 66.9 | 59.9 | 60.8 | ext |
@@ -106,8 +106,8 @@ signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BEN
 | merged against unit-by-unit node gm (tca_array: merge) | <= 0.05 % | 0.031 | 0.00004 | 0.00002 | 0.00001 | ext |
 | merged against unit-by-unit node C_o (tca_array: merge) | <= 0.1 fF | 9.03 | 12.8 | 8.65 | 7.15 | ext |
 | C_o/gm of a unit (tca_array: merge) | <= 35 ps | 32.9 | 37.3 | 28.9 | 29.4 | ext |
-| conversion gain, model / transistors' single tone (model) | | 22.39 / 22.48 | 19.25 / 19.19 | 20.89 / 20.89 | 22.61 / 22.79 | model / ext |
-| model gain against the transistors (model) | <= 1 dB | 0.10 | 0.06 | 0.0005 | 0.18 | model |
+| conversion gain, model / transistors' single tone (model) | | 22.39 / 22.46 | 19.25 / 19.22 | 20.89 / 20.91 | 22.61 / 22.78 | model / ext |
+| model gain against the transistors (model) | <= 1 dB | 0.08 | 0.03 | 0.02 | 0.17 | model |
 | model HR3 from the tca bench's node gm, ideal edges (tca) | >= 45 dB | 50.6 | 56.9 | 54.3 | 48.1 | model |
 | sequencer bench: failures, unknown outputs after reset (seq_sim) | 0, 0 | 0, 0 | | | | RTL |
 | sequencer flow: violations; worst setup, hold slack, slow and fast, 5 % derate (seq_flow) | 0; >= 0 ns | 0; 48.90, 0.134 ns | | | | routed |
@@ -119,37 +119,39 @@ planted layout fault (one unit's gate strapped to the neighbouring node) fails L
 in the cycle that lo_rst falls) fails the sequencer's bench. Both configurations end SIGNOFF OPEN: every
 failing item stands in signoff/pending. The noise estimate prints each contributor's part of F (at tt: the
 source 4.8 %, TCA units 28 %, R_f 3.4 %, buffers' sources and loads 8.9 %, switch terms of the white-noise paper
-9.3 %, ring 44 %). `make spread` (doc/merge-spread.md, outside CI, extracted, 100 samples at tt) shows the merged
+9.4 %, ring 44 %). `make spread` (doc/merge-spread.md, outside CI, extracted, 100 samples at tt) shows the merged
 netlist's node gm spread 1.18x (12-unit nodes) and 1.27x (29-unit) the unit-by-unit one: the kit draws W and L
 mismatch once per instance, not divided by m, so the whole-IP mismatch rows read the array's spread high (pending).
 Outside the corners see `doc/crossings.md` (`make crossings`, schematic).
 
-Simulation cost: the clean-clone `.ci/run` of commit 52c7d5f on 8 cores took 25.3 minutes of wall time and 162.7
-CPU-minutes (user and system, `/usr/bin/time`): over the 150 CPU-minute budget by 12.7 (pending, ci_cost); on 2
-cores it would take about 81 minutes (162.7 / 2, an estimate: not run on 2 cores). Each mixer run takes ~12.9
-minutes, over the 12-minute limit. Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one
-thread a run, so an upper bound of the CPU time; 159.2 in all):
+Simulation cost: the clean-clone `.ci/run` of commit 159c9ac on 8 cores took 24.7 minutes of wall time and 153.5
+CPU-minutes (user and system, `/usr/bin/time`): over the 150 CPU-minute budget by 3.5 (pending, ci_cost); on 2
+cores it would take about 77 minutes (153.5 / 2, an estimate: not run on 2 cores). Each mixer run takes ~11
+minutes. Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one thread a run, so an upper
+bound of the CPU time; 151.2 in all):
 
 | configuration | bench or fault (runs) | minutes |
 |---|---|---|
-| lufhr8 | mixer (4) | 51.4 |
-| lufhr8 | offset (20) | 35.1 |
-| lufhr8 | model (4) | 23.0 |
-| lufhr8 | hr_mismatch (20) | 13.6 |
-| lufhr8 | noise (4) | 13.5 |
-| lufhr8 | phasegen (4) | 8.8 |
-| lufhr8 | seq_flow (1), seq_sim (1) | 2.7 |
-| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 3.2 |
-| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.3 |
-| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 6.3 + 0.1 |
+| lufhr8 | mixer (4) | 43.8 |
+| lufhr8 | offset (20) | 30.3 |
+| lufhr8 | model (4) | 25.1 |
+| lufhr8 | hr_mismatch (20) | 14.2 |
+| lufhr8 | noise (4) | 11.9 |
+| lufhr8 | phasegen (4) | 10.8 |
+| lufhr8 | seq_flow (1), seq_sim (1) | 3.0 |
+| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 3.4 |
+| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.4 |
+| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 7.2 + 0.1 |
 | both | make layout, extracted, unit tests (284) | ~3.5 |
 
-Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset and ring decks run with
-trapezoidal integration, reltol 1e-3, a 15 ps cap and the KLU solver (0.39x the CPU of the 5 ps run at tt, and
-KLU 5-12 % less again; before/after pairs in doc/design-notes.md: HR5 moves 0.18 dB at tt, over the 0.1 dB
-allowed, pending step_control_pair). The model bench's single-tone transient runs 70-170 ns on a 25 ps cap. The mixer's
-window starts at 110 ns, where its outputs' start-up tail is within the 20 uV settledness guard (that tail comes
-with the RF tones: with them off the outputs settle by 10 ns), so a run covers 360 ns. The offset deck settles
+Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset, ring and model decks run with
+trapezoidal integration, reltol 1e-3, a 15 ps cap and the KLU solver (0.39x the CPU of the 5 ps run at tt, and KLU
+5-12 % less again). The bench clock's edges are smooth (tanh, 32 ps 10-90 %), so that they set no breakpoints: ~22 %
+fewer timepoints than a PULSE's corners gave (benches/stimulus.inc). Against a 5 ps gear run with the same clock, the
+15 ps deck holds every figure within 0.1 dB and 0.5 % at tt, but moves HR3 by +0.16 dB and HR5 by +0.31 dB at ff_cold
+(pending step_control_pair; pairs in doc/design-notes.md). The mixer's window starts at 110 ns, where its outputs'
+start-up tail is within the 20 uV settledness guard (that tail comes with the RF tones: with them off the outputs
+settle by 10 ns), so a run covers 360 ns; the model's single tone is read over 70-170 ns. The offset deck settles
 40 ns; the hr_mismatch edge run 4 ns.
 
 ## Documents

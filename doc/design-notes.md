@@ -341,8 +341,10 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   the model bench added 23.0, the flow 2.7; KLU, the noise bench's linear-time print reader and the shorter phase
   generator releases took back ~13 (mixer 56.2 -> 51.4, noise 20.9 -> 13.5, phasegen 14.2 -> 8.8 minutes of run
   spans). Cause: the whole IP costs ~2.1 CPU-s a simulated ns (~440 MOS; 85 % of the CPU is the devices'
-  evaluation), and the guards need 360 ns a mixer run, 45 ns an offset sample and 170 ns a model run. Not mended
-  (pending ci_cost, with the attempts).
+  evaluation), and the guards need 360 ns a mixer run, 45 ns an offset sample and 170 ns a model run. With the
+  bench clock's smooth edges (below) and the model on a 15 ps cap, the clean-clone run of 159c9ac took 153.5
+  CPU-minutes and 24.7 minutes of wall time (mixer 43.8, offset 30.3, model 25.1 minutes of run spans): still 3.5
+  over (pending ci_cost, with the attempts).
 - **The bench clock's corners cost a fifth of every whole-IP transient.** The PULSE clock's four corners a
   period are breakpoints, where ngspice lands a timepoint and restarts from a cut step: 86 timepoints a ns in the
   mixer deck against 67 from its 15 ps cap alone. Fix: benches/stimulus.inc drives clkp and clkn as complementary
