@@ -49,7 +49,7 @@ def ratio_error_pct(gm):
 def hr3_db(gm1, gm3):
     """HR3 of the I output with ideal edges: the wanted tone with the 403.5 MHz gains, the third with 1206.5 MHz."""
     rise, fall = hrm.ideal_edges(T_LO)
-    return hrm.hr_db(hrm.signed(gm1), rise, fall, T_LO, 3, harmonic_gains=hrm.signed(gm3))
+    return hrm.hr_own_tones({1: gm1, 3: gm3}, rise, fall, T_LO, 3)
 
 
 def figures(folder):

@@ -111,7 +111,7 @@ def lo_edges(folder):
 def hr_own_gains(gms, rise, fall, harmonic):
     """HR of the harmonic (dB, I output): the wanted conversion with the node gm at 403.5 MHz over the harmonic's
     conversion with the node gm at that harmonic's own tone (review finding B8). gms: {harmonic: 8 node gm}."""
-    return hrm.hr_db(hrm.signed(gms[1]), rise, fall, T_LO, harmonic, harmonic_gains=hrm.signed(gms[harmonic]))
+    return hrm.hr_own_tones(gms, rise, fall, T_LO, harmonic)
 
 
 def figures(folder):

@@ -15,7 +15,7 @@ Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the dr
   3. sw.sp: the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a 29-unit
      and a 12-unit node's switch: R_on.
   4. edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core, the 16 LO edge times of one cycle.
-  5. tran.sp: the whole IP (the mixer deck's stimulus; its step control with a 25 ps cap) with one tone, 403.5 MHz
+  5. tran.sp: the whole IP (the mixer deck's stimulus and step control, 15 ps cap) with one tone, 403.5 MHz
      (IF 4 MHz), from 50 ohm per side; the tone at the pins and at the I output by joint least-squares sine fits
      over the window, behind the mixer bench's guards (quiescent current, output common mode, LO order,
      settledness 20 uV).
@@ -230,17 +230,6 @@ def numbers(path, count):
     return values
 
 
-def complex_row(path, freq, count=8):
-    """count complex values of a one-row wrdata file (frequency first) written at freq."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape != (1, 1 + 2 * count) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{Path(path).name}: expected one row of frequency and {count} complex values, "
-                         f"got {data.shape}")
-    if abs(data[0, 0] / freq - 1) > 1e-6:
-        raise ValueError(f"{Path(path).name}: written at {data[0, 0]:g} Hz, not {freq:g} Hz")
-    return data[0, 1::2] + 1j * data[0, 2::2]
-
-
 def sweep(path):
     """(f, Z) of a wrdata file of one complex value per frequency, rising frequency."""
     data = np.loadtxt(path, ndmin=2)
@@ -268,10 +257,10 @@ def block_figures(folder):
     folder = Path(folder)
     vb, r_l = numbers(folder / "op.txt", 2)
     g_b = nodegm.read(folder / "gmb.txt", F_RF)
-    z_b = complex_row(folder / "zb.txt", F_RF)
-    z_t4 = complex_row(folder / "zt4.txt", F_IF, count=1)[0]
+    z_b = nodegm.row(folder / "zb.txt", F_RF, 8)
+    z_t4 = nodegm.row(folder / "zt4.txt", F_IF, 1)[0]
     f_sweep, z_sweep = sweep(folder / "ztf.txt")
-    y_t = complex_row(folder / "yt.txt", F_RF)
+    y_t = nodegm.row(folder / "yt.txt", F_RF, 8)
     g_t = nodegm.read(folder / "gt.txt", F_RF)
     r29, r12 = numbers(folder / "sw.txt", 2)
     r_on = np.array([r12 if w == 12 else r29 for w in WEIGHTS])
