@@ -316,13 +316,11 @@ def main():
                 "sw_veff_v": v_eff, "sw_ct1_ff": c_t1 * 1e15, "sw_ct0_ff": c_t0 * 1e15, "sw_f0_ghz": f0 / 1e9,
                 "lo_slope_v_per_ns": slope * 1e-9})
     # each part of the noise factor, in % of F (referred to 290 K); the frozen groups split the 'added' part
-    fig["share_source_pct"] = 100 * parts["source"] / f_total
-    fig.update({f"share_{name}_pct": 100 * value / f_total for name, value in parts["groups"].items()})
-    fig.update({f"share_{name}_pct": 100 * parts[name] / f_total for name in ("ring", "switch_direct", "switch_indirect")})
+    fig.update({f"share_{name}_pct": value for name, value in model_nf.shares_pct(parts).items()})
     fig["ring_term_db"] = 10 * math.log10(f_total / (f_total - parts["ring"]))
     fig["switch_terms_db"] = 10 * math.log10(f_total / (f_total - parts["switch_direct"] - parts["switch_indirect"]))
     fig["nf_without_ring_db"] = 10 * math.log10(f_total - parts["ring"])
-    fig["nf_db"] = 10 * math.log10(f_total)
+    fig["nf_db"] = model_nf.nf_db(parts)
     print("note: an estimate referred to 290 K: frozen-switch .noise with the folding factor, the ring's gains "
           "measured with the LO running, and the switch terms of the white-noise paper (eq. 9, 14)")
     # a ring step that has not settled prints failing figures (99) in place of every figure

@@ -9,7 +9,8 @@ the folding factor K = pi^2 / (N^2 sin^2(pi/N)) (the white-noise paper, section 
     F = K (S_total / S_source) + (S_ring + S_switch) / (S_source / K)
 
 where the extra terms are output noise densities that frozen switches can't show: the CB input noise carried
-round the switch ring (its gain measured with the LO running), and the paper's switch terms.  Baseband noise is
+round the switch ring (its gain measured with the LO running; model/nf.py ring_density), and the paper's switch
+terms.  Baseband noise is
 inside S_total and so takes the factor K too, which overstates it by K (0.22 dB at N = 8).
 
 A noise figure is referred to T0 = 290 K: a run at another temperature T holds the source's noise at T, so the
@@ -75,18 +76,6 @@ def frozen_nf_db(total, source, n=8, extra=0.0, kelvin=T0):
     (total) and the source's own share (source), one value per frozen phase, of a run at `kelvin`, plus extra
     output density (V^2/Hz) from terms that frozen switches can't show."""
     return 10 * math.log10(sum(factor_parts(total, source, n, {"extra": extra}, kelvin).values()))
-
-
-def ring_density(cb_input_density, gains_to_pairs):
-    """Output density at one pair from the eight CB inputs' voltage noise (V^2/Hz each), given the measured
-    gains (V/V) from one CB input's DC error to the four output pairs, with the LO running.  By the ring's
-    rotation each pair sees every gain twice (from CB j and CB j + 4)."""
-    if not (math.isfinite(cb_input_density) and cb_input_density >= 0):
-        raise ValueError("the CB input density must be finite and 0 or more")
-    gains = np.asarray(gains_to_pairs, dtype=float)
-    if gains.shape != (4,) or not np.all(np.isfinite(gains)):
-        raise ValueError("need the gains to the four output pairs")
-    return 2 * float(np.sum(gains ** 2)) * cb_input_density
 
 
 def source_density(z_t, h_rf, kelvin, r_side=50.0):

@@ -99,8 +99,8 @@ def test_missing_switch_figure_fails():
 
 
 def test_same_f_as_the_noise_benchs_combination():
-    # the noise bench combines its terms with meas/nf.py factor_parts and the switch terms of model/switchnoise.py;
-    # the model's function gives the same parts from the same terms (unequal phases, a hot run)
+    # meas/nf.py factor_parts (the noise bench's frozen estimate) with the ring and switch densities worked out here
+    # apart: the model's function gives the same parts from the same terms (unequal phases, a hot run)
     from meas import nf as meas_nf
     rng = np.random.default_rng(7)
     sources = 1e-16 * (1 + rng.random(8))
@@ -109,7 +109,7 @@ def test_same_f_as_the_noise_benchs_combination():
     s = SWITCH
     direct = z2 * switchnoise.direct(kelvin, 1.0, 8, s["beta_max"], s["v_eff"], s["slope"], s["t_lo"])
     indirect = z2 * switchnoise.indirect(kelvin, 1.0, 8, SWITCH["g_max"], SWITCH["f0"], 1 / SWITCH["t_lo"])
-    bench = meas_nf.factor_parts(totals, sources, extras={"ring": meas_nf.ring_density(s_cb, gains),
+    bench = meas_nf.factor_parts(totals, sources, extras={"ring": 2 * sum(g * g for g in gains) * s_cb,
                                  "switch_direct": direct, "switch_indirect": indirect}, kelvin=kelvin)
     added = float(np.mean(totals - sources))
     p = nf.noise_factor(totals, sources, {"tca_units": 0.6 * added, "other": 0.4 * added}, s_cb, gains, SWITCH, z2,

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from meas import nf
+from model import nf as model_nf
 from model.hrm import noise_ratio
 
 
@@ -36,8 +37,8 @@ def test_extra_density_adds_on_the_dsb_reference():
 
 
 def test_ring_density_counts_each_gain_twice():
-    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18, abs=0)
-    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18, abs=0)
+    assert model_nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18, abs=0)
+    assert model_nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18, abs=0)
 
 
 @pytest.mark.parametrize("total,source", [([1e-16] * 7, [1e-16] * 7), ([1e-16] * 8, [2e-16] * 8),
@@ -49,9 +50,9 @@ def test_garbled_noise_raises(total, source):
 
 def test_garbled_ring_raises():
     with pytest.raises(ValueError):
-        nf.ring_density(1e-18, [1, 2, 3])
+        model_nf.ring_density(1e-18, [1, 2, 3])
     with pytest.raises(ValueError):
-        nf.ring_density(float("nan"), [1, 2, 3, 4])
+        model_nf.ring_density(float("nan"), [1, 2, 3, 4])
 
 
 def test_referred_to_290_kelvin_at_two_temperatures():
