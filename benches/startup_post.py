@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas import guards  # noqa: E402
+from meas import edges, guards  # noqa: E402
 from meas.settle import settle_time  # noqa: E402
 
 FAIL_US = 4.0
@@ -69,14 +69,6 @@ def load(path, columns=3):
     return (t[keep], *(a[keep, 2 * k + 1] for k in range(columns)))
 
 
-def crossings(t, y, level, rising):
-    """Interpolated times where y crosses level upward (rising) or downward."""
-    above = y > level
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    k = k[above[k + 1] == rising]
-    return [float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i])) for i in k]
-
-
 def evaluate_seq(t, iit, ipairs, isu, ven, vlo, i_hand, vdd):
     """The sequencer's event: (lines, failures). Times in the lines are from the ramp's start, SEQ_T0."""
     lines, failed = [], []
@@ -99,8 +91,8 @@ def evaluate_seq(t, iit, ipairs, isu, ven, vlo, i_hand, vdd):
     before = (t >= SEQ_FROM + 0.1e-6) & (t < SEQ_T0)
     if before.sum() < 2 or np.max(ven[before]) > 0.1 * vdd:
         failed.append("seq: en is not low before the ramp")
-    en_up = [x for x in crossings(t, ven, vdd / 2, True) if x >= SEQ_T0]
-    lo_down = [x for x in crossings(t, vlo, LOGIC_HIGH / 2, False) if x >= SEQ_FROM]
+    en_up = [float(x) for x in edges.crossings(t, ven, vdd / 2, "rise") if x >= SEQ_T0]
+    lo_down = [float(x) for x in edges.crossings(t, vlo, LOGIC_HIGH / 2, "fall") if x >= SEQ_FROM]
     if len(en_up) != 1:
         failed.append(f"seq: en rises {len(en_up)} times after the ramp starts, expected once")
     if len(lo_down) != 1:
