@@ -69,7 +69,8 @@ and writes `doc/crossings.md`.
 ## Results
 
 Figures of the clean-clone CI run of commit 159c9ac (`.ci/run` with an empty HOME, 8 cores: `make test`, both
-configurations), simulated in ngspice with the kit's models; `doc/datasheet.md` prints the same run row by row. **ext**: the drawn array as Magic's capacitance
+configurations), simulated in ngspice with the kit's models; `doc/datasheet.md` prints the same run row by row. The
+clean-clone run of commit 4ab409a (the same benches, some measurement code shared out) gave every figure the same. **ext**: the drawn array as Magic's capacitance
 extraction (the array's own configuration unit by unit; the whole-IP and lufhr8 block benches with each node's
 units merged into one kit device), every other block schematic. **sch**: schematic only. tt is 1.2 V 27 C;
 ss_hot ss 1.08 V 85 C; ss_cold ss 1.08 V -20 C; ff_cold ff 1.32 V -20 C (rsil and cap_cmim corners as in
@@ -124,24 +125,25 @@ netlist's node gm spread 1.18x (12-unit nodes) and 1.27x (29-unit) the unit-by-u
 mismatch once per instance, not divided by m, so the whole-IP mismatch rows read the array's spread high (pending).
 Outside the corners see `doc/crossings.md` (`make crossings`, schematic).
 
-Simulation cost: the clean-clone `.ci/run` of commit 159c9ac on 8 cores took 24.7 minutes of wall time and 153.5
-CPU-minutes (user and system, `/usr/bin/time`): over the 150 CPU-minute budget by 3.5 (pending, ci_cost); on 2
-cores it would take about 77 minutes (153.5 / 2, an estimate: not run on 2 cores). Each mixer run takes ~11
-minutes. Minutes per bench, the sum of each run folder's span (`tools/ci_tally.py`; one thread a run, so an upper
-bound of the CPU time; 151.2 in all):
+Simulation cost: the clean-clone `.ci/run` of commit 4ab409a on 8 cores took 21.5 minutes of wall time and 139.0
+CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about
+70 minutes (139.0 / 2, an estimate: not run on 2 cores). The same benches took 153.5 CPU-minutes in the run of
+159c9ac an hour before, 3.5 over the budget: the spans move by ~10 % with the machine's load, so the margin is not
+sure (pending, ci_cost). Each mixer run takes ~10-11 minutes. Minutes per bench in the run of 4ab409a, the sum of
+each run folder's span (`tools/ci_tally.py`; one thread a run, so an upper bound of the CPU time; 135.6 in all):
 
 | configuration | bench or fault (runs) | minutes |
 |---|---|---|
-| lufhr8 | mixer (4) | 43.8 |
-| lufhr8 | offset (20) | 30.3 |
-| lufhr8 | model (4) | 25.1 |
-| lufhr8 | hr_mismatch (20) | 14.2 |
-| lufhr8 | noise (4) | 11.9 |
-| lufhr8 | phasegen (4) | 10.8 |
-| lufhr8 | seq_flow (1), seq_sim (1) | 3.0 |
-| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 3.4 |
-| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.4 |
-| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 7.2 + 0.1 |
+| lufhr8 | mixer (4) | 38.8 |
+| lufhr8 | offset (20) | 27.6 |
+| lufhr8 | model (4) | 22.4 |
+| lufhr8 | hr_mismatch (20) | 12.2 |
+| lufhr8 | noise (4) | 11.3 |
+| lufhr8 | phasegen (4) | 9.2 |
+| lufhr8 | seq_flow (1), seq_sim (1) | 3.1 |
+| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 3.1 |
+| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.2 |
+| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 6.5 + 0.1 |
 | both | make layout, extracted, unit tests (284) | ~3.5 |
 
 Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset, ring and model decks run with

@@ -18,7 +18,7 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | R7 divider B late, LO order lost | retimer: two ck flops then a ckb hop; phasegen bench releases lo_rst at 8 points (two +-2 ps from the ck edge, two +-2 ps from the synchroniser's flip instant); rows `phasegen_order`, `phasegen_spacing`; every whole-IP deck checks LO order | 0 order errors at the four corners; spacing error 2.4 ps at tt, 3.9 ps at ss_cold (phasegen bench, each corner) |
 | R8 start-up bench could pass a dead bias | startup bench: three events, final current within 25% of the hand value (now meas/guards.py core_current: 28.7 uA at typical, scaled as 1/R_B^2 with the rsil corner and with the supply), start-up leg below 0.1%, 4 us printed when it never settles; planted fault `no_startup` (start-up device on the wrong core line) | 1.47 us tt, 1.75 ss_hot, 1.16 ff_cold, 2.98 ss_cold (missed, pending); the fault's copy prints 4 us at tt (itca 0.005 uA); the fault entry is pending while ss_cold misses without it |
 | R9 whole-IP benches could pass a dead bias or a stopped LO | bias cell .nodeset to its on-state; meas/guards.py in the mixer and offset benches: quiescent current within 25% of the hand value, output CM window, LO order and spacing; a tripped guard prints failing figures; `tests/test_guards.py` runs the offset deck (shortened) with the bias forced off and sees failing figures | the test passes (the guards trip on the quiescent current and print offset_mv = 999); at ss_cold the guards caught the buffers' collapse in the mixer bench |
-| R10 CI time did not add up | timepoints, iterations and minutes of the tt mixer run, and the CI wall time, recorded in the README | tt mixer run (KLU deck, PULSE clock, `signoff sim ... mixer --corner tt`): 31,083 timepoints over 360 ns (86 a ns), 3.94 iterations each; with the smooth clock ~22 % fewer timepoints (offset deck: 3,913 -> 3,038); .ci/run of 159c9ac 24.7 min wall, 153.5 CPU-min on 8 cores (README; over 150 by 3.5, pending `ci_cost`) |
+| R10 CI time did not add up | timepoints, iterations and minutes of the tt mixer run, and the CI wall time, recorded in the README | tt mixer run (KLU deck, PULSE clock, `signoff sim ... mixer --corner tt`): 31,083 timepoints over 360 ns (86 a ns), 3.94 iterations each; with the smooth clock ~22 % fewer timepoints (offset deck: 3,913 -> 3,038); .ci/run of 159c9ac 24.7 min wall, 153.5 CPU-min, of 4ab409a 21.5 min wall, 139.0 CPU-min on 8 cores (README; the margin under 150 not sure, pending `ci_cost`) |
 | B1 references are I R from the constant-gm current | netlist/bias.spice: vcmref = vdd/2 from rsil (cut off by en), vbref from a replica of the buffer's sink under a source follower; CMFB pair in weak inversion with a bleed; rows `function`, `gain`, `stability` at ss_cold | output CM 0.543 V at ss_cold (was 0.08 V); mixer at ss_cold works (see README); least loop margin 60.4 deg at ss_cold (loops bench) |
 | B2 output stack out of saturation at ss_hot | cbuf bench prints the least Vds - Vdsat of the pair's stack; project row `cb_sat_margin` (>= 50 mV) | 86.9 / 63.2 / 59.5 / 90.6 mV at tt / ss_cold / ss_hot / ff_cold (cbuf bench, each corner) |
 | B3 start-up slow through the references | low-impedance references, no reference capacitor; row `startup` at every corner | 1.31 / 1.49 / 1.49 / 1.13 us at tt / ss_hot / ss_cold / ff_cold (startup bench, CI run of 159c9ac) |
@@ -31,10 +31,10 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | B10 no deck shows it has settled | meas/guards.py `settledness` in the mixer, offset and ring posts; `tests/test_guards.py::test_decaying_tail_under_tones_trips`, `tests/test_bench_posts.py::test_mixer_run_still_settling_trips_its_guard` | the guard tripped the mixer's 30 ns window; the window starts at 110 ns (guard drift 2.5 / 3.2 uV at tt in the CI run of 159c9ac; from 80 ns it tripped with the PULSE clock); it also caught the model's 25 ps transient with the smooth clock (CI run of e98af64), now on 15 ps, offset settles 40 ns (measured), ring read 57 ns after its step |
 | B11 post scripts that pick a worst or carry a factor untested | tests/test_bench_posts.py, test_phasegen_post.py, test_hr_mismatch.py, test_startup_post.py, test_array_post.py, test_nf.py: known answers, worst in both orders, missing and garbled input | the failing cases of B11 (source reference halved, best spacing for worst, wrong buffer) each fail a test (tried on a throwaway copy) |
 | B12 start-up enable events can't fail | startup post: current below 1% while en is low and below 50% in the 50 ns pulse, else 4 us; `tests/test_startup_post.py::test_an_enable_that_does_nothing_fails`, `::test_a_dead_re_enable_pulse_fails` | tests pass; planted fault `no_startup` prints 4 us |
-| B13 CI can't land on a 2-core machine | step control (trapezoidal, reltol 1e-3, 15 ps cap) and KLU in the mixer, offset, ring and model decks; the bench clock with smooth edges (no breakpoints); offset settle 40 ns and 2 cycles; ring 67 ns; hr_mismatch edges one cycle after 4 ns; phasegen 4 releases and the sequencer's, each 8.6 ns; the model's transient 70-170 ns; array merged per node in whole-IP decks; tools/ci_tally.py | clean-clone .ci/run of 159c9ac: 24.7 min wall, 153.5 CPU-min on 8 cores (README tally), ~77 min on 2 cores by estimate; over the 150 CPU-min budget by 3.5 (pending `ci_cost`, attempts listed there); each mixer run ~11 min, under 12 |
+| B13 CI can't land on a 2-core machine | step control (trapezoidal, reltol 1e-3, 15 ps cap) and KLU in the mixer, offset, ring and model decks; the bench clock with smooth edges (no breakpoints); offset settle 40 ns and 2 cycles; ring 67 ns; hr_mismatch edges one cycle after 4 ns; phasegen 4 releases and the sequencer's, each 8.6 ns; the model's transient 70-170 ns; array merged per node in whole-IP decks; tools/ci_tally.py | clean-clone .ci/run of 4ab409a: 21.5 min wall, 139.0 CPU-min on 8 cores (README tally), ~70 min on 2 cores by estimate; the same benches took 153.5 CPU-min in the run of 159c9ac (pending `ci_cost`: margin not sure, attempts listed there); each mixer run ~10-11 min, under 12 |
 | B14 lesser: hand values, pole centring, header drop, citations | start-up hand value from the bias block's own .op over the kit's corners (meas/guards.py core_current: 28.7 uA at tt, 1/R_B^2, supply term); C_L 27 um square with the faster boost loop; header drop row `tca_header`; the paper cited by author, title and section | pole 34.0 / 33.8 / 31.6 / 52.4 MHz (tt / ss_hot / ss_cold / ff_cold); header 0.17 V at ss_cold (tca bench); the ff 1.08 V 85 C wcs crossing's start-up passes its hand value (doc/crossings.md) |
 | P1 NF fixes acted on the ring alone | noise bench prints the full estimate at 290 K with the switch terms (eq. 9, 14) and each group's share of F | tt: TCA units 28%, ring 44%, buffers' sources and loads 9%, switch terms 9%; nf 13.45 dB (pending; CI run of 159c9ac) |
-| P2 the CI tally was nearly full | tools/ci_tally.py over the CI run's folders; README tally | README tally of the 159c9ac run: mixer 43.8, offset 30.3, model 25.1, hr_mismatch 14.2, noise 11.9, phasegen 10.8 min; 153.5 CPU-min in all (pending `ci_cost`) |
+| P2 the CI tally was nearly full | tools/ci_tally.py over the CI run's folders; README tally | README tally of the 4ab409a run: mixer 38.8, offset 27.6, model 22.4, hr_mismatch 12.2, noise 11.3, phasegen 9.2 min; 139.0 CPU-min in all (153.5 in the run of 159c9ac; pending `ci_cost`) |
 | P3 the merged extraction's check could not decide | tca_array's `merge` bench: node gm at 403.5 and 1206.5 MHz and C_o, merged against unit by unit, four corners, mismatch off; rows `merge_gm`, `merge_co`, `merge_caps`; `make spread` (tools/merge_spread.py, doc/merge-spread.md): spreads pooled per weight over 100 samples | gm within 0.031%, capacitors 0%, C_o 7.1-12.8 fF off (kit's m; pending); merged spread 1.18x / 1.27x the unit-by-unit one, the kit's W and L mismatch not divided by m (pending `merge_spread`) |
 | P4 shorter L trades matching | unit kept at W/L 4/0.25 and 12/0.25 um; C_o cut by layout only (drains inside, staggered contacts, redrawn tracks) | C_o 9.97 fF a unit extracted; HR3 worst of 20 42.21 dB (CI run of 159c9ac) |
 | P5 the suggested model fault would be caught by LVS | the layout fault `array_gate_slip` (tca_array.toml) fails lvs; the model-moving circuit fault `rf_node0_for_29` (node 0's R_f drawn at the 29-unit width, an undrawn part) fails the row `model_hr3` (the model's HR3 from the tca bench's node gm, >= 45 dB) at every corner | both caught in the CI run of 159c9ac (faults check passed in both configurations); model HR3 50.6 / 56.9 / 54.3 / 48.1 dB, with the fault 44.1 / 41.5 / 41.6 / 44.2 dB (`signoff sim ... tca` on a patched copy, doc/design-notes.md) |
