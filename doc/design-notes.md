@@ -344,7 +344,9 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   evaluation), and the guards need 360 ns a mixer run, 45 ns an offset sample and 170 ns a model run. With the
   bench clock's smooth edges (below) and the model on a 15 ps cap, the clean-clone run of 159c9ac took 153.5
   CPU-minutes and 24.7 minutes of wall time (mixer 43.8, offset 30.3, model 25.1 minutes of run spans): still 3.5
-  over (pending ci_cost, with the attempts).
+  over (pending ci_cost, with the attempts). The run of 4ab409a an hour later, with the same benches and figures,
+  took 139.0 CPU-minutes and 21.5 minutes (mixer 38.8, offset 27.6, model 22.4): the spread from the machine's
+  load straddles the budget, so ci_cost stays open.
 - **The bench clock's corners cost a fifth of every whole-IP transient.** The PULSE clock's four corners a
   period are breakpoints, where ngspice lands a timepoint and restarts from a cut step: 86 timepoints a ns in the
   mixer deck against 67 from its 15 ps cap alone. Fix: benches/stimulus.inc drives clkp and clkn as complementary
