@@ -25,48 +25,45 @@
 * rsil 0.5 um wide: R = 18 ohm + 13.46 ohm/um x l (kit model, tt, measured by .op).
 * Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
 * layout formula for the finger count given).
-.param tca_cin_w = 8.11u
-.param tca_cout_w = 5.6u
-.param tca_rf_l = 370.1u
-.param tca_rf12_w = 0.5u
-.param tca_rf29_w = 1.21u
-.subckt tca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd vss
+* Parameters (scoped to the subcircuit): cin_w, cout_w the unit coupling capacitors' sides; rf_l, rf12_w, rf29_w the
+* R_f length and the widths of the 12- and 29-unit nodes; hdr_m the header mirror ratio.
+.subckt tca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd vss cin_w=8.11u cout_w=5.6u rf_l=370.1u rf12_w=0.5u rf29_w=1.21u hdr_m=50
 * header: diode 40/0.5 um (8 fingers of 5 um), mirror the same device with m = 50 (ratio by m: matched)
 XMHD itca itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
-XMHM vt itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 m=50
+XMHM vt itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 m={hdr_m}
 * rail decoupling: 5.05 pF (58 um square); the signal currents of the two input sides cancel on vt
 XCVT vt vss cap_cmim w=58u l=58u
 XA g0 g1 g2 g3 g4 g5 g6 g7 o0 o1 o2 o3 o4 o5 o6 o7 vt vss tca_array
 * node 0 (12 units, rfp)
-XCI0 g0 rfp cap_cmim w={tca_cin_w} l={tca_cin_w} m=12
-XRF0 o0 g0 vss rsil w={tca_rf12_w} l={tca_rf_l}
-XCO0 t0 o0 cap_cmim w={tca_cout_w} l={tca_cout_w} m=12
+XCI0 g0 rfp cap_cmim w={cin_w} l={cin_w} m=12
+XRF0 o0 g0 vss rsil w={rf12_w} l={rf_l}
+XCO0 t0 o0 cap_cmim w={cout_w} l={cout_w} m=12
 * node 1 (29 units, rfp)
-XCI1 g1 rfp cap_cmim w={tca_cin_w} l={tca_cin_w} m=29
-XRF1 o1 g1 vss rsil w={tca_rf29_w} l={tca_rf_l}
-XCO1 t1 o1 cap_cmim w={tca_cout_w} l={tca_cout_w} m=29
+XCI1 g1 rfp cap_cmim w={cin_w} l={cin_w} m=29
+XRF1 o1 g1 vss rsil w={rf29_w} l={rf_l}
+XCO1 t1 o1 cap_cmim w={cout_w} l={cout_w} m=29
 * node 2 (29 units, rfp)
-XCI2 g2 rfp cap_cmim w={tca_cin_w} l={tca_cin_w} m=29
-XRF2 o2 g2 vss rsil w={tca_rf29_w} l={tca_rf_l}
-XCO2 t2 o2 cap_cmim w={tca_cout_w} l={tca_cout_w} m=29
+XCI2 g2 rfp cap_cmim w={cin_w} l={cin_w} m=29
+XRF2 o2 g2 vss rsil w={rf29_w} l={rf_l}
+XCO2 t2 o2 cap_cmim w={cout_w} l={cout_w} m=29
 * node 3 (12 units, rfp)
-XCI3 g3 rfp cap_cmim w={tca_cin_w} l={tca_cin_w} m=12
-XRF3 o3 g3 vss rsil w={tca_rf12_w} l={tca_rf_l}
-XCO3 t3 o3 cap_cmim w={tca_cout_w} l={tca_cout_w} m=12
+XCI3 g3 rfp cap_cmim w={cin_w} l={cin_w} m=12
+XRF3 o3 g3 vss rsil w={rf12_w} l={rf_l}
+XCO3 t3 o3 cap_cmim w={cout_w} l={cout_w} m=12
 * node 4 (12 units, rfn)
-XCI4 g4 rfn cap_cmim w={tca_cin_w} l={tca_cin_w} m=12
-XRF4 o4 g4 vss rsil w={tca_rf12_w} l={tca_rf_l}
-XCO4 t4 o4 cap_cmim w={tca_cout_w} l={tca_cout_w} m=12
+XCI4 g4 rfn cap_cmim w={cin_w} l={cin_w} m=12
+XRF4 o4 g4 vss rsil w={rf12_w} l={rf_l}
+XCO4 t4 o4 cap_cmim w={cout_w} l={cout_w} m=12
 * node 5 (29 units, rfn)
-XCI5 g5 rfn cap_cmim w={tca_cin_w} l={tca_cin_w} m=29
-XRF5 o5 g5 vss rsil w={tca_rf29_w} l={tca_rf_l}
-XCO5 t5 o5 cap_cmim w={tca_cout_w} l={tca_cout_w} m=29
+XCI5 g5 rfn cap_cmim w={cin_w} l={cin_w} m=29
+XRF5 o5 g5 vss rsil w={rf29_w} l={rf_l}
+XCO5 t5 o5 cap_cmim w={cout_w} l={cout_w} m=29
 * node 6 (29 units, rfn)
-XCI6 g6 rfn cap_cmim w={tca_cin_w} l={tca_cin_w} m=29
-XRF6 o6 g6 vss rsil w={tca_rf29_w} l={tca_rf_l}
-XCO6 t6 o6 cap_cmim w={tca_cout_w} l={tca_cout_w} m=29
+XCI6 g6 rfn cap_cmim w={cin_w} l={cin_w} m=29
+XRF6 o6 g6 vss rsil w={rf29_w} l={rf_l}
+XCO6 t6 o6 cap_cmim w={cout_w} l={cout_w} m=29
 * node 7 (12 units, rfn)
-XCI7 g7 rfn cap_cmim w={tca_cin_w} l={tca_cin_w} m=12
-XRF7 o7 g7 vss rsil w={tca_rf12_w} l={tca_rf_l}
-XCO7 t7 o7 cap_cmim w={tca_cout_w} l={tca_cout_w} m=12
+XCI7 g7 rfn cap_cmim w={cin_w} l={cin_w} m=12
+XRF7 o7 g7 vss rsil w={rf12_w} l={rf_l}
+XCO7 t7 o7 cap_cmim w={cout_w} l={cout_w} m=12
 .ends tca
