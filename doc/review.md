@@ -38,3 +38,19 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | P3 the merged extraction's check could not decide | tca_array's `merge` bench: node gm at 403.5 and 1206.5 MHz and C_o, merged against unit by unit, four corners, mismatch off; rows `merge_gm`, `merge_co`, `merge_caps`; `make spread` (tools/merge_spread.py, doc/merge-spread.md): spreads pooled per weight over 100 samples | gm within 0.031%, capacitors 0%, C_o 7.1-12.8 fF off (kit's m; pending); merged spread 1.18x / 1.27x the unit-by-unit one, the kit's W and L mismatch not divided by m (pending `merge_spread`) |
 | P4 shorter L trades matching | unit kept at W/L 4/0.25 and 12/0.25 um; C_o cut by layout only (drains inside, staggered contacts, redrawn tracks) | C_o 9.97 fF a unit extracted; HR3 worst of 20 42.21 dB (CI run of 159c9ac) |
 | P5 the suggested model fault would be caught by LVS | the layout fault `array_gate_slip` (tca_array.toml) fails lvs; the model-moving circuit fault `rf_node0_for_29` (node 0's R_f drawn at the 29-unit width, an undrawn part) fails the row `model_hr3` (the model's HR3 from the tca bench's node gm, >= 45 dB) at every corner | both caught in the CI run of 159c9ac (faults check passed in both configurations); model HR3 50.6 / 56.9 / 54.3 / 48.1 dB, with the fault 44.1 / 41.5 / 41.6 / 44.2 dB (`signoff sim ... tca` on a patched copy, doc/design-notes.md) |
+
+## Second reading of the plan: the case that held
+
+Cases found by reading the plan and the specification, each then run on the schematic in the shortest simulation
+that shows it; only the case that held is entered here.
+
+**The noise estimate gave the buffer-input path too small a gain.** The plan's noise estimate carried the
+current-buffer input noise to the output through the switch ring with a gain of 2 G_ring R_L (about 2.7), while the
+offset budget gave the same path a gain of 6 to 15. An error at a buffer input at 1 MHz sees the same gain as one at
+DC, and frozen switches show neither the ring nor the on-overlap paths, so the estimate could pass a design that
+misses the requirement. Shown by the noise bench, which measures the path with the LO running: a transient of the
+whole IP steps the buffer inputs and reads the DC step of the four output pairs over that of b0 - b4. At tt on the
+first circuit (schematic, `signoff sim signoff/lufhr8.toml noise --corner tt`) the gains from one buffer input were
+5.3 (I), 2.0 (45), 0.28 (Q) and 0.25 (135); with the buffer's input noise of 12.5 nV/rtHz the ring added 5.4 dB, and
+the estimate read 15.8 dB against the 12 dB limit. The case held: the measured gains replace 2 G_ring R_L in nf_db,
+and the ring's share is the project's row `nf_ring` (at most 1 dB).
