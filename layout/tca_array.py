@@ -30,9 +30,7 @@ units round it all; node number, '.' = dummy; printed by this script):
 Unit (i, j) and (21-i, 7-j) belong to one node (the pattern turned by 180 degrees is itself), so every
 node has its centroid at the array's centre. Each side holds two bands of two rows, side A the outer pair
 and side B the inner pair: no track of one side runs next to a track of the other, whose signal is in
-antiphase (the nearest lie 4.4 um apart across a vt rail; the first drawing, with all eight nodes in every
-band, had the two sides' tracks side by side: 23.6% ratio error from that coupling, `signoff sim
-signoff/tca_array.toml array --corner tt --samples 0`, extracted). In a band the two 12-unit nodes
+antiphase (the nearest lie 4.4 um apart across a vt rail). In a band the two 12-unit nodes
 interleave in the six columns next to the channel and the two 29-unit nodes in the rest. 29 is odd: node
 1's odd unit sits at (7, 1) and node 2's at its mirror, node 5's at (7, 3) and node 6's at its mirror, so
 those four centroids lie 0.6 um (node 1, 2) and 0.1 um (node 5, 6) off the centre. Six places a side are
@@ -52,25 +50,8 @@ sides 2.5 um apart. Every unit has the same two Metal2 stubs. A 29-unit node's t
 12-unit node's run F12 x 12/29 of that, centred on the channel, a little more than its units need (dummy
 wiring). Widths: 0.2 um for 12 units, 0.485 um (0.2 x 29/12) for 29.
 
-Output capacitance (row co_over_gm, C_o/gm of a unit, 35 ps; `signoff sim signoff/tca_array.toml merge`,
-extracted, largest over the nodes): 37.7 ps tt, 42.7 ss_hot with the first wiring (g tracks below the
-rail, o tracks above it, one set per band, drain stubs of the lower row across all g tracks, contacts
-along the whole finger); 33.9 / 38.4 with staggered contacts; 32.9 / 37.3 with the tracks above; 32.7 /
-37.0 with the drain contacts cut to a third and a quarter of the finger and the order 1, 0, 2, 3 in both
-rows; 32.9 / 37.3 (28.9 ss_cold, 29.4 ff_cold) with the order ORDER, kept for the 12:29 ratio. Of the
-unit's 10.0 fF at tt, 8.65 fF is the devices' own (the merge bench's deck on Magic's netlist with every
-capacitor taken out, tt; 6.4 fF with the drain junctions scaled to nothing too) and 0.5 fF the unit cell's
-own wiring (Magic's extraction of one unit cell alone: 0.15 fF to g, 0.19 to vss, 0.17 to vt): the wiring
-left is ~1.3 fF a unit on the worst node, and 35 ps at ss_hot would need 0.7. The track order and F12 were
-set on the lufhr8 tca bench with this extraction merged (`signoff sim signoff/lufhr8.toml tca --corner C`,
-ratio_err_pct, tt / ss_hot / ss_cold / ff_cold; the first wiring 2.49 / 2.17 / 1.93 / 3.67%): with one
-order in both rows 2.55% tt (1, 2, 0, 3), 2.49 / 2.62 / 2.18 / 3.46% (1, 0, 2, 3: the outermost 12-unit
-node's phase 0.35-0.5 degrees off the inner one's at ss_hot), 2.31% tt (1, 0, 3, 2, one 29-unit node
-outermost, its C_o 0.3 fF a unit higher); with ORDER 2.21 / 1.84 / 1.70 / 3.21%; a longer 12-unit o track
-raises it (2.84% at F12 = 1.2, order 1, 2, 0, 3), a longer 12-unit g track barely moves it; F12 = 0.76 is
-about the least that reaches the units. (The first wiring's trim, on the tca bench before the real buffers
-were put on the b nodes: 1.96% with 12/29-long 0.25 um tracks, 1.71% at F12 = 0.8, 1.56% with 0.2 um and
-F12 = 0.76, 0.73% with its track order.)
+Output capacitance and the 12:29 ratio set the contacts, the track order and F12; their attempts and figures are in
+the design notes (section on the drawn array).
 
 Dummy units: NMOS drain and gates on vss, PMOS drain and gates on vt (every device shorted, so LVS drops
 them). Port labels: g_i on Metal3, o_i on Metal4, vt and vss on Metal1, in the top cell.

@@ -219,6 +219,16 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   alone); the wiring left is 1.3 fF a unit on the worst node. Further cuts by layout are tenths of a fF (a gate
   bar at the PMOS end instead of under the strap: 0.02 fF); the rest is law 4's second step, a smaller unit,
   bounded by HR3 worst of 20.
+- **The track order and F12** (moved here from the layout script's docstring) were set on the lufhr8 tca bench with
+  the extraction merged (`signoff sim signoff/lufhr8.toml tca --corner C`, ratio_err_pct, tt / ss_hot / ss_cold /
+  ff_cold; the first wiring 2.49 / 2.17 / 1.93 / 3.67%): with one order in both rows 2.55% tt (1, 2, 0, 3), 2.49 /
+  2.62 / 2.18 / 3.46% (1, 0, 2, 3: the outermost 12-unit node's phase 0.35-0.5 degrees off the inner one's at
+  ss_hot), 2.31% tt (1, 0, 3, 2, one 29-unit node outermost, its C_o 0.3 fF a unit higher); with the alternating
+  order kept 2.21 / 1.84 / 1.70 / 3.21%; a longer 12-unit o track raises it (2.84% at F12 = 1.2, order 1, 2, 0, 3), a
+  longer 12-unit g track barely moves it; F12 = 0.76 is about the least that reaches the units. Of the unit's 10.0 fF
+  of C_o at tt, 8.65 fF is the devices' own (the merge bench's deck on Magic's netlist with every capacitor taken
+  out; 6.4 fF with the drain junctions scaled to nothing too) and 0.5 fF the unit cell's own wiring (Magic on one
+  unit cell alone: 0.15 fF to g, 0.19 to vss, 0.17 to vt).
 - **NF with the kept layout** (`signoff sim signoff/lufhr8.toml noise --corner C`, extracted, buffers of the first
   wiring's runs, 10 ps gear ring deck): nf 13.41 dB at tt (13.57 with the first wiring), 14.41 dB at ss_hot (14.60);
   ring term 2.46 and 1.62 dB; at tt the TCA units are 28 % of F, the buffers' sources and loads 9 %, the switch terms
