@@ -1,15 +1,14 @@
-"""DSB noise factor of the mixer from its terms, each part of F printed beside the total.
+"""DSB noise factor of the mixer from its terms, each part of F and each budget group's part beside the total.
 
 The terms are those that the noise bench measures at the corner (ngspice has no periodic noise analysis, so F is an
 estimate): with the switches frozen in each of the N phases, the output noise density at the I output with every
 device noisy (total_k) and the source's own share (source_k); the frozen runs' noise summed per contributor group
-(the TCA units, R_f, the TCA bias, the switches, the buffers' current sources and loads, the CMFB, the buffers'
-amplifiers, the rest), averaged over the phases; one buffer's input noise S_v,CB and the gains from one buffer input
-to the four output pairs with the LO running (the ring); the switch core's figures for the white-noise paper's
-switch terms; the pair's transimpedance |Z_T|^2 at the IF. Per L. Lubich, "White noise in harmonic rejecting
-current commutating passive FET mixers", section 2, the frozen average holds white RF noise folded from every LO
-harmonic, by K = pi^2 / (N^2 sin^2(pi/N)) against the wanted harmonic alone, so the DSB reference is the source's
-frozen share divided by K, referred to T0 = 290 K (the run's source noise is at the corner's temperature T):
+(by device name), averaged over the phases; one buffer's input noise S_v,CB and the gains from one buffer input to
+the four output pairs with the LO running (the ring); the switch core's figures for the white-noise paper's switch
+terms; the pair's transimpedance |Z_T|^2 at the IF. Per L. Lubich, "White noise in harmonic rejecting current
+commutating passive FET mixers", section 2, the frozen average holds white RF noise folded from every LO harmonic,
+by K = pi^2 / (N^2 sin^2(pi/N)) against the wanted harmonic alone, so the DSB reference is the source's frozen share
+divided by K, referred to T0 = 290 K (the run's source noise is at the corner's temperature T):
 
     ref = mean(source_k) (T0 / T) / K
     F = mean(source_k) (T0 / T) / ref  +  mean(total_k - source_k) / ref  +  (S_ring + S_direct + S_indirect) / ref
@@ -18,8 +17,13 @@ frozen share divided by K, referred to T0 = 290 K (the run's source noise is at 
 with S_ring = 2 sum(gain_p^2) S_v,CB (each pair sees every gain twice, from CB j and CB j + 4), and the paper's
 section 3 switch terms at the output, |Z_T|^2 times eq. 9 (direct) and eq. 14 (indirect; f0 = g / (2 pi C_t)), with
 gamma = 1 (a switch in deep triode is a resistor's 4 k T g). The 'added' part splits into the contributor groups,
-each group's mean density over ref (the groups must add up to 'added' within 2 %). Baseband noise is in 'added'
-and so takes the factor K too (0.22 dB high at N = 8), as in the noise bench.
+each group's mean density over ref (the groups must add up to 'added' within 2 %). The baseband noise (buffers,
+loads, CMFB at the IF) is in 'added' as its output density over ref, K S_bb / mean(source_k): that is its exact part
+of F, since ref is the output density of the source's DSB noise.
+
+The architecture's NF budget groups the parts (BUDGET): the source; the TCA units with R_f and their coupling
+capacitors; the switches (the frozen switch group, eq. 9 and eq. 14); the buffers (amplifiers, sinks, loads and
+cascodes, R_L and C_L, CMFB); the ring; the bias (the bias block and the TCA header); the rest.
 """
 
 import math
@@ -31,6 +35,17 @@ from model.hrm import noise_ratio
 
 T0 = 290.0
 SWITCH_KEYS = ("beta_max", "v_eff", "slope", "t_lo", "g_max", "f0")
+# each budget group of the architecture: the contributor groups of the frozen runs and the parts it sums
+BUDGET = {
+    "source": ("source",),
+    "tca": ("tca_units", "r_f", "tca_coupling"),
+    "switches": ("switches_frozen", "switch_direct", "switch_indirect"),
+    "buffers": ("buffer_amplifiers", "buffer_paths", "buffer_loads", "buffer_cmfb", "buffer_other"),
+    "ring": ("ring",),
+    "bias": ("bias",),
+    "other": ("other",),
+}
+TERMS = ("source", "ring", "switch_direct", "switch_indirect")   # the parts that are not contributor groups
 
 
 def _densities(name, values, n):
@@ -103,10 +118,30 @@ def nf_db(parts):
     return 10 * math.log10(parts["F"])
 
 
+def frozen_nf_db(parts):
+    """The frozen runs' estimate alone, 10 log10 (K + added): no ring and no switch terms."""
+    return 10 * math.log10(parts["source"] + parts["added"])
+
+
 def shares_pct(parts):
-    """Each part's share of F in %: the source, each group, the ring and the two switch terms."""
+    """Each part's share of F in %: the source, each contributor group, the ring and the two switch terms."""
     f = parts["F"]
     out = {"source": 100 * parts["source"] / f}
     out.update({name: 100 * value / f for name, value in parts["groups"].items()})
     out.update({name: 100 * parts[name] / f for name in ("ring", "switch_direct", "switch_indirect")})
     return out   # the groups hold 'added' to within 2 %, so the shares sum to 100 % within that
+
+
+def budget(parts):
+    """Each budget group's part of F, in units of F: the sum of its contributor groups' and terms' parts (BUDGET).
+    A contributor group that no budget group names, or a name that the parts lack, is an error."""
+    known = {name for members in BUDGET.values() for name in members}
+    stray = sorted(set(parts["groups"]) - known)
+    if stray:
+        raise ValueError(f"contributor groups outside the budget: {', '.join(stray)}")
+    values = dict(parts["groups"])
+    values.update({name: parts[name] for name in TERMS})
+    missing = sorted(known - set(values))
+    if missing:
+        raise ValueError(f"the parts lack {', '.join(missing)}")
+    return {group: sum(values[name] for name in members) for group, members in BUDGET.items()}

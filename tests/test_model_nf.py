@@ -98,22 +98,66 @@ def test_missing_switch_figure_fails():
         nf.switch_densities({k: v for k, v in SWITCH.items() if k != "slope"}, 1e8, 290.0)
 
 
-def test_same_f_as_the_noise_benchs_combination():
-    # meas/nf.py factor_parts (the noise bench's frozen estimate) with the ring and switch densities worked out here
-    # apart: the model's function gives the same parts from the same terms (unequal phases, a hot run)
-    from meas import nf as meas_nf
-    rng = np.random.default_rng(7)
-    sources = 1e-16 * (1 + rng.random(8))
-    totals = sources * (3 + rng.random(8))
-    kelvin, z2, s_cb, gains = 358.15, 2.5e7, 4e-17, (5.0, 2.0, 0.3, 0.25)
-    s = SWITCH
-    direct = z2 * switchnoise.direct(kelvin, 1.0, 8, s["beta_max"], s["v_eff"], s["slope"], s["t_lo"])
-    indirect = z2 * switchnoise.indirect(kelvin, 1.0, 8, SWITCH["g_max"], SWITCH["f0"], 1 / SWITCH["t_lo"])
-    bench = meas_nf.factor_parts(totals, sources, extras={"ring": 2 * sum(g * g for g in gains) * s_cb,
-                                 "switch_direct": direct, "switch_indirect": indirect}, kelvin=kelvin)
-    added = float(np.mean(totals - sources))
-    p = nf.noise_factor(totals, sources, {"tca_units": 0.6 * added, "other": 0.4 * added}, s_cb, gains, SWITCH, z2,
-                        kelvin)
-    for name in ("source", "added", "ring", "switch_direct", "switch_indirect"):
-        assert p[name] == pytest.approx(bench[name], rel=1e-12)
-    assert p["F"] == pytest.approx(sum(bench.values()), rel=1e-12)
+def test_double_total_adds_3_db_to_the_frozen_estimate():
+    assert nf.frozen_nf_db(parts(totals=SRC * 2, groups={"other": 1e-16})) - nf.frozen_nf_db(parts()) == \
+        pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_ring_density_counts_each_gain_twice():
+    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18, abs=0)
+    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18, abs=0)
+
+
+def test_garbled_ring_raises():
+    with pytest.raises(ValueError):
+        nf.ring_density(1e-18, [1, 2, 3])
+    with pytest.raises(ValueError):
+        nf.ring_density(float("nan"), [1, 2, 3, 4])
+
+
+def test_referred_to_290_kelvin_at_two_temperatures():
+    k = math.pi ** 2 / (64 * math.sin(math.pi / 8) ** 2)
+    # added noise equal to the source's share at 290 K: F = K (1 + 1) at 290 K
+    assert nf.nf_db(parts(totals=SRC * 2, groups={"other": 1e-16})) == pytest.approx(10 * math.log10(2 * k))
+    # the same added density in a run at 358.15 K, whose source share is 358.15/290 larger: F = K (1 + 358.15/290)
+    hot = SRC * 358.15 / 290
+    p = parts(totals=hot + SRC * 358.15 / 290, sources=hot, groups={"other": float(hot[0])}, kelvin=358.15)
+    assert nf.nf_db(p) == pytest.approx(10 * math.log10(k * (1 + 358.15 / 290)))
+    # at 253.15 K (-20 C): F = K (1 + 253.15/290), below the reading at the run's own temperature
+    cold = SRC * 253.15 / 290
+    p = parts(totals=2 * cold, sources=cold, groups={"other": float(cold[0])}, kelvin=253.15)
+    assert nf.nf_db(p) == pytest.approx(10 * math.log10(k * (1 + 253.15 / 290)))
+
+
+BENCH_GROUPS = ("tca_units", "r_f", "tca_coupling", "bias", "switches_frozen", "buffer_amplifiers", "buffer_paths",
+                "buffer_loads", "buffer_cmfb", "buffer_other", "other")
+
+
+def test_budget_groups_sum_their_members():
+    # unequal parts, every contributor group of the bench present: each budget group is the sum of its own
+    k = math.pi ** 2 / (64 * math.sin(math.pi / 8) ** 2)
+    ref = 1e-16 / k
+    density = {name: (i + 1) * 0.01e-16 for i, name in enumerate(BENCH_GROUPS)}
+    added = sum(density.values())
+    p = parts(totals=SRC + added, groups=density, s_cb=ref / 10, gains=(2, 1, 0, 0), z_t2=1e8)
+    b = nf.budget(p)
+    g = p["groups"]
+    assert b["source"] == pytest.approx(k, rel=1e-12)
+    assert b["tca"] == pytest.approx(g["tca_units"] + g["r_f"] + g["tca_coupling"], rel=1e-12)
+    assert b["tca"] == pytest.approx((0.01 + 0.02 + 0.03) * k, rel=1e-9)
+    assert b["switches"] == pytest.approx(g["switches_frozen"] + p["switch_direct"] + p["switch_indirect"], rel=1e-12)
+    assert b["buffers"] == pytest.approx((0.06 + 0.07 + 0.08 + 0.09 + 0.10) * k, rel=1e-9)
+    assert b["ring"] == pytest.approx(1.0, rel=1e-9)
+    assert b["bias"] == pytest.approx(0.04 * k, rel=1e-9) and b["other"] == pytest.approx(0.11 * k, rel=1e-9)
+    # the budget groups hold all of F
+    assert sum(b.values()) == pytest.approx(p["F"], rel=1e-12)
+
+
+def test_budget_refuses_a_stray_or_missing_group():
+    density = {name: 1e-18 for name in BENCH_GROUPS}
+    stray = dict(density, amplifier_x=1e-18)
+    with pytest.raises(ValueError):
+        nf.budget(parts(totals=SRC + sum(stray.values()), groups=stray))
+    short = {name: 1e-18 for name in BENCH_GROUPS if name != "r_f"}
+    with pytest.raises(ValueError):
+        nf.budget(parts(totals=SRC + sum(short.values()), groups=short))

@@ -28,3 +28,24 @@ def test_groups_sum_powers_by_first_match():
 def test_bad_prints_fail(name):
     with pytest.raises(parts.NoisePrintError):
         parts.read_print(CASES / name)
+
+
+def _listed(name):
+    rows = [line.split() for line in (CASES / name).read_text().splitlines() if line and not line.startswith("#")]
+    assert rows and all(len(row) == 2 for row in rows)
+    return rows
+
+
+@pytest.mark.parametrize("name", ["devices_single_ended.txt", "devices_differential.txt"])
+def test_noise_bench_groups_hold_for_both_buffer_pairs(name):
+    # the noise bench's patterns put each device of either buffer pair's netlist into its own contributor group
+    from tests.bench_module import load
+    bench = load("noise")
+    rows = _listed(name)
+    for device, group in rows:
+        found = parts.groups({device: 1.0}, bench.GROUPS)
+        assert found[group] == 1.0, f"{device} lands in {[g for g, v in found.items() if v]}, not {group}"
+    # and every one of the bench's groups is a member of one of the model's budget groups
+    from model import nf as model_nf
+    members = {m for group in model_nf.BUDGET.values() for m in group}
+    assert {g for g, _ in bench.GROUPS} <= members and "other" in members
