@@ -2,36 +2,39 @@
 * per-node input coupling, self-bias and output coupling.
 * Ports: rfp rfn  RF input pins (balanced); rfp drives nodes 0..3, rfn drives nodes 4..7
 *        t0..t7   node outputs, AC-coupled, into the switch core (swcore t0..t7)
-*        itca     header diode: the bias block sinks I_ref = 25 uA (tt) out of this node
+*        itca     header diode: the bias block sinks its constant-gm copy I_ref out of this node (28.65 uA at
+*                 tt, 1.2 V, 27 C by .op; it goes as 1/(mu R_B^2) over the corners)
 *        vdd vss  supply, ground
 * Parent block: tca_array is a listed cell of the sign-off library; this file does not include it.
-* Header: a plain PMOS mirror, 1 : 50, so I_TCA = 50 I_ref = 1.25 mA (7.62 uA per unit) tracks the
-* constant-gm bias, not the supply. The rail vt (~0.76 V tt, ~0.92 V ss -20 C) leaves >= 0.12 V across
-* the mirror at ss_cold 1.08 V; the mirror runs near weak inversion (gm/ID ~ 17 at L = 0.5 um,
-* pmos table: ID/W 0.83 uA/um at gm/ID 16) so it stays in saturation at that drop.
-* Node i (n_i = 12, 29, 29, 12, 12, 29, 29, 12 units): everything on it scales with n_i, so each node
-* has one time constant and the 12:29 ratio holds at RF:
-*   Cin_i  = n_i x 100 fF unit cap_cmim (8.11 um square), rf pin to g_i: ~7x the unit's Cgg (~15 fF),
-*            so ~87% of the pin voltage reaches the gate
-*   R_f,i  = 60 kohm / n_i rsil (o_i to g_i, self-bias out = in at DC): 5.0 kohm (12), 2.07 kohm (29),
-*            both 370.1 um long, 0.5 um wide (12) and 1.21 um = 0.5 x 29/12 (29): the rsil's own
-*            distributed plate capacitance then scales with n_i like its conductance. (At 240 kohm per
-*            unit and equal widths it did not: the 12-unit nodes lost 12.6% of gm against the 29-unit
-*            ones at 403.5 MHz.) Loads the gate by 1/(R_f gm) ~ 6% of gm; self-bias loop of node 0 from
-*            a hand .ac (Middlebrook double injection): DC gain 24 dB, phase margin ~ 70 deg tt
-*   Cout_i = n_i x 48 fF unit cap_cmim (5.6 um square), o_i to t_i: 8.2 kohm per unit at 403.5 MHz
-*            against the unit's output resistance ~ 80 kohm; bottom plate on o_i, top plate (Metal3)
-*            on t_i, so its plate parasitic stays off the ring (sum C_t)
+* Header: a plain PMOS mirror 1 : hdr_m, so I_TCA = hdr_m I_ref tracks the constant-gm bias, not the supply
+* (design law 2); the units' rail vt must leave >= 0.12 V across the mirror at ss_cold 1.08 V.
+* Node i (n_i = 12, 29, 29, 12, 12, 29, 29, 12 units): everything on it scales with n_i (design law 1), so
+* each node has one time constant and the 12:29 ratio holds at RF:
+*   Cin_i  = n_i x 200 fF unit cap_cmim, rf pin to g_i
+*   R_f,i  = 90 kohm / n_i rsil, o_i to g_i (self-bias: out = in at DC); 7.5 kohm (12), 3.1 kohm (29)
+*   Cout_i = n_i x 48 fF unit cap_cmim, o_i to t_i; bottom plate on o_i, top plate (Metal3) on t_i, so that
+*            its plate parasitic stays off the ring (sum C_t)
 * rsil 0.5 um wide: R = 18 ohm + 13.46 ohm/um x l (kit model, tt, measured by .op).
 * Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
 * layout formula for the finger count given).
-* Parameters (scoped to the subcircuit): cin_w, cout_w the unit coupling capacitors' sides; rf_l, rf12_w, rf29_w the
-* R_f length and the widths of the 12- and 29-unit nodes; hdr_m the header mirror ratio.
-.subckt tca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd vss cin_w=8.11u cout_w=5.6u rf_l=370.1u rf12_w=0.5u rf29_w=1.21u hdr_m=50
-* header: diode 40/0.5 um (8 fingers of 5 um), mirror the same device with m = 50 (ratio by m: matched)
+* Parameters (scoped to the subcircuit), each with the reason for its value:
+*   cin_w  = 11.5 um, side of the unit Cin (200 fF): ~7x the gate's load of a unit (Cgg with its Miller part,
+*            ~30 fF), so ~87 % of the pin voltage reaches the gate
+*   cout_w = 5.6 um, side of the unit Cout (48 fF): ~8 kohm a unit at 403.5 MHz, well under the unit's
+*            output resistance, so the unit's current passes to t_i
+*   rf_l   = 555.9 um, the R_f length: short enough that the model's HR3 keeps > 2 dB over its row at every
+*            corner (the rsil's plate capacitance grows with the length), long for less R_f noise
+*   rf12_w = 0.5 um (the rsil's least width) and rf29_w = 1.21 um = 0.5 x 29/12 at one length: R_f's
+*            conductance in proportion to n_i
+*   hdr_m  = 60, the header mirror ratio: the most unit current (gm against the TCA's noise) that the
+*            power row leaves, with the header drop at ss_cold over its 0.12 V
+.subckt tca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd vss cin_w=11.5u cout_w=5.6u rf_l=555.9u rf12_w=0.5u rf29_w=1.21u hdr_m=60
+* header diode: L = 0.5 um at ~0.7 uA/um, near weak inversion, so the mirror stays saturated at the least drop
 XMHD itca itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+* header mirror: hdr_m copies of the diode device, so the ratio is set by count and matched
 XMHM vt itca vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 m={hdr_m}
-* rail decoupling: 5.05 pF (58 um square); the signal currents of the two input sides cancel on vt
+* rail decoupling, 5.05 pF (58 um square): the two input sides' signal currents cancel on vt, so it holds only
+* the rail's residue at RF
 XCVT vt vss cap_cmim w=58u l=58u
 XA g0 g1 g2 g3 g4 g5 g6 g7 o0 o1 o2 o3 o4 o5 o6 o7 vt vss tca_array
 * node 0 (12 units, rfp)

@@ -25,6 +25,63 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
 - **The tables deck found no models.** The shell's PDK variable named another kit. Fix: the script writes
   its own .spiceinit with absolute paths to the kit's compiled device models.
 
+### The quieter transconductor: Cin, the header ratio and R_f
+
+Runs: `signoff sim signoff/lufhr8.toml BENCH --corner C` on this branch (the array as its extraction merged per
+node, every other block schematic, the single-ended boost amplifier of each buffer), one change after another;
+the noise bench's budget groups in units of F (referred to 290 K).
+
+| step | nf tt | nf ss_hot | without ring ss_hot | F ss_hot: TCA units + R_f, switches, buffers, ring | TCA mW tt |
+|---|---|---|---|---|---|
+| first cut (Cin 100 fF, hdr_m 50, R_f 60 kohm a unit) | 13.45 | 14.41 | 12.79 | 27.6: 9.53, 4.24, 4.19, 8.58 | 1.748 |
+| Cin 200 fF a unit (cin_w 8.11 -> 11.5 um) | 12.74 | 13.63 | 12.02 | 23.1: 7.89, 3.53, 3.45, 7.17 | 1.748 |
+| and hdr_m 50 -> 60 | 12.10 | 13.02 | 11.48 | 20.1: 7.18, 2.98, 2.85, 5.99 | 2.083 |
+| and R_f x1.5 (rf_l 370.1 -> 555.9 um), kept | 11.68 | 12.51 | 10.97 | 17.8: 6.35, 2.60, 2.50, 5.31 | 2.083 |
+| R_f x2 instead (rf_l 740.2 um), not kept | 11.56 | 12.32 | 10.76 | 17.1: 5.99, 2.50, 2.38, 5.14 | 2.083 |
+
+The kept design at ss_cold and ff_cold: nf 12.47 and 9.60 dB (14.30 and 11.51 before). TCA power is
+tca_itot_ma x 1.2 V of the tca bench (1.4565 -> 1.7362 mA at tt). The TCA group stays over its 6 of F at ss_hot
+(6.35) with R_f x1.5; R_f x2 brings it to 5.99, but leaves the model's HR3 0.37 dB over its row (below).
+
+- **The model's HR3 sets R_f's length.** R_f's rsil plate capacitance grows with its length and moves the
+  12:29 ratio at 1206.5 and 2009.5 MHz (tca bench, ratio_err3_pct 1.74 -> 2.24 % at tt from x1.5 to x2). Model HR3
+  (tca bench, tt / ss_hot / ss_cold / ff_cold) with Cin and hdr_m changed: 49.98 / 56.87 / 53.55 / 47.58 dB at
+  R_f x1, 48.73 / 49.70 / 50.05 / 47.38 at x1.5, 46.40 / 45.37 / 46.27 / 46.45 at x2. Kept x1.5: over 2 dB of margin
+  at every corner. Model HR5 falls with it (56.24 -> 52.86 dB at tt, 51.68 at ff_cold).
+- **The R_f plate capacitance does not scale with n_i, and that helps the ratio.** The kit's rsil puts
+  90 aF/um2 x half its area + 25 aF/um x (length + width) at each end: at one length, the 29-unit node's R_f
+  (1.21 um wide) carries 1.67x the 12-unit node's capacitance, not 29/12. A capacitance-scaled pair (29-unit
+  R_f 1.51 um x 457.1 um, conductance and capacitance both 29/12 of the 12-unit one, R_f x1) read a worse ratio:
+  2.75 % at tt against 2.19 % (model HR3 44.85 dB at tt, 43.95 at ff_cold): the 12-unit nodes' extra capacitance
+  offsets part of the 29-unit nodes' larger current loss to their own C_o. Kept one length with widths in
+  proportion.
+- **The header keeps its drop at 60 copies.** hdr_vsd_v at ss_cold 0.170 -> 0.156 V (row 0.12 V); vt 0.910 ->
+  0.924 V. The mirror delivers 54.2 I_ref at ss_cold against 59.6 at tt (.op): the drop is near its knee there.
+- **I_ref is 28.65 uA at tt, not 25.** .op of the tca bench's deck: header diode 28.65 uA (21.55 ss_cold, 31.60
+  ss_hot, 39.38 ff_cold), mirror 1.708 mA, 10.41 uA a unit (gm_n 189 uS, gm_p 191 uS). The comments said 25 uA.
+- **Whole IP at tt after the change** (mixer bench, tt): gain 24.86 dB (22.53), HR3 45.36 dB (46.6), HR5 53.77 dB
+  (62.3), power 5.050 mW (4.71): over the 5 mW row with the single-ended boost amplifiers; the architecture's
+  budget takes 0.29 mW off with one differential amplifier a pair at 3/4 of their current. Quiescent current
+  3.12 mA against the guard's 2.63 mA hand value (within its 25 %).
+- **The planted fault rf_node0_for_29 weakened.** Node 0's R_f at the 29-unit width now gives model HR3 46.20 /
+  42.53 / 43.33 / 50.15 dB (tt / ss_hot / ss_cold / ff_cold; tca bench on a patched copy): the row fails at ss_hot
+  and ss_cold only (the faults check still passes: the row fails). Before the change it read 41.5-44.2 dB. The
+  slip's 12:29 error at 1206.5 MHz, which the model's HR3 takes, is 10.6 / 15.0 / 13.4 / 9.4 % (13.1-19.1 % at
+  403.5 MHz): a slip of R_f's conductance weighs less where R_f loads its node less, and both the longer R_f and
+  the larger Cin make that load smaller. With Cin and hdr_m changed and R_f x1 it read 44.91 (tt) and 45.28 dB
+  (ff_cold) already.
+- **Other rows of the tca bench** (tt / ss_hot / ss_cold / ff_cold): tca_ratio 2.13 / 2.21 / 1.80 / 2.82 %
+  (2.19 / 1.83 / 1.69 / 3.19 before), sum(C_t) 2.39 / 2.26 / 2.31 / 2.74 pF (2.27 / 2.16 / 2.15 / 2.73), TCA
+  self-bias loop (loops bench) 64.4 / 68.0 / 61.4 / 64.6 deg, DC gain 27.2-29.4 dB.
+- **The noise bench's groups follow the NF budget.** Each contributor group's part of F and share now print by
+  the architecture's groups (model/nf.py BUDGET: part_tca, part_switches, part_buffers, part_ring, part_source,
+  part_bias, part_other); the patterns hold for the single-ended boost amplifiers and for one differential
+  amplifier a pair (tests/cases/noise). With the old groups the CG device was counted with the amplifiers
+  (0.0001 % of F at tt). The decks are plain decks in benches/noise/ and benches/switch_on.sp; the same figures at
+  tt on the first-cut netlist (nf 13.4482 dB, ring 2.50337 dB). The comments said the baseband noise read 0.22 dB
+  high through K: its part is its output density over the source's DSB output density, K S_bb / mean(source_k),
+  which is exact.
+
 ## Current buffers, CMFB and bias (cbuf, cbpair, cmfb, bias)
 
 - **Common-gate device at minimum length.** At L = 0.13 um its threshold rose (short-channel) to ~0.47 V,
