@@ -4,15 +4,16 @@ At the corner that signoff gives (no samples: the kit's models without mismatch)
 signoff simulates ($SIGNOFF_NETLIST: Magic's extraction, finger by finger) is merged by
 tools/merge_array.py (each node's fingers into one kit device per type, m = their count, every capacitor kept)
 and both netlists run the same deck: the array alone, each gate self-biased from its drain through
-10 Mohm, vt fed 1.25 mA (50 x 25 uA, the header's hand value) and AC-grounded, gates and drains
-AC-grounded or driven through 1 F.
+10 Mohm, vt fed the current that the TCA header gives it at the corner (benches/merge/header.sp: a .op of
+tca round the array, with the real bias block) and AC-grounded, gates and drains AC-grounded or driven
+through 1 F.
   1. gates driven (1 V), drains at AC ground: node i's complex gm = -i(drain) at 403.5 and 1206.5 MHz
   2. drains driven as in operation (nodes 0..3 at +1 V, 4..7 at -1 V), gates at AC ground:
      C_o,i = Im(Y_o,i) / w at 403.5 MHz (drain junctions, Cgd, o wiring and its coupling)
 Prints gm_err_pct (worst over nodes and both tones of |g_merged / g_unit - 1|, %), co_err_ff (worst
 |C_o,merged - C_o,unit|), cap_err_pct (capacitance kept by the merge against Magic's), and from the
 unit-by-unit run co_unit_ff (largest C_o,i / n_i), gm_unit_ms (least Re(g_i) / n_i at 403.5 MHz) and
-co_gm_ps (largest C_o,i / Re(g_i), design law 4).
+co_gm_ps (largest C_o,i / Re(g_i), design law 4), and the rail current it fed, ivt_ma.
 """
 
 import math
@@ -31,7 +32,7 @@ F1, F3 = 403.5e6, 1206.5e6
 UNITS = np.array([12, 29, 29, 12, 12, 29, 29, 12], dtype=float)
 
 BODY = """
-Ivt 0 vt 1.25m
+Ivt 0 vt {ivt}
 Cvt vt 0 1
 .nodeset v(vt)=0.78 """ + " ".join(f"v(g{i})=0.38 v(o{i})=0.38" for i in range(8)) + """
 Xa g0 g1 g2 g3 g4 g5 g6 g7 o0 o1 o2 o3 o4 o5 o6 o7 vt 0 tca_array
@@ -47,6 +48,20 @@ wrdata gm.txt """ + " ".join(f"real(-i(voa{i})) imag(-i(voa{i}))" for i in range
 wrdata yo.txt """ + " ".join(f"real(-i(voa{i})/v(oa{i})) imag(-i(voa{i})/v(oa{i}))" for i in range(8)) + """
 .endc
 """
+
+
+def header_current(folder):
+    """The TCA header's current into vt (A) at the corner, from a .op of tca with the real bias block."""
+    out = folder / "ihdr.txt"
+    out.unlink(missing_ok=True)
+    deck.run(folder, "header", f'.include "{ROOT / "benches" / "merge" / "header.sp"}"\n', ["tca", "bias"])
+    words = out.read_text().split()
+    if len(words) != 1:
+        raise ValueError(f"{out}: expected one current, got {words!r}")
+    ivt = float(words[0])
+    if not (math.isfinite(ivt) and 0 < ivt < 0.1):
+        raise ValueError(f"header current {ivt!r} A is not a working current")
+    return ivt
 
 
 def rows(path, count):
@@ -84,12 +99,13 @@ def main():
     merged = folder / "tca_array_merged.spice"
     merged.write_text(merged_text)
     magic_total = sum(merge_array.value(c[3]) for c in merge_array.read_netlist(netlist)[3])
+    ivt = header_current(folder)
     runs = {}
     for name, cells in (("unit", netlist), ("merged", merged)):
         sub = folder / name
         sub.mkdir(exist_ok=True)
         os.environ["SIGNOFF_NETLIST"] = str(cells)
-        deck.run(sub, name, BODY, [])
+        deck.run(sub, name, BODY.format(ivt=ivt), [])
         runs[name] = measure(sub)
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
     gm_err, co_err = compare(runs["unit"], runs["merged"])
@@ -100,6 +116,7 @@ def main():
     print(f"co_unit_ff = {np.max(co / UNITS) * 1e15:.4g}")
     print(f"gm_unit_ms = {np.min(gm[0].real / UNITS) * 1e3:.4g}")
     print(f"co_gm_ps = {np.max(co / gm[0].real) * 1e12:.4g}")
+    print(f"ivt_ma = {ivt * 1e3:.4g}")
 
 
 if __name__ == "__main__":

@@ -73,6 +73,11 @@ tca_itot_ma x 1.2 V of the tca bench (1.4565 -> 1.7362 mA at tt). The TCA group 
 - **Other rows of the tca bench** (tt / ss_hot / ss_cold / ff_cold): tca_ratio 2.13 / 2.21 / 1.80 / 2.82 %
   (2.19 / 1.83 / 1.69 / 3.19 before), sum(C_t) 2.39 / 2.26 / 2.31 / 2.74 pF (2.27 / 2.16 / 2.15 / 2.73), TCA
   self-bias loop (loops bench) 64.4 / 68.0 / 61.4 / 64.6 deg, DC gain 27.2-29.4 dB.
+- **The merge bench fed the array a fixed 1.25 mA.** The hand value of 50 x 25 uA did not follow the header or
+  the corner (with 60 copies the header gives 1.708 mA at tt, 1.167 mA at ss_cold, 1.815 mA at ss_hot). Fix: a
+  .op of tca with the real bias block gives the current that feeds vt (benches/merge/header.sp). co_over_gm
+  (`signoff sim signoff/tca_array.toml merge --corner C`, extracted unit by unit) 26.21 / 28.37 / 30.30 / 18.46 ps
+  at tt / ss_hot / ss_cold / ff_cold, against 32.9 / 37.3 / 28.9 / 29.4 ps at 1.25 mA.
 - **The noise bench's groups follow the NF budget.** Each contributor group's part of F and share now print by
   the architecture's groups (model/nf.py BUDGET: part_tca, part_switches, part_buffers, part_ring, part_source,
   part_bias, part_other); the patterns hold for the single-ended boost amplifiers and for one differential
