@@ -10,6 +10,7 @@ tca_array bench: the drawn array's node gm through the HR model, and its own out
 * The array's own C_o and device gm, mismatch off, are the merge bench's (benches/merge.py).
 .include netlist/swcore.spice
 .include netlist/cbuf.spice
+.include netlist/boost.spice
 .include netlist/cmfb.spice
 .include netlist/bias.spice
 .include netlist/tca.spice

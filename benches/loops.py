@@ -9,7 +9,9 @@ A deck asks for a broken copy of a subcircuit with a line
     * loops-break SUBCKT INSTANCE PIN NEWNODE
 which defines SUBCKT_brk: SUBCKT with pin PIN (1 = first node) of INSTANCE moved to NEWNODE and
 two ports added at the end, the pin's former node and NEWNODE (the driver and the load side).
-The subcircuit is looked up in $SIGNOFF_NETLIST and in the files the deck .includes.
+Several lines on one SUBCKT make one copy with every break in it, their port pairs added in the
+lines' order (a differential loop broken on both lines of a pair). The subcircuit is looked up in
+$SIGNOFF_NETLIST and in the files the deck .includes.
 
 Prints pm_NAME_deg (the least margin over every unity crossing) and dcgain_NAME_db per loop and
 pm_min_deg. A loop with DC gain below 20 dB, Re T <= 0 at its lowest frequency (positive feedback) or
@@ -48,33 +50,41 @@ def subckt_text(name, sources):
     return None
 
 
-def broken_copy(directive, sources):
-    try:
-        sub, inst, pin, newnode = directive
-        pin = int(pin)
-    except ValueError:
-        fail(f"bad loops-break line: {' '.join(directive)}")
+def broken_copy(directives, sources):
+    """SUBCKT_brk for the loops-break lines on one SUBCKT (each a list SUBCKT INSTANCE PIN NEWNODE)."""
+    breaks = []
+    for directive in directives:
+        try:
+            sub, inst, pin, newnode = directive
+            breaks.append((inst, int(pin), newnode))
+        except ValueError:
+            fail(f"bad loops-break line: {' '.join(directive)}")
+    sub = directives[0][0]
+    if any(d[0] != sub for d in directives):
+        fail("loops-break: one copy takes the lines of one subcircuit")
     found = subckt_text(sub, sources)
     if found is None:
         fail(f"loops-break: subcircuit {sub} not found")
     ports, body = found
     params = [p for p in ports if "=" in p]
     nodes = [p for p in ports if "=" not in p]
-    out, old, hit = [], None, 0
-    for line in body.splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == inst.lower():
-            if pin < 1 or pin >= len(tok):
-                fail(f"loops-break: {inst} has no pin {pin}")
-            old = tok[pin]
-            tok[pin] = newnode
-            line = " ".join(tok)
-            hit += 1
-        out.append(line)
-    if hit != 1:
-        fail(f"loops-break: instance {inst} found {hit} times in {sub}")
-    head = f".subckt {sub}_brk {' '.join(nodes + [old, newnode] + params)}"
-    return head + "\n" + "\n".join(out).strip("\n") + f"\n.ends {sub}_brk\n"
+    lines = body.splitlines()
+    added = []
+    for inst, pin, newnode in breaks:
+        hit = 0
+        for k, line in enumerate(lines):
+            tok = line.split()
+            if tok and tok[0].lower() == inst.lower():
+                if pin < 1 or pin >= len(tok):
+                    fail(f"loops-break: {inst} has no pin {pin}")
+                added += [tok[pin], newnode]
+                tok[pin] = newnode
+                lines[k] = " ".join(tok)
+                hit += 1
+        if hit != 1:
+            fail(f"loops-break: instance {inst} found {hit} times in {sub}")
+    head = f".subckt {sub}_brk {' '.join(nodes + added + params)}"
+    return head + "\n" + "\n".join(lines).strip("\n") + f"\n.ends {sub}_brk\n"
 
 
 def absolutise_includes(body):
@@ -102,8 +112,12 @@ def run_loop(deck, header, netlist_text, work):
     body = "\n".join(lines[1:]) + "\n"  # drop the title line
     body = absolutise_includes(body)
     sources = [netlist_text] + included_texts(body)
-    brk = [ln.split()[2:] for ln in lines if ln.lower().startswith("* loops-break")]
-    broken = "".join(broken_copy(d, sources) for d in brk)
+    brk = {}
+    for ln in lines:
+        if ln.lower().startswith("* loops-break"):
+            words = ln.split()[2:]
+            brk.setdefault(words[0] if words else "", []).append(words)
+    broken = "".join(broken_copy(d, sources) for d in brk.values())
     work.mkdir(parents=True, exist_ok=True)
     out = work / "loop.txt"
     if out.exists():

@@ -12,7 +12,8 @@ Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
      (the baseband noise: buffers, loads, CMFB, bias), the differential noise at b0 - b4 (half of it is one
      buffer's input noise S_v,CB), and the transimpedance Z_T from b0 - b4 to the I output (.ac).
   3. ring.sp: the whole IP with the LO running (the switch ring that frozen switches can't show). At 10 ns a
-     small current steps the local reference of buffer 0 up and of buffer 4 down (their vrefl nodes); the
+     small current steps into the outputs of pair 0's boost amplifier, into one gate line and out of the other (an
+     input-referred differential offset of that amplifier, ~I / gm of its input pair); the
      DC of the four output pairs, averaged over 2 LO cycles before (5-10 ns) and after (62.1-67.1 ns), over
      the step of v(b0) - v(b4), gives the gains from one buffer's input error to the four outputs.
   4. sw.sp and ct.sp, block runs for the switch terms of the white-noise paper (L. Lubich, "White noise in
@@ -57,7 +58,7 @@ PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8
 RING_STEP = 10e-9
 RING_STOP = 67.1e-9
 RING_CYCLES = 2
-STEP_UA = 10.0  # reference step current: 10 uA x ~100 ohm local reference resistor ~ 1 mV at each buffer
+STEP_UA = 1.0  # step current into each gate line: 1 uA over gm ~2.3 mS of the input pair ~0.4 mV at each buffer
 THRESHOLD = 0.8  # LO switch threshold: b node (~0.3 V) + Vth
 SIN_29 = math.sin(3 * math.pi / 8)  # weight of the 29-unit nodes; the 'unity' switch of the paper is 29/sin(3pi/8)
 # contributor groups of the frozen runs' noise, by device name (first match wins; the rest is 'other')
@@ -175,9 +176,9 @@ RING = f'.include "{ROOT / "benches" / "stimulus.inc"}"\n' + """
 Rs_p rfp 0 50
 Rs_n rfn 0 50
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
-* step of buffer 0's and buffer 4's local references, in opposite senses (bench currents)
-Istep0 0 xdut.xcore.xp0.x1.vrefl PWL(0 0 {t_step}n 0 {t_edge}n {step}u)
-Istep4 0 xdut.xcore.xp0.x2.vrefl PWL(0 0 {t_step}n 0 {t_edge}n -{step}u)
+* step of pair 0's boost amplifier's differential offset: current into one gate line, out of the other (bench currents)
+Istep0 0 xdut.xcore.xp0.gp PWL(0 0 {t_step}n 0 {t_edge}n {step}u)
+Istep4 0 xdut.xcore.xp0.gn PWL(0 0 {t_step}n 0 {t_edge}n -{step}u)
 .save v(ip) v(in) v(o45p) v(o45n) v(qp) v(qn) v(o135p) v(o135n) v(xdut.xcore.b0) v(xdut.xcore.b4) v(xdut.lo0)
 * step control as in the mixer deck: trapezoidal, reltol 1e-3 and a 15 ps cap (before/after pairs in doc/design-notes.md);
 * KLU as in the mixer deck (a transient: the .noise decks keep the default solver)

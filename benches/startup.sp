@@ -1,7 +1,7 @@
 lufhr8 start-up bench: the bias with its real loads, three start events and the sequencer's
-* Schematic bench. Loads: four cbpair (8 cbuf, 4 cmfb) on every bias line, and at itca the TCA
-* with its header (netlist/tca.spice), RF pins at rest through 50 ohm, its nodes on the switch core
-* held in phase 7 (the reset state of the LO) with the buffer inputs of the pairs.
+* Schematic bench. Loads: four cbpair (8 cbuf, 4 boost amplifiers with their common-mode loops, 4 cmfb) on
+* every bias line, and at itca the TCA with its header (netlist/tca.spice), RF pins at rest through 50 ohm, its
+* nodes on the switch core held in phase 7 (the reset state of the LO) with the buffer inputs of the pairs.
 * The start-up leg's current is read from its device, @n.xb.xmsu.nsg13_lv_nmos[ids] (schematic
 * device name; the bias is not drawn).
 * Events: (1) vdd ramps 0 -> {vdd} in 1 us from t = 0, en tied to vdd through 1 kohm;
@@ -17,8 +17,11 @@ lufhr8 start-up bench: the bias with its real loads, three start events and the 
 * The run ends at 14.4 us.
 * The sequencer's lo_rst (it leaves the cosim inverted) is read after a kit inverter sg13g2_inv_1 on the
 * always-on 1.2 V; its reference runs inside Icarus (benches/seq_cosim.sv), costing the solver no breakpoints.
-* Written for startup_post.py: startup.txt (time, i(itca), i(pairs' supply), i(start-up leg)) and
-* startup_seq.txt (the same three, then v(en) and the sequencer's lo_rst).
+* The b nodes' common mode of each pair against vbref, (v(b_j) + v(b_j+4))/2 - v(vbref), is written beside the
+* currents: each pair's boost amplifier holds it at vbref by its own common-mode loop, and an event has settled only
+* once all four are within 5 mV (startup_post.py).
+* Written for startup_post.py: startup.txt (time, i(itca), i(pairs' supply), i(start-up leg), then the four pairs'
+* common-mode errors) and startup_seq.txt (the three currents, v(en), the sequencer's lo_rst, then the four errors).
 .include netlist/cbpair.spice
 .include netlist/tca.spice
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -58,7 +61,8 @@ XP0   i0p i0n o0p o0n vbn vbp vbpc vbref vcmref vddp 0 cbpair
 XP1   i1p i1n o1p o1n vbn vbp vbpc vbref vcmref vddp 0 cbpair
 XP2   i2p i2n o2p o2n vbn vbp vbpc vbref vcmref vddp 0 cbpair
 XP3   i3p i3n o3p o3n vbn vbp vbpc vbref vcmref vddp 0 cbpair
-.save time i(vit) i(vddp) @n.xb.xmsu.nsg13_lv_nmos[ids] v(en) v(lo_rst_seq)
+.save time i(vit) i(vddp) @n.xb.xmsu.nsg13_lv_nmos[ids] v(en) v(lo_rst_seq) v(vbref)
+.save v(i0p) v(i0n) v(i1p) v(i1n) v(i2p) v(i2n) v(i3p) v(i3n)
 .control
 set num_threads=1
 * XSPICE devices make ngspice cut trtol from 7 to 1 (a quarter more timepoints in events 1-3): kept at 7
@@ -70,8 +74,12 @@ let ipairs = -i(vddp)
 let isu = @n.xb.xmsu.nsg13_lv_nmos[ids]
 let ven = v(en)
 let vlo = v(lo_rst_seq)
-wrdata startup.txt iit ipairs isu
-wrdata startup_seq.txt iit ipairs isu ven vlo
+let ecm0 = (v(i0p)+v(i0n))/2 - v(vbref)
+let ecm1 = (v(i1p)+v(i1n))/2 - v(vbref)
+let ecm2 = (v(i2p)+v(i2n))/2 - v(vbref)
+let ecm3 = (v(i3p)+v(i3n))/2 - v(vbref)
+wrdata startup.txt iit ipairs isu ecm0 ecm1 ecm2 ecm3
+wrdata startup_seq.txt iit ipairs isu ven vlo ecm0 ecm1 ecm2 ecm3
 echo "startup deck done"
 .endc
 .end

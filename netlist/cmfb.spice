@@ -9,21 +9,13 @@
 * Function: NMOS pair with a 6.25 uA tail from vbn. The reference side's PMOS diode Md2 is the
 * master of the two PMOS loads; it carries the pair's 3.1 uA and a fixed 12.5 uA bleed (Mb), and the
 * loads mirror it 1.6 : 1 (load W=20u L=1u at 25 uA, diode W=12.5u L=1u at 15.6 uA), so vcp is a
-* low-impedance (1/gm) node: the loop has one dominant pole at the outputs (C_L, cascoded high-Z
-* nodes). The bleed divides the loop gain by (3.1 + 12.5)/3.1: with the pair's 1.1 pF C_L the loop
-* crosses at 5.2-10 MHz (6.2 MHz at tt).
+* low-impedance (1/gm) node: the loop has one dominant pole at the outputs (C_L, the next stage's input,
+* cascoded high-Z nodes). The bleed divides the loop gain by (3.1 + 12.5)/3.1, which puts the crossing
+* near 5-10 MHz over the corners, above the boost amplifiers' common-mode loops (2-4 MHz).
 * Polarity: vcm up -> M1 more, M2 less -> vcp up -> loads deliver less -> vcm down.
 * Md1 matches Md2's density so both pair drains sit alike.
 * Works from 0.45 V of common mode: the output common mode is vdd/2 (0.54 V at 1.08 V), the pair's
-* Vgs in weak inversion ~0.3 V at ss_cold; tail 107 mV over its Vdsat there, 83 mV at ss_hot.
-* Figures: schematic, `signoff sim signoff/lufhr8.toml loops --corner C` and `... cbuf --corner C`:
-* phase margin 75.8 / 78.2 / 76.0 / 71.9 deg at tt / ss_cold / ss_hot / ff_cold (64.5 / 67.9 / 64.6 /
-* 59.4 with C_L 0.49 pF); output common mode
-* 0.609 / 0.543 / 0.527 / 0.676 V against vcmref 0.601 / 0.541 / 0.542 / 0.662 V.
-* Earlier sizes: NMOS pair 4u/2u at 12.5 uA left the tail 31 mV against its Vdsat at ss_cold
-* (buffers collapsed); 96u/2u pair at 12.5 uA and no bleed, 30 deg at tt; 12.5 uA tail with the
-* bleed, 48.7 deg at ff_cold; with C_L 0.94 pF, half the bleed (6.25 uA, diode 7.5 um) crossed at 10.9 MHz
-* with 59.1 deg at tt and 51.4 deg at ff_cold.
+* Vgs in weak inversion ~0.3 V at ss_cold.
 * Layout intent: one finger per 4 um of width; junctions from the kit (as/ad = 0).
 * MOS count: 6.
 .subckt cmfb vcm_sense vref vcp vbn vdd vss

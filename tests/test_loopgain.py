@@ -125,3 +125,44 @@ def test_missing_file_raises(tmp_path):
 def test_garbled_arrays_raise(f, t):
     with pytest.raises(LoopDataError):
         loop_figures(np.array(f, float), np.array(t, complex))
+
+
+# ---- benches/loops.py: the broken copies a loop deck asks for ------------------------------------------------
+
+from tests.bench_module import load as load_bench  # noqa: E402
+
+loops = load_bench("loops")
+
+PAIR = """.subckt pair inp inn outp outn vdd vss
+X1 inp outp gp vdd vss half
+X2 inn outn gn vdd vss half
+XA inp inn gp gn vdd vss amp
+.ends pair
+"""
+
+
+def test_two_breaks_on_one_subcircuit_make_one_copy_with_both_lines_moved():
+    text = loops.broken_copy([["pair", "X1", "3", "gx1"], ["pair", "X2", "3", "gx2"]], [PAIR])
+    lines = text.strip().splitlines()
+    # the ports: the pair's own, then each break's driver and load side in the lines' order
+    assert lines[0] == ".subckt pair_brk inp inn outp outn vdd vss gp gx1 gn gx2"
+    assert "X1 inp outp gx1 vdd vss half" in lines and "X2 inn outn gx2 vdd vss half" in lines
+    assert "XA inp inn gp gn vdd vss amp" in lines
+    assert lines[-1] == ".ends pair_brk"
+
+
+def test_one_break_keeps_its_two_ports():
+    text = loops.broken_copy([["pair", "X2", "3", "gx2"]], [PAIR])
+    assert text.splitlines()[0] == ".subckt pair_brk inp inn outp outn vdd vss gn gx2"
+
+
+@pytest.mark.parametrize("directives", [
+    [["pair", "X9", "3", "gx"]],                       # no such instance
+    [["pair", "X1", "9", "gx"]],                       # no such pin
+    [["nopair", "X1", "3", "gx"]],                     # no such subcircuit
+    [["pair", "X1", "3"]],                             # garbled line
+    [["pair", "X1", "3", "gx1"], ["amp", "X2", "3", "gx2"]],   # two subcircuits in one copy
+])
+def test_a_break_that_cannot_be_made_fails(directives):
+    with pytest.raises(SystemExit):
+        loops.broken_copy(directives, [PAIR])

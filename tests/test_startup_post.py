@@ -4,6 +4,7 @@ sequencer's event (startup_seq.txt, tests/cases/seq_startup) written beside it i
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,6 +18,7 @@ from tests.cases.seq_startup import write_seq
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "startup"
 LN100 = math.log(100.0)
+LN40 = math.log(0.2 / 5e-3)   # the cases' common-mode error starts 200 mV off; the band is 5 mV
 
 
 def run(folder, res="typ", temp="27", vdd="1.2", seq=None):
@@ -83,6 +85,35 @@ def test_hand_value_follows_the_corner():
     assert fig["settle_us"] == 4.0, text
 
 
+@pytest.mark.parametrize("case", ["cm_slow_first", "cm_slow_last"])
+def test_the_slowest_pair_common_mode_sets_the_event(case):
+    # the ramp's currents settle by 1.3816 us; one pair's b-node common mode (the first or the last of the four)
+    # reaches 5 mV of vbref at 0.2 + 0.4 ln 40 = 1.6755 us, and that is the ramp's and the row's figure
+    rc, fig, text = run(CASES / case)
+    assert rc == 0, text
+    assert fig["settle_ramp_us"] == pytest.approx(0.2 + 0.4 * LN40, abs=0.01)
+    assert fig["settle_us"] == pytest.approx(0.2 + 0.4 * LN40, abs=0.01)
+    assert "b-node common mode within 5 mV of vbref from 1.67" in text
+
+
+def test_a_common_mode_held_off_vbref_fails():
+    # one pair settles 8 mV from vbref: its events never count as settled
+    rc, fig, text = run(CASES / "cm_off")
+    assert rc == 0, text
+    assert fig["settle_us"] == 4.0 and fig["settle_ramp_us"] == 4.0
+    assert "common mode is not held within 5 mV of vbref (8.00 mV" in text
+
+
+def test_quick_common_mode_known_answer():
+    # the cases' default common mode reaches 5 mV of vbref 0.2 + 0.05 ln 40 = 0.3844 us into the ramp and
+    # 0.05 ln 40 = 0.1844 us into each enable event, before the currents, so it sets no figure of worst_last
+    rc, fig, text = run(CASES / "worst_last")
+    found = {m.group(1): float(m.group(2)) for m in
+             re.finditer(r"event (\w+): b-node common mode within 5 mV of vbref from (\S+) us", text)}
+    assert found == pytest.approx({"ramp": 0.2 + 0.05 * LN40, "en": 0.05 * LN40, "reen": 0.05 * LN40}, abs=0.01)
+    assert fig["settle_us"] == pytest.approx(0.3 * LN100, abs=0.01)
+
+
 @pytest.mark.parametrize("case", ["garbled", "no_such_case"])
 def test_missing_or_garbled_input_fails(case):
     rc, fig, text = run(CASES / case)
@@ -113,6 +144,15 @@ def test_seq_event_takes_the_slower_current(itca_tau, pairs_tau):
     assert fig["lo_rst_margin_us"] == pytest.approx(2.6 - 0.2 - 0.3 * LN100, abs=0.01)
 
 
+@pytest.mark.parametrize("pair", [0, 3])
+def test_seq_event_waits_for_the_common_mode(pair):
+    # one pair's common mode reaches 5 mV of vbref at 0.2 + 0.5 ln 40 = 2.044 us, after both currents (1.58 us)
+    rc, fig, text = run(CASES / "worst_last", seq={"cm_tau": 0.5e-6, "cm_pair": pair})
+    assert rc == 0, text
+    assert fig["settle_seq_us"] == pytest.approx(0.2 + 0.5 * LN40, abs=0.01)
+    assert fig["lo_rst_margin_us"] == pytest.approx(2.6 - 0.2 - 0.5 * LN40, abs=0.01)
+
+
 def test_lo_rst_before_the_bias_settles_fails():
     # settles at 1.58 us, lo_rst released at 1.2 us: a failing startup figure, the margin negative
     rc, fig, text = run(CASES / "worst_last", seq={"t_lo": (1.2e-6,)})
@@ -131,6 +171,7 @@ def test_lo_rst_before_the_bias_settles_fails():
     ({"itca": 40e-6}, "final itca"),
     ({"leg_end": 1e-6}, "start-up leg still carries"),
     ({"itca_tau": 3e-6}, "itca never settles"),
+    ({"cm_final": 6e-3, "cm_pair": 2}, "common mode is not held within 5 mV"),
 ])
 def test_a_broken_sequencer_event_fails(seq, says):
     rc, fig, text = run(CASES / "worst_last", seq=seq)

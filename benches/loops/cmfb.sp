@@ -1,5 +1,6 @@
 common-mode feedback loop of one buffer pair (loop deck of the "loops" bench)
-* Schematic. One cbpair with the bias block; inputs from 1 pF each (switch-core stand-in).
+* Schematic. One cbpair with the bias block; inputs from 1 pF each (switch-core stand-in), 200 fF on each
+* output (the next stage).
 * The loop is broken at vcp between the CMFB output (its diode, vcpx) and the two load gates
 * (vcp), by loops.py (directive below); T by Middlebrook's double injection (Tian's combination).
 * loops-break cbpair XCM 3 vcpx
@@ -11,6 +12,8 @@ XMh  hd hd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 Vit  hd itca 0
 Cinp inp 0 1p
 Cinn inn 0 1p
+Clp  outp 0 200f
+Cln  outn 0 200f
 XP   inp inn outp outn vbn vbp vbpc vbref vcmref vdd 0 vcp vcpx cbpair_brk
 Vinj vcp vcpx dc 0 ac 1
 Iinj 0 vcp dc 0 ac 0

@@ -1,8 +1,10 @@
 """Generator of the synthetic start-up run folders in this directory (tests/test_startup_post.py).
 
 Each folder holds a startup.txt as the startup bench's deck writes it (wrdata: time i(itca) time i(pairs)
-time i(start-up leg)), made of first-order settling curves whose 1 % settle times are known:
-t_settle = delay + tau ln(100). Run from the project's root: python3 tests/cases/startup/make_cases.py
+time i(start-up leg), then time and each of the four pairs' b-node common-mode error against vbref), made of
+first-order settling curves whose settle times are known: t_settle = delay + tau ln(100) for the currents (1 %),
+delay + tau ln(CM0 / 5 mV) for a common-mode error that starts at CM0 and decays to 0 (5 mV band).
+Run from the project's root: python3 tests/cases/startup/make_cases.py
 """
 from pathlib import Path
 
@@ -11,6 +13,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ITCA, PAIRS = 25e-6, 1.33e-3       # final values (typical hand itca, pairs' supply)
 LN100 = np.log(100.0)
+CM0 = -0.2                         # V: the b nodes' common mode starts 200 mV under vbref
+CM_TAUS = (0.05e-6, 0.05e-6, 0.05e-6)   # common-mode settling of the three events: quicker than the currents
 
 
 def grid():
@@ -21,6 +25,21 @@ def grid():
 
 def rise(t, start, tau, final):
     return np.where(t >= start, final * (1 - np.exp(-np.clip(t - start, 0, None) / tau)), 0.0)
+
+
+def cm_wave(t, taus, final=0.0):
+    """A pair's common-mode error: CM0 while the IP is off (reached with 5 ns as en falls), decaying to final from
+    each event's start."""
+    def fall(start, tau):
+        return final + (CM0 - final) * np.exp(-np.clip(t - start, 0, None) / tau)
+
+    def leave(start):
+        return final + (CM0 - final) * (1 - np.exp(-np.clip(t - start, 0, None) / 5e-9))
+    y = np.where(t >= 0.2e-6, fall(0.2e-6, taus[0]), CM0)
+    y = np.where((t >= 4.0e-6) & (t < 5.0e-6), leave(4.0e-6), y)
+    y = np.where((t >= 5.0e-6) & (t < 8.0e-6), fall(5.0e-6, taus[1]), y)
+    y = np.where((t >= 8.0e-6) & (t < 8.05e-6), leave(8.0e-6), y)
+    return np.where(t >= 8.05e-6, fall(8.05e-6, taus[2]), y)
 
 
 def wave(t, final, taus, en_off=True, pulse_off=True):
@@ -37,14 +56,17 @@ def wave(t, final, taus, en_off=True, pulse_off=True):
     return y
 
 
-def write(name, itca_taus, pairs_taus, en_off=True, pulse_off=True):
+def write(name, itca_taus, pairs_taus, en_off=True, pulse_off=True, cm=None):
+    """cm: {pair: (taus, final)} for the pairs whose common mode differs from the quick default."""
     t = grid()
     iit = wave(t, ITCA, itca_taus, en_off, pulse_off)
     ipairs = wave(t, PAIRS, pairs_taus, en_off, pulse_off)
     isu = np.where(t < 0.5e-6, 2e-6, 0.2e-9)
+    ecm = [cm_wave(t, *(cm or {}).get(j, (CM_TAUS, 0.0))) for j in range(4)]
     folder = HERE / name
     folder.mkdir(exist_ok=True)
-    np.savetxt(folder / "startup.txt", np.column_stack([t, iit, t, ipairs, t, isu]), fmt="%.6e")
+    cols = [t, iit, t, ipairs, t, isu] + [c for e in ecm for c in (t, e)]
+    np.savetxt(folder / "startup.txt", np.column_stack(cols), fmt="%.6e")
 
 
 def main():
@@ -56,6 +78,13 @@ def main():
     write("en_dead", (0.2e-6, 0.1e-6, 0.3e-6), (0.25e-6, 0.15e-6, 0.1e-6), en_off=False, pulse_off=False)
     # the 50 ns pulse does nothing, the 1 us low time does
     write("pulse_dead", (0.2e-6, 0.1e-6, 0.3e-6), (0.25e-6, 0.15e-6, 0.1e-6), pulse_off=False)
+    # one pair's common mode settles last in the ramp: 0.2 us + 0.4 us x ln 40 = 1.6755 us, after the currents
+    # (1.3816 us); first the pair at index 0, then the one at index 3
+    slow = ((0.4e-6, 0.05e-6, 0.05e-6), 0.0)
+    write("cm_slow_first", (0.2e-6, 0.1e-6, 0.3e-6), (0.25e-6, 0.15e-6, 0.1e-6), cm={0: slow})
+    write("cm_slow_last", (0.2e-6, 0.1e-6, 0.3e-6), (0.25e-6, 0.15e-6, 0.1e-6), cm={3: slow})
+    # one pair's common mode settles 8 mV off vbref in the en event: never within 5 mV there
+    write("cm_off", (0.2e-6, 0.1e-6, 0.3e-6), (0.25e-6, 0.15e-6, 0.1e-6), cm={1: (CM_TAUS, 8e-3)})
     (HERE / "garbled").mkdir(exist_ok=True)
     (HERE / "garbled" / "startup.txt").write_text("0.0 1e-6 0.0 2e-3 0.0\nnot numbers here\n")
 
