@@ -1,18 +1,16 @@
 lufhr8 offset bench: baseband differential output offset of one mismatch sample, LO running
 * The whole IP with the RF pins at rest (50 ohm per side to ground through the bench balun), the LO running
 * from a 1.598 GHz differential clock (32 ps edges, 10-90 %, 50 ohm per side). Starts from a .op with lo_rst held
-* (only lo7 on), releases lo_rst at 2 ns, waits tsettle = 40 ns (measured, below), and averages the DC of
-* each of the four output pairs over 2 LO cycles (40 to 45.01 ns). benches/offset_post.py prints each pair's
+* (only lo7 on), releases lo_rst at 2 ns, waits tsettle = 35 ns (measured, below), and averages the DC of
+* each of the four output pairs over 2 LO cycles (35 to 40.01 ns). benches/offset_post.py prints each pair's
 * offset and offset_mv, the worst magnitude of the four, after the guards of every whole-IP deck, settledness
 * among them (each pair's means over the two cycles within 0.1 mV).
-* Settling, measured: `signoff sim signoff/lufhr8.toml offset --corner C --samples 2 --seed 1` (extracted array,
-* this deck with 45 ns of settling, the 2-cycle means recomputed from 35, 37, 40 ns on the same runs): after the
-* release the differential outputs carry the loops' tails through mismatch (the buffers' boost loop, slow mode
-* ~8.5 ns, and the common-mode loop). Against the mean from 45 ns, the mean from 40 ns is within 0.036 mV on every
-* pair at tt and 0.006 mV at ff_cold (0.111 and 0.012 mV from 35 ns), offset_mv 5.2556 -> 5.2498 mV (sample
-* 10001) and 3.4485 -> 3.4354 mV (10002) at tt; the cycle-to-cycle drift at 40 ns is 26 uV at most, under the
-* 0.1 mV guard. (The buffers' earlier boost loop, slow mode ~15 ns, needed 45 ns; the first circuit's, 70 ns.)
-* One run is one mismatch sample (the row's samples = 20 draws them). Cost: about 430 MOS (the mixer's 433) over 45 ns.
+* Settling, measured: `signoff sim signoff/lufhr8.toml offset --corner tt --samples 2` (extracted array, seeds 1
+* and 2), the same run decks with 70 ns of settling and the 2-cycle means recomputed from 20 to 70 ns: after the
+* release the differential outputs carry the loops' tails through mismatch (the boost amplifiers' differential and
+* common-mode loops, the CMFB). Against the mean from 70 ns, the mean from 35 ns is within 0.021 mV on every pair
+* of both samples (0.013 mV from 40 ns, 0.040 mV from 30 ns).
+* One run is one mismatch sample (the row's samples = 20 draws them). Cost: about 440 MOS (the mixer's deck) over 40 ns.
 .include netlist/tca.spice
 .include netlist/cbpair.spice
 .include netlist/divider.spice
@@ -41,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 * settled by tsettle (measured: see the header); the DC is averaged over the 2 LO cycles after it
 * (offset_post.py reads window.txt)
-let tsettle = 40e-9
+let tsettle = 35e-9
 let tstop = tsettle + 2 / 399.5e6 + 0.1e-9
 echo "$&tsettle $&tstop" > window.txt
 op

@@ -145,6 +145,92 @@ Each design failure met while building lufhr8, with its cause and fix. Figures a
   68.3 deg; the pair's pole 22.8 MHz (was 23.7; row 31-53), set by R_L and C_L at rsil wcs and 85 C, which the
   four corners' centring (31.6-52.4 MHz) cannot also cover. Open.
 
+### One differential boost amplifier per buffer pair (boost, the common-gate cbuf, cbpair)
+
+Each pair now has one fully differential gm-boost amplifier (netlist/boost.spice) in place of the two
+single-ended ones: PMOS pair 1440/0.5 um on a 165 uA tail (33 units of vbp), NMOS loads 20/4 um whose gate m
+joins gp and gn through 2 x 30 kohm (differential load Rcm || r_o; common mode diode-connected), Rz-Cz across
+gp-gn, and a common-mode loop of its own: a 5 uA PMOS error amplifier (b_j and b_j+4 against vbref) sets the
+current an NMOS device sinks from m against one fixed unit, so that the CG gates' common mode moves, not the
+amplifier's output against vbref. cbuf keeps the common-gate half (CG 768/0.7 um, sink, cascoded load, Cb);
+C_L 14 um. The eight 18 pF tail capacitors are gone. Figures: schematic blocks with the bias block,
+`signoff sim signoff/lufhr8.toml cbuf --corner C` and `... loops --corner C`, at tt / ss_hot / ss_cold / ff_cold:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| differential input noise b_j - b_j+4 at 1 MHz (cb_noise, 5) | 4.41 | 4.94 | 4.20 | 3.35 nV/rtHz |
+| differential R_in per side, 4 MHz (cb_rin, 200) | 95 | 104 | 111 | 44 ohm |
+| common-mode R_in, 4 MHz | 1917 | 2186 | 2072 | 914 ohm |
+| pole with 200 fF per pin (cb_pole, 31-53) | 34.2 | 33.0 | 31.9 | 51.4 MHz |
+| least Vds - Vdsat (cb_sat_margin, 50) | 86.9 (PMOS load) | 58.6 (input pair) | 63.2 (PMOS load) | 90.2 (sink) mV |
+| b nodes' common mode less vbref | -0.19 | -0.08 | -1.02 | -0.20 mV |
+| boost supply current, common-mode loop included | 178.9 | 206.3 | 138.5 | 240.3 uA |
+| differential loop: DC gain, crossing, margin | 29.7 dB, 28.9 MHz, 55.2 | 28.4, 28.6, 57.5 | 29.3, 25.7, 54.6 | 30.0, 44.9, 53.9 deg |
+| common-mode loop: DC gain, crossing, margin | 24.1 dB, 2.37 MHz, 67.9 | 22.6, 2.08, 70.1 | 25.0, 2.55, 64.2 | 23.7, 3.84, 66.5 deg |
+| CMFB: crossing, margin | 5.97 MHz, 70.6 | 4.94, 73.5 | 5.23, 72.1 | 9.96, 60.6 deg |
+
+Four amplifiers draw 715.6 uA at tt (limit 732). Start-up (`... startup --corner C`, the b nodes' common mode
+within 5 mV of vbref now counted): 1.147 / 1.389 / 1.166 / 1.032 us. Whole IP at tt (`signoff sim
+signoff/lufhr8.toml mixer --corner tt`, extracted array, the rest schematic): gain 22.52 dB, HR3 48.90 dB, HR5
+68.58 dB, power 4.40 mW (was 22.32 dB, 43.05, 64.75, 4.71 mW); the four pairs' supply 1.200 mW at tt (cbuf bench
+p_cb_mw, was 1.512), of which the boost amplifiers 0.859 mW (was 1.17). Noise bench (`... noise --corner C`, with
+the ring step moved into pair 0's gate lines, below): nf 11.59 dB and ring term 0.65 dB at tt (ring 14.0 % of F),
+13.18 dB and 0.40 dB at ss_hot (was 13.45 / 2.50 and 14.41 / 1.62); without the ring 10.94 and 12.78 dB, as
+before. Offset (`... offset --corner tt --samples 20`): worst 5.28 mV (sample 6), drift at most 19.7 uV; the tca
+bench's ratio error 1.85 % at tt (was 2.19 %), the b nodes carrying the pair's larger gate capacitance. Input DC
+sigma by hand 0.18 mV (netlist/boost.spice). What was met on the way:
+
+- **A common-mode loop that integrates on the gate lines cannot hold the b nodes.** With current-source loads
+  the CG gates' common mode is a high-impedance node of ~1.5 pF; a loop crossing at 3 MHz there has ~28 uS of
+  transconductance, so 1 uA of mismatch between tail and loads moves the b nodes by ~36 mV. Fix: the loads
+  diode-connected for the common mode through Rcm (resistive, ~1/(2 gm_n)), the loop's integrator on the error
+  amplifier's output (Cc), the actuator a current into m whose share through Rcm sets the gates below m.
+- **The first actuator, a PMOS from vdd, could not serve both supplies.** Its gate (the error amplifier's
+  output) had to sit below the b-side inputs' drains at 1.32 V and above the mirror's saturation at 1.08 V: the
+  inputs went into triode at tt and ff_cold, the mirror at ss_hot, and the b nodes sat 10-24 mV off vbref. Fix:
+  an NMOS actuator at the mirror's density (its gate near the diode's), a fixed PMOS unit into m: b nodes within
+  1.1 mV of vbref at the four corners. A 4 um long mirror gave the loop 34 V/V at its first stage and 1-4 mV of
+  static error; 8 um.
+- **The input pair's headroom.** Its Vsd is its Vsg less the CG device's Vgs, whatever the b level: a 1920/0.7 um
+  pair (the least noise) with the CG at 256/0.5 um had 5 mV over Vdsat at ss_hot. Fix: the CG at 768/0.7 um
+  (Vgs -49 mV at ss_hot in a one-device deck; at the same W a longer L gains little) and the pair at
+  1440/0.5 um: 58.6 mV.
+- **The pole with the next stage's 200 fF** (review finding T3). The input side, Cb with the pair's gates (~2.3 pF)
+  against R_in, and the output devices' drains now set most of it: with the pair at 1920/0.5 um and the CG at
+  1024/1 um the pair's pole was 28.8 MHz at ss_cold with no C_L at all (output side alone 23.5 MHz); the CG at
+  512/0.8 um gave 37.3 MHz but 36.5 mV of pair headroom at ss_hot. Fix: the sizes above and C_L 27 -> 14 um: 31.9-51.4 MHz.
+- **The CMFB lost its margin to the new common mode** (41.3 deg at ff_cold with loads 32/8 um, Rcm 2 x 40 kohm and
+  C_L 27 um; 52.1 deg with loads 20/4 um and C_L 14 um): above the pole of m (Rcm/2 with the loads' gates) the gate
+  lines' common mode is high-impedance again, and the CG devices' gate-drain coupling left a notch near 8-15 MHz in
+  the CMFB's loop. Fix: loads 20/4 um and Rcm 2 x 30 kohm (CMFB 60.6-73.5 deg). Rz-Cz from each gate line to m (in
+  place of across) mended the CMFB (72.5 deg) but put a right-half-plane zero in the common-mode loop (33.9 deg).
+- **Differential loop margin under the 60 deg aim** (row 45): 53.9-57.5 deg. The dominant pole is the b nodes'
+  Miller capacitance (the pair's 0.77 pF gate-drain overlap, for 1920 um, times the gain); the b node's own pole
+  (gm_cg over ~12 pF) and the gate lines (CG gate, pair drains) sit near the 25-45 MHz crossing. Attempts (loop
+  deck copies, tt unless named): (1) Rz-Cz: Cz 40 um with 2 Rz 7 kohm gives 60.6 deg but R_in 170 ohm at ss_cold
+  (Cz 25 um: 118 ohm); 2 Rz from 2.8 to 11 kohm moves the margin by 5 deg at most; (2) neutralising capacitors
+  inp-gn, inn-gp of 0.34-0.94 pF: 42-48 deg; (3) sizes: the pair at L 0.5 against 0.7 um with the CG at 1024/1
+  against 768/1 um +2.8 deg, the CG at 256/0.5 against 768/1 um +1.3 deg (crossing 25 -> 32 MHz), Rcm 2 x 20
+  against 2 x 40 kohm +2.3 deg. Kept Cz 25 um.
+- **The kit's gate-noise term of the input devices** ('igig' in ngspice's device list) is flat from 0.1 to 10 MHz,
+  0.61x the drain term in amplitude, and moves neither with finger count nor from L 0.5 to 0.7 um; it is 26 % of
+  the pair's noise power. A single device with its gate on an ideal source (the tables' way) does not show it:
+  sizes were set from the cbuf bench's own .noise. At ss_hot the pair is 86 % of the 4.94 nV/rtHz, its loads
+  13 %: loads of 10/2 um gave 5.06 nV/rtHz, 14/2.8 um 4.99; the pair's own noise is 2.8 % lower at 1920 um than
+  at 1440 um.
+- **Offset settle.** The same offset decks (tt, seeds 1 and 2) rerun with 70 ns of settling: the 2-cycle mean from
+  35 ns within 0.021 mV of that from 70 ns on every pair (0.013 mV from 40 ns, 0.040 mV from 30 ns). tsettle
+  40 -> 35 ns; 20 samples took 12.1 CPU-minutes.
+- **Noise bench ring step (stop-gap).** The old step drove each buffer's local reference (vrefl), which no longer
+  exists. It now steps 1 uA into gp and out of gn of pair 0 (an input-referred differential offset of ~2 I/gm_p,
+  b0 - b4 0.78 mV at tt), which drives no current into the b nodes; the rebuilt ring step (a differential source in
+  series with the amplifier's inputs, review finding U4) is not made here. The noise bench's device groups do not
+  name the amplifier (xp*.xa.*): its frozen-run share (under 0.1 %) falls in 'other'.
+- **Crossing ff, 1.08 V, 85 C, rsil and cap_cmim wcs** (`signoff sim crossings/crossings.toml startup|cbuf --corner
+  ff_hot_wcs`): start-up 1.494 us and the enable events pass (pairs at 0.21 % while en is low, was 1.24 % with the
+  tail capacitors); R_in 189 ohm (row 200), noise 5.65 nV/rtHz (row 5), pole 23.3 MHz (row 31-53): not sign-off
+  corners, open.
+
 ## LO phase generator (clkbuf, dff, divider, retimer, shaper, lodrv, phasegen)
 
 - **Reset state wrong at the operating point.** The ckb hop flop had no reset: at the .op its slave was
