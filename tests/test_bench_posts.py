@@ -88,14 +88,16 @@ def test_offset_refuses_a_record_that_ends_early():
         offset_post.offsets(t, pair_waves(t, (1, 1, 1, 1)), 88e-9, 88e-9 + 2 * T_LO)
 
 
-def offset_folder(folder, offsets_mv, tail_mv=(0, 0, 0, 0), start=60e-9, tau=2e-9):
-    """An offset run: each pair's offset plus a decaying tail (tail_mv at start, time constant tau), LO running."""
+def offset_folder(folder, offsets_mv, tail_mv=(0, 0, 0, 0), start=60e-9, tau=2e-9, vb_mv=(0.1, -0.2, 0.3, -0.4)):
+    """An offset run: each pair's offset plus a decaying tail (tail_mv at start, time constant tau), LO running;
+    each pair's b nodes differ by vb_mv with a 0.4 mV ripple at 2 fLO (which the 2-cycle mean removes)."""
     t = np.arange(0, start + 2 * T_LO + 0.2e-9, 2e-12)
     columns = []
     for mv, tail in zip(offsets_mv, tail_mv):
         diff = (mv + tail * np.exp(-(t - start) / tau)) / 1e3
         columns += [0.57 + diff / 2, 0.57 - diff / 2]
     write(folder / "outs.txt", t, *columns)
+    write(folder / "bs.txt", t, *[mv / 1e3 + 0.4e-3 * np.sin(4 * math.pi * t / T_LO) for mv in vb_mv])
     write(folder / "los.txt", t, *lo_waves(t))
     (folder / "window.txt").write_text(f"{start:.6e} {start + 2 * T_LO + 0.1e-9:.6e}\n")
     (folder / "guard_op.txt").write_text("iq_op_ma = 2.1\n")
@@ -122,7 +124,23 @@ def test_offset_run_still_settling_prints_failing_figures(tmp_path, capsys, pair
     assert "offset_mv = 999" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("vb", [(0.25, -0.1, 0.05, 0.3), (0.3, 0.05, -0.1, 0.25)])
+def test_offset_run_input_dc_known_answer(tmp_path, vb):
+    offset_folder(tmp_path, (1.0, 2.0, 3.0, 4.0), vb_mv=vb)
+    found, _ = offset_post.figures(tmp_path)
+    assert [found[f"vb_{name}_mv"] for name in ("i", "45", "q", "135")] == pytest.approx(list(vb), abs=1e-4)
+    assert found["offset_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
 def test_offset_run_missing_or_garbled_fails(tmp_path):
+    offset_folder(tmp_path, (1, 1, 1, 1))
+    (tmp_path / "bs.txt").unlink()
+    with pytest.raises(OSError):
+        offset_post.figures(tmp_path)
+    offset_folder(tmp_path, (1, 1, 1, 1))
+    write(tmp_path / "bs.txt", np.arange(0, 120e-9, 1e-10), np.zeros(1200), np.zeros(1200))
+    with pytest.raises(ValueError):
+        offset_post.figures(tmp_path)
     offset_folder(tmp_path, (1, 1, 1, 1))
     (tmp_path / "los.txt").unlink()
     with pytest.raises(OSError):

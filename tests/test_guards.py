@@ -86,9 +86,9 @@ def test_offset_deck_with_the_bias_forced_off_prints_failing_figures(tmp_path):
         shutil.copytree(ROOT / built, copy / built)
     deck = (copy / "benches/offset.sp").read_text()
     stimulus = (copy / "benches/stimulus.inc").read_text()
-    assert "Ven en 0 {vdd}" in stimulus and "let tsettle = 40e-9" in deck
+    assert "Ven en 0 {vdd}" in stimulus and "let tsettle = 35e-9" in deck
     (copy / "benches/stimulus.inc").write_text(stimulus.replace("Ven en 0 {vdd}", "Ven en 0 0"))
-    deck = deck.replace("let tsettle = 40e-9", "let tsettle = 10e-9")
+    deck = deck.replace("let tsettle = 35e-9", "let tsettle = 10e-9")
     (copy / "benches/offset.sp").write_text(deck)
     done = subprocess.run(["signoff", "sim", "signoff/lufhr8.toml", "offset", "--corner", "tt", "--samples", "0"],
                           cwd=copy, capture_output=True, text=True, env=os.environ | {"HOME": str(tmp_path)})

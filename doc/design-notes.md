@@ -178,7 +178,9 @@ the ring step moved into pair 0's gate lines, below): nf 11.59 dB and ring term 
 13.18 dB and 0.40 dB at ss_hot (was 13.45 / 2.50 and 14.41 / 1.62); without the ring 10.94 and 12.78 dB, as
 before. Offset (`... offset --corner tt --samples 20`): worst 5.28 mV (sample 6), drift at most 19.7 uV; the tca
 bench's ratio error 1.85 % at tt (was 2.19 %), the b nodes carrying the pair's larger gate capacitance. Input DC
-sigma by hand 0.18 mV (netlist/boost.spice). What was met on the way:
+sigma by hand 0.18 mV (netlist/boost.spice); the offset bench's v(b_j) - v(b_j+4) over the same 20 samples (LO
+running): sigma 0.143 / 0.188 / 0.163 / 0.157 mV for the I / 45 / Q / 135 pairs, at most 0.51 mV. What was met
+on the way:
 
 - **A common-mode loop that integrates on the gate lines cannot hold the b nodes.** With current-source loads
   the CG gates' common mode is a high-impedance node of ~1.5 pF; a loop crossing at 3 MHz there has ~28 uS of
