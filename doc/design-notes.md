@@ -174,9 +174,9 @@ within 5 mV of vbref now counted): 1.147 / 1.389 / 1.166 / 1.032 us. Whole IP at
 signoff/lufhr8.toml mixer --corner tt`, extracted array, the rest schematic): gain 22.52 dB, HR3 48.90 dB, HR5
 68.58 dB, power 4.40 mW (was 22.32 dB, 43.05, 64.75, 4.71 mW); the four pairs' supply 1.200 mW at tt (cbuf bench
 p_cb_mw, was 1.512), of which the boost amplifiers 0.859 mW (was 1.17). Noise bench (`... noise --corner C`, with
-the ring step moved into pair 0's gate lines, below): nf 11.59 dB and ring term 0.65 dB at tt (ring 14.0 % of F),
-13.18 dB and 0.40 dB at ss_hot (was 13.45 / 2.50 and 14.41 / 1.62); without the ring 10.94 and 12.78 dB, as
-before. Offset (`... offset --corner tt --samples 20`): worst 5.28 mV (sample 6), drift at most 19.7 uV; the tca
+the ring step moved into pair 0's gate lines, below): nf 11.59 / 13.18 / 12.28 / 10.07 dB and ring term 0.65 /
+0.40 / 0.75 / 0.43 dB at tt / ss_hot / ss_cold / ff_cold (was 13.45 / 14.41 / 14.30 / 11.51 and 2.50 / 1.62 / 2.76
+/ 1.86); without the ring 10.94 / 12.78 / 11.54 / 9.65 dB, as before. Offset (`... offset --corner tt --samples 20`): worst 5.28 mV (sample 6), drift at most 19.7 uV; the tca
 bench's ratio error 1.85 % at tt (was 2.19 %), the b nodes carrying the pair's larger gate capacitance. Input DC
 sigma by hand 0.18 mV (netlist/boost.spice); the offset bench's v(b_j) - v(b_j+4) over the same 20 samples (LO
 running): sigma 0.143 / 0.188 / 0.163 / 0.157 mV for the I / 45 / Q / 135 pairs, at most 0.51 mV. What was met
