@@ -9,12 +9,13 @@ the parent blocks and a few .param lines (each deck's first lines say what it do
      with each device's share. The source's own share is 2 x 4kT x 50 ohm x |H|^2 (meas/nf.py).
   2. bb.sp, ph = 0..7: the analog core (hrmcore) with the LO lines held in phase ph: at 1 MHz the .noise of the
      I output (the baseband noise: buffers, loads, CMFB, bias) with each device's share, the differential noise
-     at b0 - b4 (half of it is one buffer's input noise S_v,CB), and the transimpedance Z_T from b0 - b4 to the
+     at b0 - b4 (the pair's differential input noise S_v,diff), and the transimpedance Z_T from b0 - b4 to the
      I output.
-  3. ring.sp: the whole IP with the LO running (the switch ring that frozen switches can't show). At 10 ns a
-     small current steps the local reference of buffer 0 up and of buffer 4 down (their vrefl nodes); the
-     DC of the four output pairs, averaged over 2 LO cycles before (5-10 ns) and after (62.1-67.1 ns), over
-     the step of v(b0) - v(b4), gives the gains from one buffer's input error to the four outputs.
+  3. ring.sp: the whole IP with the LO running (the switch ring that frozen switches can't show), built from its
+     blocks. At 10 ns a differential step of +-1 mV appears in series with the two inputs of pair 0's boost
+     amplifier, where that amplifier's input-referred noise sits; b0 - b4 must follow at least 0.9 of it (else every
+     figure fails). The DC of the four output pairs, averaged over 2 LO cycles before (5-10 ns) and after
+     (62.1-67.1 ns), over the source's step, gives the gains from the amplifier's input to the four outputs.
   4. benches/switch_on.sp and ct.sp, block runs for the switch terms of the white-noise paper (L. Lubich, "White
      noise in harmonic rejecting current commutating passive FET mixers", section 3): the on-conductance of a
      29-unit and a 12-unit node's switch at a gate of vdd and vdd - 50 mV, both ends at the b nodes' level from
@@ -24,7 +25,8 @@ the parent blocks and a few .param lines (each deck's first lines say what it do
      more output densities, times |Z_T|^2.
 Then the model's noise factor (model/nf.py), from per phase total = |Z_T|^2 S_i,total + S_bb and source =
 |Z_T|^2 S_i,source: F = K (mean total + S_ring + S_switch) / mean source, with K = pi^2/(N^2 sin^2(pi/N)) the
-folding factor (white RF noise at every LO harmonic) and S_ring = 2 sum(gain^2) S_v,CB, referred to T0 = 290 K
+folding factor (white RF noise at every LO harmonic) and S_ring = sum(gain^2) S_v,diff (S_v,diff: the b0 - b4
+noise of the frozen core, the pair's differential input noise), referred to T0 = 290 K
 (the source's share scaled by 290/T).
 The frozen runs' per-device noise (ngspice's print of each device's output density) is summed into contributor
 groups by device name (GROUPS), and the model sums those and the ring's and the switch terms' parts into the
@@ -58,7 +60,8 @@ PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8
 RING_STEP = 10e-9
 RING_STOP = 67.1e-9
 RING_CYCLES = 2
-STEP_A = 10e-6  # reference step current: 10 uA x ~100 ohm local reference resistor ~ 1 mV at each buffer
+STEP_V = 2e-3   # differential step in series with pair 0's amplifier inputs, +-1 mV: small signal, 1000x the guard
+FOLLOW_MIN = 0.9  # b0 - b4 must follow at least this share of the step (the amplifier holds its inputs together)
 THRESHOLD = 0.8  # LO switch threshold: b node (~0.3 V) + Vth
 SIN_29 = math.sin(3 * math.pi / 8)  # weight of the 29-unit nodes; the 'unity' switch of the paper is 29/sin(3pi/8)
 # contributor groups of the frozen runs' noise, by device name (first match wins; the rest is 'other'); each name
@@ -104,7 +107,7 @@ def run(folder, name, plain, results, params, csparams=None, includes=()):
 
 
 def frozen(folder, k, kelvin):
-    """Phase k: (total, source) output noise density at the I output, S_v,CB, S_bb, Z_T, the b nodes' level and the
+    """Phase k: (total, source) output noise density at the I output, S_v,diff (b0 - b4), S_bb, Z_T, the b nodes' level and the
     per-device output densities (V^2/Hz) summed into contributor groups."""
     rf = run(folder, f"rf{k}", DECKS / "rf.sp", ("h.txt", "out.txt", "devs.txt"), {"ph": k})
     h_rf = scalar(rf / "h.txt")            # ohm: 1 ohm sense, so V per A of i(b0) - i(b4)
@@ -112,13 +115,13 @@ def frozen(folder, k, kelvin):
     bb = run(folder, f"bb{k}", DECKS / "bb.sp", ("vb.txt", "z.txt", "bb.txt", "devs.txt", "cb.txt"), {"ph": k})
     z_t = scalar(bb / "z.txt")
     s_bb = scalar(bb / "bb.txt") ** 2
-    s_cb = scalar(bb / "cb.txt") ** 2 / 2   # one buffer's share of the b0 - b4 noise
+    s_diff = scalar(bb / "cb.txt") ** 2     # the b0 - b4 noise: the pair's differential input noise
     source = nf.source_density(z_t, h_rf, kelvin)
     rf_groups = noiseparts.groups(noiseparts.read_print(rf / "devs.txt"), GROUPS)
     bb_groups = noiseparts.groups(noiseparts.read_print(bb / "devs.txt"), GROUPS)
     parts = {name: z_t ** 2 * rf_groups[name] + bb_groups[name] for name in rf_groups}
     vb = float((bb / "vb.txt").read_text())
-    return z_t ** 2 * s_rf + s_bb, source, s_cb, s_bb, z_t, vb, parts
+    return z_t ** 2 * s_rf + s_bb, source, s_diff, s_bb, z_t, vb, parts
 
 
 def switch_block(folder, vb):
@@ -151,9 +154,10 @@ def lo_slope(path):
     return 0.2 / float(np.mean(np.concatenate([rise, fall])))
 
 
-def ring_gains(path):
-    """Gains from buffer 0's (and 4's, opposite) input step to the four output pairs, the step of b0 - b4, and
-    the settledness guard of the five differential signals over the 'after' window."""
+def ring_gains(path, step_v=STEP_V):
+    """Gains from the differential step step_v in series with pair 0's amplifier inputs to the four output pairs,
+    the share of the step that b0 - b4 follows, and the settledness guard of the five differential signals over the
+    'after' window."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 7:
         raise ValueError("ring.txt needs time and six columns")
@@ -162,14 +166,13 @@ def ring_gains(path):
     before = (RING_STEP - span, RING_STEP)
     after = (RING_STOP - span, RING_STOP)
 
-    def mean(window, column):
-        return guards.cycle_mean(t, data[:, column], *window)
+    def moved(column):
+        return guards.cycle_mean(t, data[:, column], *after) - guards.cycle_mean(t, data[:, column], *before)
 
-    step = mean(after, 5) - mean(before, 5)
-    if abs(step) < 0.2e-3:
-        raise ValueError(f"the reference step moved b0 - b4 by only {step * 1e3:.3g} mV")
+    # the amplifier drives its two inputs together, so b0 - b4 moves against the source: a0p - a0n = b0 - b4 + step
+    follow = -moved(5) / step_v
     settled = guards.settledness(t, [data[:, c] for c in range(1, 6)], *after, guards.SETTLE_LIMIT_V["ring"])
-    return [(mean(after, c) - mean(before, c)) / step for c in range(1, 5)], step, settled
+    return [moved(c) / step_v for c in range(1, 5)], follow, settled
 
 
 def main():
@@ -183,10 +186,10 @@ def main():
             found.append(value)
     g29, beta29, v_eff, c_t1, c_t0, g12 = switch_block(folder, vbs[0])
     ring = run(folder, "ring", DECKS / "ring.sp", ("ring.txt",),
-               {"step": STEP_A, "t_step": RING_STEP, "t_edge": RING_STEP + 0.1e-9}, {"t_stop": RING_STOP}, [STIMULUS])
-    gains, step, settled = ring_gains(ring / "ring.txt")
+               {"step": STEP_V, "t_step": RING_STEP, "t_edge": RING_STEP + 0.1e-9}, {"t_stop": RING_STOP}, [STIMULUS])
+    gains, follow, settled = ring_gains(ring / "ring.txt")
     slope = lo_slope(ring / "ring.txt")
-    s_cb = float(np.mean(cbs))
+    s_diff = float(np.mean(cbs))
     z2 = float(np.mean(np.square(zs)))
     f0 = switchnoise.corner_frequency(g29, c_t1)
     # the 'unity' switch of the paper: the 29-unit node's switch over its weight sin(3 pi / 8)
@@ -194,13 +197,13 @@ def main():
               "g_max": g29 / SIN_29, "f0": f0}
     mean_groups = {name: float(np.mean([g[name] for g in groups])) for name in groups[0] if name != "source"}
     # the model's noise factor from these terms (model/nf.py): K, the frozen runs' added noise, ring, switch terms
-    parts = model_nf.noise_factor(totals, sources, mean_groups, s_cb, gains, switch, z2, kelvin)
+    parts = model_nf.noise_factor(totals, sources, mean_groups, s_diff, gains, switch, z2, kelvin)
     f_total = parts["F"]
     fig = {"nf_frozen_db": model_nf.frozen_nf_db(parts),
-           "vn_cb_nv": math.sqrt(s_cb) * 1e9,
+           "vn_diff_nv": math.sqrt(s_diff) * 1e9,
            "baseband_share_pct": 100 * float(np.mean(bbs)) / float(np.mean(totals))}
     fig.update({f"ring_gain_{name}": gain for name, gain in zip(("i", "45", "q", "135"), gains)})
-    fig.update({"ring_step_mv": step * 1e3, "sw_g29_ms": g29 * 1e3, "sw_g_ratio_err_pct": 100 * (g29 / g12 * 12 / 29 - 1),
+    fig.update({ "sw_g29_ms": g29 * 1e3, "sw_g_ratio_err_pct": 100 * (g29 / g12 * 12 / 29 - 1),
                 "sw_veff_v": v_eff, "sw_ct1_ff": c_t1 * 1e15, "sw_ct0_ff": c_t0 * 1e15, "sw_f0_ghz": f0 / 1e9,
                 "lo_slope_v_per_ns": slope * 1e-9})
     # each contributor group's and term's share of F, in % (referred to 290 K)
@@ -216,8 +219,9 @@ def main():
     fig["nf_db"] = model_nf.nf_db(parts)
     print("note: an estimate referred to 290 K: frozen-switch .noise with the folding factor, the ring's gains "
           "measured with the LO running, and the switch terms of the white-noise paper (eq. 9, 14)")
-    # a ring step that has not settled prints failing figures (99) in place of every figure
-    guards.report(settled, fig, {name: 99.0 for name in fig})
+    # a ring step that has not settled, or that b0 - b4 followed by less than FOLLOW_MIN, prints failing figures (99)
+    # in place of every figure
+    guards.report(settled + [("ring_follow", follow, follow >= FOLLOW_MIN)], fig, {name: 99.0 for name in fig})
 
 
 if __name__ == "__main__":

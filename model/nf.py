@@ -3,8 +3,8 @@
 The terms are those that the noise bench measures at the corner (ngspice has no periodic noise analysis, so F is an
 estimate): with the switches frozen in each of the N phases, the output noise density at the I output with every
 device noisy (total_k) and the source's own share (source_k); the frozen runs' noise summed per contributor group
-(by device name), averaged over the phases; one buffer's input noise S_v,CB and the gains from one buffer input to
-the four output pairs with the LO running (the ring); the switch core's figures for the white-noise paper's switch
+(by device name), averaged over the phases; the pair's differential input noise S_v,diff (b_j - b_j+4) and the
+gains from one pair's amplifier input to the four output pairs with the LO running (the ring); the switch core's figures for the white-noise paper's switch
 terms; the pair's transimpedance |Z_T|^2 at the IF. Per L. Lubich, "White noise in harmonic rejecting current
 commutating passive FET mixers", section 2, the frozen average holds white RF noise folded from every LO harmonic,
 by K = pi^2 / (N^2 sin^2(pi/N)) against the wanted harmonic alone, so the DSB reference is the source's frozen share
@@ -14,7 +14,8 @@ divided by K, referred to T0 = 290 K (the run's source noise is at the corner's 
     F = mean(source_k) (T0 / T) / ref  +  mean(total_k - source_k) / ref  +  (S_ring + S_direct + S_indirect) / ref
       =              K                 +           added                  +   ring + switch_direct + switch_indirect
 
-with S_ring = 2 sum(gain_p^2) S_v,CB (each pair sees every gain twice, from CB j and CB j + 4), and the paper's
+with S_ring = sum(gain_p^2) S_v,diff (gain_p per volt of a differential step in series with one pair's amplifier
+inputs, where its noise sits), and the paper's
 section 3 switch terms at the output, |Z_T|^2 times eq. 9 (direct) and eq. 14 (indirect; f0 = g / (2 pi C_t)), with
 gamma = 1 (a switch in deep triode is a resistor's 4 k T g). The 'added' part splits into the contributor groups,
 each group's mean density over ref (the groups must add up to 'added' within 2 %). The baseband noise (buffers,
@@ -61,14 +62,17 @@ def _density(name, value):
     return float(value)
 
 
-def ring_density(s_cb, gains):
-    """Output density (V^2/Hz) at one pair from the eight buffer inputs' noise s_cb (V^2/Hz each) through the gains
-    from one buffer input to the four output pairs (V/V, LO running): 2 sum(gain^2) s_cb."""
-    s_cb = _density("S_v,CB", s_cb)
+def ring_density(s_diff, gains):
+    """Output density (V^2/Hz) at one pair from the four pairs' differential input noise s_diff (V^2/Hz, b_j -
+    b_j+4 of each pair) through the gains from one pair's amplifier input to the four output pairs (V/V per volt of
+    a differential step in series with that amplifier's inputs, LO running): sum(gain^2) s_diff. By the rotary
+    symmetry the four pairs' noise reaches one output through the same four gains that one pair's reaches the four
+    outputs through."""
+    s_diff = _density("S_v,diff", s_diff)
     gains = np.asarray(gains, dtype=float)
     if gains.shape != (4,) or not np.all(np.isfinite(gains)):
         raise ValueError(f"need the gains to the four output pairs, got {gains!r}")
-    return 2 * float(np.sum(gains ** 2)) * s_cb
+    return float(np.sum(gains ** 2)) * s_diff
 
 
 def switch_densities(switch, z_t2, kelvin, n=8, gamma=1.0):
@@ -84,12 +88,12 @@ def switch_densities(switch, z_t2, kelvin, n=8, gamma=1.0):
     return z_t2 * direct, z_t2 * indirect
 
 
-def noise_factor(totals, sources, groups, s_cb, ring_gains, switch, z_t2, kelvin, n=8):
+def noise_factor(totals, sources, groups, s_diff, ring_gains, switch, z_t2, kelvin, n=8):
     """The noise factor and its parts, referred to 290 K. Returns {'source': K, 'added': the frozen runs' own noise,
     'ring', 'switch_direct', 'switch_indirect', 'F'} and, under 'groups', each contributor group's part of 'added'.
     totals, sources: the frozen runs' output densities (V^2/Hz), one a phase; groups: {name: mean output density
-    (V^2/Hz) over the phases} of the contributors other than the source; s_cb, ring_gains: one buffer's input
-    density and the ring's gains; switch, z_t2: as switch_densities; kelvin: the run's temperature."""
+    (V^2/Hz) over the phases} of the contributors other than the source; s_diff, ring_gains: the pair's differential
+    input density and the ring's gains (ring_density); switch, z_t2: as switch_densities; kelvin: the run's temperature."""
     totals = _densities("totals", totals, n)
     sources = _densities("sources", sources, n)
     if np.any(sources > totals * (1 + 1e-9)):
@@ -106,7 +110,7 @@ def noise_factor(totals, sources, groups, s_cb, ring_gains, switch, z_t2, kelvin
     source_t0 = float(np.mean(sources)) * T0 / kelvin
     ref = source_t0 / k   # the source's noise converted at the wanted harmonic alone, both sidebands, at 290 K
     direct, indirect = switch_densities(switch, z_t2, kelvin, n)
-    parts = {"source": source_t0 / ref, "added": added / ref, "ring": ring_density(s_cb, ring_gains) / ref,
+    parts = {"source": source_t0 / ref, "added": added / ref, "ring": ring_density(s_diff, ring_gains) / ref,
              "switch_direct": direct / ref, "switch_indirect": indirect / ref}
     parts["F"] = sum(parts.values())
     parts["groups"] = {name: value / ref for name, value in group_density.items()}

@@ -13,8 +13,8 @@ SWITCH = {"beta_max": 5e-3, "v_eff": 0.6, "slope": 20e9, "t_lo": 1 / 399.5e6, "g
 NO_SWITCH_Z = 0.0   # |Z_T|^2 = 0 takes the switch terms out
 
 
-def parts(totals=SRC, sources=SRC, groups=None, s_cb=0.0, gains=(0, 0, 0, 0), z_t2=NO_SWITCH_Z, kelvin=290.0, n=8):
-    return nf.noise_factor(totals, sources, groups or {"other": float(np.mean(totals - sources))}, s_cb, gains,
+def parts(totals=SRC, sources=SRC, groups=None, s_diff=0.0, gains=(0, 0, 0, 0), z_t2=NO_SWITCH_Z, kelvin=290.0, n=8):
+    return nf.noise_factor(totals, sources, groups or {"other": float(np.mean(totals - sources))}, s_diff, gains,
                            SWITCH, z_t2, kelvin, n)
 
 
@@ -43,14 +43,14 @@ def test_hot_run_refers_the_source_to_290_k():
 
 
 def test_ring_part_known_answer():
-    # gains (2, 1, 0, 0): 2 (4 + 1) s_cb = 10 s_cb; with s_cb = ref / 10 the ring part is 1
+    # gains (2, 1, 0, 0): (4 + 1) s_diff = 5 s_diff; with s_diff = ref / 5 the ring part is 1
     k = math.pi ** 2 / (64 * math.sin(math.pi / 8) ** 2)
     ref = 1e-16 / k
-    p = parts(s_cb=ref / 10, gains=(2, 1, 0, 0))
+    p = parts(s_diff=ref / 5, gains=(2, 1, 0, 0))
     assert p["ring"] == pytest.approx(1.0, rel=1e-9)
-    # swapped order of the gains gives the same, a doubled s_cb twice the part
-    assert parts(s_cb=ref / 10, gains=(0, 0, 1, 2))["ring"] == pytest.approx(1.0, rel=1e-9)
-    assert parts(s_cb=ref / 5, gains=(2, 1, 0, 0))["ring"] == pytest.approx(2.0, rel=1e-9)
+    # swapped order of the gains gives the same, a doubled s_diff twice the part
+    assert parts(s_diff=ref / 5, gains=(0, 0, 1, 2))["ring"] == pytest.approx(1.0, rel=1e-9)
+    assert parts(s_diff=2 * ref / 5, gains=(2, 1, 0, 0))["ring"] == pytest.approx(2.0, rel=1e-9)
 
 
 def test_switch_parts_are_the_papers_eq_9_and_14():
@@ -70,7 +70,7 @@ def test_switch_parts_are_the_papers_eq_9_and_14():
 
 def test_shares_sum_to_100_pct():
     k = math.pi ** 2 / (64 * math.sin(math.pi / 8) ** 2)
-    p = parts(totals=SRC * (1 + 1 / k), groups={"a": 1e-16 / k}, s_cb=1e-18, gains=(1, 1, 0, 0), z_t2=1e8)
+    p = parts(totals=SRC * (1 + 1 / k), groups={"a": 1e-16 / k}, s_diff=1e-18, gains=(1, 1, 0, 0), z_t2=1e8)
     assert sum(nf.shares_pct(p).values()) == pytest.approx(100.0, rel=1e-9)
 
 
@@ -80,16 +80,16 @@ def test_shares_sum_to_100_pct():
     {"totals": np.array([1e-16] * 7 + [np.nan])},
     {"groups": {"source": 1e-17}},
     {"groups": {"a": 1e-12}},                                      # groups that don't add up to the added noise
-    {"s_cb": -1e-18},
+    {"s_diff": -1e-18},
     {"gains": (1, 0, 0)},
     {"kelvin": 0.0},
 ])
 def test_garbled_terms_fail(case):
-    args = {"totals": SRC * 1.5, "sources": SRC, "groups": {"a": 0.5e-16}, "s_cb": 0.0, "gains": (0, 0, 0, 0),
+    args = {"totals": SRC * 1.5, "sources": SRC, "groups": {"a": 0.5e-16}, "s_diff": 0.0, "gains": (0, 0, 0, 0),
             "z_t2": 1e8, "kelvin": 300.0}
     args.update(case)
     with pytest.raises(ValueError):
-        nf.noise_factor(args["totals"], args["sources"], args["groups"], args["s_cb"], args["gains"], SWITCH,
+        nf.noise_factor(args["totals"], args["sources"], args["groups"], args["s_diff"], args["gains"], SWITCH,
                         args["z_t2"], args["kelvin"])
 
 
@@ -103,9 +103,10 @@ def test_double_total_adds_3_db_to_the_frozen_estimate():
         pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
-def test_ring_density_counts_each_gain_twice():
-    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(2 * 225 * 25e-18, abs=0)
-    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(2 * 25 * 25e-18, abs=0)
+def test_ring_density_sums_the_squared_gains():
+    assert nf.ring_density(25e-18, [15, 0, 0, 0]) == pytest.approx(225 * 25e-18, abs=0)
+    assert nf.ring_density(25e-18, [0, 3, 0, 4]) == pytest.approx(25 * 25e-18, abs=0)
+    assert nf.ring_density(50e-18, [4, 0, 3, 0]) == pytest.approx(2 * 25 * 25e-18, abs=0)
 
 
 def test_garbled_ring_raises():
@@ -139,7 +140,7 @@ def test_budget_groups_sum_their_members():
     ref = 1e-16 / k
     density = {name: (i + 1) * 0.01e-16 for i, name in enumerate(BENCH_GROUPS)}
     added = sum(density.values())
-    p = parts(totals=SRC + added, groups=density, s_cb=ref / 10, gains=(2, 1, 0, 0), z_t2=1e8)
+    p = parts(totals=SRC + added, groups=density, s_diff=ref / 5, gains=(2, 1, 0, 0), z_t2=1e8)
     b = nf.budget(p)
     g = p["groups"]
     assert b["source"] == pytest.approx(k, rel=1e-12)
