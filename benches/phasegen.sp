@@ -2,18 +2,17 @@ phasegen bench -- LO phase order, spacing, overlap and edges after lo_rst releas
 * The phasegen (schematic) drives the real switch core (cell swcore, 4 wide + 4 narrow gates per lo
 * line) plus an estimated 10 fF of wire per lo line. Switch sources b0..b7 sit at 0.3 V (the current
 * buffers' input level); the t nodes are held near 0.3 V through the switches (one is always on).
-* Clock: 1.598 GHz, clkp / clkn complementary 0 to vdd, 50 ps ramps (40 ps 10-90 %), each through 50 ohm.
+* Clock: the whole-IP decks' 1.598 GHz clock (benches/clock.inc: tanh edges, 32 ps 10-90 %, 50 ohm per side).
 * lo_rst is held high from the start (flops start from reset, the .op included), then released at
 * one of 4 instants of one ck period, where order and spacing can go wrong: 2 ps before and after the ck edge as
-* seen on the phasegen's internal ck net (2664.1 ps, clkp 50 % crossing + 36 ps receiver delay, read
-* with the 28-MOS divider and retimer flops and not read again since);
+* seen on the phasegen's internal ck net (2657.5 ps, clkp mid-swing + 29.4 ps receiver delay, schematic at tt);
 * 2 ps before and after the instant where the first synchroniser flop's capture flips from one ck edge
-* to the next (3208.1 ps: lo_rst 50 % crossing found by bisection to 1.5 ps on single-release runs of
-* this deck, schematic at tt, dffr retimer flops: the first lo0 rise moves from 4767.8 ps to 4767.8 +
-* 625.8 ps between 3207.3 and 3208.8 ps). Away from these two instants the flops capture with time to
-* spare, and a release there repeats one of the two outcomes: four more releases at tck/5 steps from the
-* ck edge (2789.5 to 3164.9 ps) gave the first lo0 at 4767.8 ps, 0 order errors and 2.4 ps spacing, as the
-* first three here (schematic at tt, this deck with 8 releases; not run at the other corners). The instants are
+* to the next (trel 3206.2 ps, found by bisection to 0.4 ps on single-release runs of this deck, schematic at tt,
+* dffr retimer flops: the first lo0 rise moves from 4766.0 ps to 4766.0 + 625.8 ps between 3206.0 and 3206.4 ps).
+* Away from these two instants the flops capture with time to spare, and a release there repeats one of the two
+* outcomes (with the earlier PULSE clock: four more releases at tck/5 steps from the ck edge gave the first lo0 at
+* one instant, 0 order errors and 2.4 ps spacing, as the first three here; schematic at tt, not run at the other
+* corners). The instants are
 * the same at every corner (the flip point moves with the corner). A fifth release is the sequencer's:
 * lufhr8_seq's RTL (rtl/lufhr8_seq.sv) in Icarus through XSPICE d_cosim (benches/seq_cosim.sv) drives lo_rst
 * through the kit's standard-cell inverter sg13g2_inv_1 on its own {vdd} supply (so the phasegen's power is
@@ -31,17 +30,14 @@ phasegen bench -- LO phase order, spacing, overlap and edges after lo_rst releas
 .include netlist/phasegen.spice
 
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.param tck = 625.782p
 .param trel = 2.6261n
 .param seqrel = 0
 
 * supplies: the phasegen on its own source, so its power is measured alone
 Vpg vpg 0 {vdd}
-* clock: first rising 50 % crossing at 125 ps, then every tck
-Vclkp clkp_s 0 pulse(0 {vdd} 100p 50p 50p {tck/2-50p} {tck})
-Vclkn clkn_s 0 pulse({vdd} 0 100p 50p 50p {tck/2-50p} {tck})
-Rclkp clkp_s clkp 50
-Rclkn clkn_s clkn 50
+* clock: the whole-IP decks' (benches/clock.inc), first rising mid-swing at 125 ps, then every period
+.param tclk0 = 125p
+.include benches/clock.inc
 .if (seqrel == 0)
 * lo_rst: high, falling 50 % crossing at trel (50 ps ramp), through 50 ohm
 Vrst rst_s 0 pwl(0 {vdd} {trel-25p} {vdd} {trel+25p} 0)
@@ -88,7 +84,7 @@ shell iverilog -g2012 -o seq.vvp -s lufhr8_seq_cosim -Plufhr8_seq_cosim.T_REF_NS
 save v(lo_rst) v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) vpg#branch
 let k = 0
 * release instants (see the header): ck edge -2, +2 ps; flip point -2, +2 ps
-foreach tr 2.6621e-9 2.6661e-9 3.2061e-9 3.2101e-9
+foreach tr 2.6555e-9 2.6595e-9 3.2042e-9 3.2082e-9
   alterparam trel = $tr
   reset
   tran 1p 8.6n 0 5p
