@@ -1,8 +1,10 @@
-"""array bench post script: HR3 of the drawn array through the model, node gm ratios and C_o.
+"""array bench post script: HR3 of the drawn array through the model, and its node gm ratios.
 
 Reads from $SIGNOFF_DIR what benches/array.sp wrote (wrdata, one row each):
   gm.txt            three rows (403.5, 1206.5, 2009.5 MHz; the last unused): frequency, then Re and Im of node gm 0..7 (from the pins)
-Prints:
+  tca_op.txt        itca_op_ma: the tca's own supply current at the .op, mA
+Prints the transconductors' guard (design law 11, meas/guards.py tca_check: the tca's supply current and the sum of
+its node gm at 403.5 MHz, each within 25 % of its hand value; a tripped guard prints hr3_db = 0), then:
   hr3_db            20 log10 |c_1 / c_3| of the I output, model.hrm with ideal LO edges, c_1 from the node
                     gains at 403.5 MHz and c_3 from those at 1206.5 MHz (each harmonic with its own gains)
   gm_node<i>_ms     |gm| of node i at 403.5 MHz from its RF pin
@@ -19,11 +21,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from meas import guards  # noqa: E402
 from model import hrm  # noqa: E402
 
-F1, F3, F5 = 403.5e6, 1206.5e6, 2009.5e6
-T_LO = 4 / 1.598e9
+FREQS = tuple(hrm.TONES.values())
 TWELVE, TWENTYNINE = (0, 3, 4, 7), (1, 2, 5, 6)
+FAILING = {"hr3_db": 0.0}
 
 
 def read_rows(path, values, freqs):
@@ -48,25 +51,27 @@ def ratio_error_pct(gm):
 
 def hr3_db(gm1, gm3):
     """HR3 of the I output with ideal edges: the wanted tone with the 403.5 MHz gains, the third with 1206.5 MHz."""
-    rise, fall = hrm.ideal_edges(T_LO)
-    return hrm.hr_own_tones({1: gm1, 3: gm3}, rise, fall, T_LO, 3)
+    rise, fall = hrm.ideal_edges(hrm.T_LO)
+    return hrm.hr_own_tones({1: gm1, 3: gm3}, rise, fall, hrm.T_LO, 3)
 
 
 def figures(folder):
+    """(guards, figures) of the run in folder."""
     folder = Path(folder)
-    gm1, gm3, _ = -read_rows(folder / "gm.txt", 8, (F1, F3, F5))  # current into the buffer is -gm v
-    out = {"hr3_db": hr3_db(gm1, gm3)}
+    gm1, gm3, _ = -read_rows(folder / "gm.txt", 8, FREQS)  # current into the buffer is -gm v
+    checks = guards.tca_check(guards.read_op(folder / "tca_op.txt", "itca_op_ma") * 1e-3, gm1)
+    out = {"itca_ma": guards.read_op(folder / "tca_op.txt", "itca_op_ma"),
+           "gtot_ms": float(np.sum(np.abs(gm1))) * 1e3, "hr3_db": hr3_db(gm1, gm3)}
     for i, g in enumerate(gm1):
         out[f"gm_node{i}_ms"] = abs(g) * 1e3
     out["ratio_err1_pct"] = ratio_error_pct(gm1)
     out["ratio_err3_pct"] = ratio_error_pct(gm3)
     out["ratio_err_pct"] = max(out["ratio_err1_pct"], out["ratio_err3_pct"])
-    return out
+    return checks, out
 
 
 def main():
-    for name, val in figures(os.environ.get("SIGNOFF_DIR", ".")).items():
-        print(f"{name} = {val:.6g}")
+    guards.report(*figures(os.environ.get("SIGNOFF_DIR", ".")), FAILING)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,15 @@
 * tca bench -- the weighted transconductors into the switch core, one LO phase held on
 * (schematic netlists). tca (netlist/tca.spice) with its next stage, the swcore, lo0 held at vdd and
 * lo1..lo7 at 0 (phase 0: node t_i feeds b_(8-i) mod 8); the eight b nodes on the real buffer pairs
-* (cbpair: cbuf, cmfb, loads), each behind a 0 V sense source, and itca and the buffers' lines from the
-* real bias block (bias), so that the common impedance of the buffers' inputs is in the node gm (design
-* law 3); bias and buffers on their own supply, vddb; RF from a balanced source, 50 ohm per side.
+* (cbpair: cbuf, cmfb, loads; 200 fF of next stage on each output pin), each behind a 0 V sense source, and
+* itca and the buffers' lines from the real bias block (bias), so that the common impedance of the buffers'
+* inputs is in the node gm (design law 3); bias and buffers on their own supply, vddb, so that vdd carries the
+* tca's current alone; RF from a balanced source, 50 ohm per side.
 * .op, then .ac at 403.5 MHz, 1.2065 GHz and 2.0095 GHz (wanted, 3rd, 5th harmonic tone), then an .ac
 * with every switch off and 1 A AC injected into each t node for the node capacitance C_t.
 * Figures:
-*   tca_itot_ma    supply current of the tca (header mirror + reference leg), mA
+*   tca_itot_ma    supply current of the tca (header mirror + reference leg), mA; also written to tca_op.txt for
+*                  the post's guard (design law 11)
 *   vt_v, hdr_vsd_v  unit rail and the drop across the header mirror, V
 *   gm_node<i>_ms, gm_ph<i>_deg  node gm at 403.5 MHz: -(AC current through node i's b sense source) / (AC voltage
 *                  at its RF pin: rfp for nodes 0..3, rfn for 4..7), magnitude and phase
@@ -19,7 +21,8 @@
 *                  junctions and overlaps, Cout in series with the node output); cu_ff = sumct / 164 units
 *   cin_pf         input capacitance per side, Im(I_rfp / V_rfp)/w at 403.5 MHz, balanced drive
 * It writes the eight complex node gm at each tone to gm1.txt, gm3.txt and gm5.txt (frequency, then the real and
-* imaginary part of g0..g7), from which benches/tca_post.py prints the model's HR3 and HR5 with ideal LO edges.
+* imaginary part of g0..g7), from which benches/tca_post.py prints the model's HR3 and HR5 with ideal LO edges,
+* behind the guard of the TCA's supply current and the sum of its node gm against their hand values (meas/guards.py).
 .include netlist/tca.spice
 .include netlist/cbpair.spice
 
@@ -57,6 +60,15 @@ xp0 b0 b4 o0p o0n vbn vbp vbpc vbref vcmref vddb 0 cbpair
 xp1 b1 b5 o1p o1n vbn vbp vbpc vbref vcmref vddb 0 cbpair
 xp2 b2 b6 o2p o2n vbn vbp vbpc vbref vcmref vddb 0 cbpair
 xp3 b3 b7 o3p o3n vbn vbp vbpc vbref vcmref vddb 0 cbpair
+* the next stage on each output pin
+cl0p o0p 0 200f
+cl0n o0n 0 200f
+cl1p o1p 0 200f
+cl1n o1n 0 200f
+cl2p o2p 0 200f
+cl2n o2n 0 200f
+cl3p o3p 0 200f
+cl3n o3n 0 200f
 * t nodes held at their working DC (0.3 V, as through the switches) by 1 Gohm each, so that the C_t run
 * with every switch off has a defined operating point (1 Gohm is 1e-6 of the node's reactance there)
 rdc0 t0 vtd 1g
@@ -86,6 +98,7 @@ let itot = -i(vdd)*1e3
 let vtv = v(xtca.vt)
 let vsd = v(vdd) - v(xtca.vt)
 echo "tca_itot_ma = $&itot"
+echo "itca_op_ma = $&itot" > tca_op.txt
 echo "vt_v = $&vtv"
 echo "hdr_vsd_v = $&vsd"
 * node i feeds b_(8-i) mod 8 in phase 0

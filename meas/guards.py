@@ -5,15 +5,24 @@ print failing figures, never a pass and never nothing.
   corner's rsil;
 - output common mode in its window over the measuring window;
 - lo0..lo7 rising in order, 312.9 ps +- 10% apart, over the measuring window.
+
+And the transconductors' absolute beside every ratio read from node gm (design law 11; the hr_mismatch gm deck, the
+tca and array benches): the TCA's own supply current and the sum of the node gm, each within 25% of a hand value
+worked out from the unit's bias (tca_check).
 """
 
 import math
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 
 from meas import edges
+from model import hrm
 
-F_LO = 1.598e9 / 4
+ROOT = Path(__file__).resolve().parents[1]
+F_LO = hrm.F_LO
 # Quiescent current by hand, lo_rst held, at typical (rsil 7 ohm/sq at 27 C), every current a copy of the
 # constant-gm core's 25 uA: TCA header 50 x 25 uA + its 25 uA reference = 1.275 mA; 8 buffers x (25 uA sink +
 # 120 uA boost tail) = 1.16 mA; 4 CMFB x (6.25 uA tail + 12.5 uA bleed) = 0.075 mA; bias core 2 x 25 uA,
@@ -30,7 +39,6 @@ LO_THRESHOLD = 0.8          # switch threshold: b node (0.3 V) + Vth
 def _temp(temp):
     """The corner temperature in C: temp, else $SIGNOFF_TEMP, else 27 C (typical)."""
     if temp is None:
-        import os
         temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     return float(temp)
 
@@ -71,12 +79,12 @@ def hand_iq_ma(res="typ", temp=None):
     return IQ_HAND_MA * core_scale(res, temp)
 
 
-def read_op(path):
-    """The quiescent current (mA) that a deck wrote as 'iq_op_ma = value'."""
+def read_op(path, name="iq_op_ma"):
+    """The current (mA) that a deck wrote as 'NAME = value' (the quiescent current iq_op_ma by default)."""
     text = open(path).read().strip()
-    name, _, value = text.partition("=")
-    if name.strip() != "iq_op_ma":
-        raise ValueError(f"{path}: expected 'iq_op_ma = value', got {text!r}")
+    found, _, value = text.partition("=")
+    if found.strip() != name:
+        raise ValueError(f"{path}: expected '{name} = value', got {text!r}")
     return float(value)
 
 
@@ -103,13 +111,15 @@ def check(iq_op_ma, t, outs, los, start, stop, res="typ"):
 
 
 def report(found, figures, failing):
-    """Print the guards and the figures; a tripped guard replaces every figure by its failing value."""
+    """Print the guards and the figures; a tripped guard replaces each figure that has a failing value (every figure
+    a row may judge) by that value, and says so. Figures without one are printed as measured."""
     tripped = [name for name, _, ok in found if not ok]
     for name, value, _ in found:
         print(f"{name} = {value:.6g}")
     if tripped:
-        print(f"guard tripped: {', '.join(tripped)}; the figures below are failing values, not measurements")
-        figures = {name: failing[name] for name in figures}
+        replaced = [name for name in figures if name in failing]
+        print(f"guard tripped: {', '.join(tripped)}; {', '.join(replaced)} below are failing values, not measurements")
+        figures = {name: failing.get(name, value) for name, value in figures.items()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return not tripped
@@ -154,3 +164,97 @@ def settledness(t, diffs, start, stop, limit, tones=()):
         drift = abs(cycle_mean(t, rest, stop - cycle, stop) - cycle_mean(t, rest, start, start + cycle))
         found.append((f"drift{n}_uv", drift * 1e6, drift <= limit))
     return found
+
+
+# ---- The transconductors' absolute (design law 11) -----------------------------------------------------------------
+# A 12:29 passive path (Cin - R_f - Cout) alone keeps HR3 at 34-39 dB with the units dead, so every bench that reads
+# a ratio from node gm guards the TCA's own supply current and the sum of its node gm, each within 25 % of a hand
+# value from the unit's bias. The sizes come from netlist/tca.spice's .subckt line (tca_params), so that a change of
+# hdr_m, cin_w or cout_w moves the hand values with it.
+TCA_NETLIST = ROOT / "netlist" / "tca.spice"
+TCA_LIMIT = 0.25
+CMIM_F_PER_M2 = 1.5e-3      # cap_cmim area density, 1.5 fF/um2 (the kit's cmim_core CJ at cap_typ)
+CMIM_F_PER_M = 40e-12       # and its edge, 40 aF/um (CJSW)
+# The unit's gm/ID, NMOS and PMOS together (each carries the unit's current), and its gate capacitance Cgg: .op of the
+# tca bench's deck at tt, 27 C (`signoff sim signoff/lufhr8.toml tca --corner tt`, extracted array), node 0's devices
+# over its 12 units: 8.71 uA a unit, gm 0.334 mS, Cgg 2.68 fF (NMOS) + 10.37 fF (PMOS). In moderate inversion gm/ID
+# goes as 1/T (33.3 /V at 85 C, 48.5 /V at -20 C and 6.0 uA, 38.9 /V at -20 C and 12.3 uA on the same deck).
+GMID_UNIT_27C = 38.4        # 1/V
+CGG_UNIT_F = 13.05e-15
+# The unit's own output capacitance C_o (drains, Cgd, o wiring), which takes a share of its current from Cout: the
+# merge bench's co_unit_ff on the extracted array at tt (`signoff sim signoff/tca_array.toml merge --corner tt`).
+CO_UNIT_F = 9.97e-15
+# What else of the unit's gm does not reach its buffer from the gate: the switch's and the buffer's share (the model
+# bench's model_share, 0.80-0.82 at tt, 0.62 at ss_hot), R_f's feedback and the gate's Miller charge. Not worked out
+# term by term: the sum of the node gm over the hand value without this factor read 0.703 tt, 0.541 ss_hot, 0.741
+# ss_cold, 0.588 ff_cold with cin_w 8.11 um and hdr_m 50, and 0.715, 0.577, 0.760, 0.595 with cin_w 11.5 um, hdr_m 60
+# and rf_l 555.9 um (tca bench, extracted array, the TCA's own supply current); 0.64 is the middle of both.
+REST_SHARE = 0.64
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def si_value(text):
+    """A SPICE number with its scale suffix ('8.11u', '370.1u', '50', '1meg'); anything else raises ValueError."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a number: {text!r}")
+    return float(found[1]) * (_SI[found[2]] if found[2] else 1.0)
+
+
+def tca_params(path=None):
+    """The parameters on the .subckt line of tca (cin_w, cout_w, rf_l, rf12_w, rf29_w, hdr_m) as floats (m, or a
+    count). A missing line or parameter, or a value that is not a plain number, raises ValueError."""
+    path = Path(path or TCA_NETLIST)
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    line = next((ln for ln in text.splitlines() if re.match(r"\s*\.subckt\s+tca\s", ln, re.I)), None)
+    if line is None:
+        raise ValueError(f"{path.name}: no .subckt tca line")
+    params = {k.lower(): si_value(v) for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+    missing = [k for k in ("cin_w", "cout_w", "hdr_m") if k not in params]
+    if missing:
+        raise ValueError(f"{path.name}: .subckt tca has no {', '.join(missing)}")
+    return params
+
+
+def cmim_f(side):
+    """Capacitance (F) of one square cap_cmim of the given side (m), area and edge."""
+    return CMIM_F_PER_M2 * side ** 2 + CMIM_F_PER_M * 4 * side
+
+
+def hand_itca(res="typ", vdd=1.2, params=None):
+    """The TCA's own supply current by hand (A): the header's diode carries I_ref and its mirror hdr_m I_ref, with
+    I_ref the bias core's current at the rsil corner and supply (core_current)."""
+    params = params or tca_params()
+    return (params["hdr_m"] + 1) * core_current(res, vdd)
+
+
+def hand_gtot(itca, temp=None, params=None):
+    """The sum of the eight node gm magnitudes by hand (S), given the TCA's supply current itca (A): the units carry
+    hdr_m / (hdr_m + 1) of it, at the unit's gm/ID (GMID_UNIT_27C, as 1/T); the pin's share on the gate
+    Cin / (Cin + Cgg); the unit's share through Cout, Cout / (Cout + C_o); and REST_SHARE. 164 units of I/164 each
+    sum to the units' current, so the count drops out."""
+    params = params or tca_params()
+    if not (math.isfinite(itca) and itca >= 0):
+        raise ValueError(f"the TCA current must be finite and not negative, got {itca!r}")
+    units = itca * params["hdr_m"] / (params["hdr_m"] + 1)
+    gmid = GMID_UNIT_27C * 300.15 / (_temp(temp) + 273.15)
+    cin, cout = cmim_f(params["cin_w"]), cmim_f(params["cout_w"])
+    return units * gmid * cin / (cin + CGG_UNIT_F) * cout / (cout + CO_UNIT_F) * REST_SHARE
+
+
+def tca_check(itca, gms, res=None, vdd=None, temp=None, params=None):
+    """The transconductors' guards as (name, value, ok): the TCA's supply current itca (A, from the deck's .op) over
+    its hand value, and the sum of the node gm magnitudes gms (S, the eight at 403.5 MHz) over the hand value at
+    that current; each ok within 25 %. res, vdd and temp default to the corner that signoff gives."""
+    res = os.environ.get("SIGNOFF_RES", "typ") if res is None else res
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2")) if vdd is None else float(vdd)
+    params = params or tca_params()
+    gms = np.asarray(gms, dtype=complex)
+    if gms.shape != (hrm.N,) or not np.all(np.isfinite(gms)):
+        raise ValueError(f"need {hrm.N} finite node gm, got {gms!r}")
+    i_ratio = itca / hand_itca(res, vdd, params)
+    # no current (a dead header, or leakage the wrong way) leaves no hand gm: the ratio reads as infinite
+    g_ratio = float(np.sum(np.abs(gms))) / hand_gtot(itca, temp, params) if itca > 0 else math.inf
+    return [("itca_over_hand", i_ratio, abs(i_ratio - 1) <= TCA_LIMIT),
+            ("gtot_over_hand", g_ratio, abs(g_ratio - 1) <= TCA_LIMIT)]

@@ -23,6 +23,12 @@ import math
 import numpy as np
 
 N = 8
+# The frequency plan of every bench: the 1.598 GHz clock at 4 fLO (benches/clock.inc, the one SPICE copy), and the
+# mixer bench's three tones, each by the harmonic of fLO it sits near (IF 4, 8 and 12 MHz)
+F_CLK = 1.598e9
+F_LO = F_CLK / 4
+T_LO = 1 / F_LO
+TONES = {1: 403.5e6, 3: 1206.5e6, 5: 2009.5e6}
 WEIGHTS = (12, 29, 29, 12, 12, 29, 29, 12)  # units per node: sin(pi/8) : sin(3 pi/8) as 12:29
 SIGNS = (1, 1, 1, 1, -1, -1, -1, -1)  # nodes 4..7 take rfn
 

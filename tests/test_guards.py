@@ -118,6 +118,70 @@ def test_core_current_follows_rsil_and_supply():
         guards.core_current("nominal")
 
 
+# ---- the transconductors' absolute (design law 11) ----------------------------------------------------------------
+TCA_LINE = (".subckt tca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd vss cin_w=8.11u cout_w=5.6u rf_l=370.1u\n"
+            "+ rf12_w=0.5u rf29_w=1.21u hdr_m=50\n")
+TCA_PARAMS = {"cin_w": 8.11e-6, "cout_w": 5.6e-6, "hdr_m": 50.0}
+UNIT_GM = np.array([12, 29, 29, 12, 12, 29, 29, 12]) / 164   # shares of the sum of the node gm, as weighted
+
+
+def test_tca_parameters_are_read_from_the_subckt_line(tmp_path):
+    path = tmp_path / "tca.spice"
+    path.write_text("* tca\n" + TCA_LINE + "XMHD itca itca vdd vdd sg13_lv_pmos w=40u l=0.5u\n.ends tca\n")
+    found = guards.tca_params(path)
+    assert found["cin_w"] == pytest.approx(8.11e-6) and found["cout_w"] == pytest.approx(5.6e-6)
+    assert found["hdr_m"] == 50 and found["rf_l"] == pytest.approx(370.1e-6) and found["rf29_w"] == pytest.approx(1.21e-6)
+    assert guards.si_value("1meg") == 1e6 and guards.si_value("2.5f") == pytest.approx(2.5e-15)
+    # a missing parameter, a value that is not a number, no tca at all: each raises
+    for text in (TCA_LINE.replace(" hdr_m=50", ""), TCA_LINE.replace("cin_w=8.11u", "cin_w={2*w}"), "* none\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            guards.tca_params(path)
+    # the project's own netlist holds every size the hand values take
+    assert {"cin_w", "cout_w", "hdr_m"} <= set(guards.tca_params())
+
+
+def test_hand_tca_current_follows_the_header_ratio_and_the_core():
+    # (hdr_m + 1) I_ref: 51 x 28.7 uA = 1.4637 mA at typical rsil, 1.2 V
+    assert guards.hand_itca("typ", 1.2, TCA_PARAMS) == pytest.approx(1.4637e-3, rel=1e-4)
+    assert guards.hand_itca("typ", 1.2, TCA_PARAMS | {"hdr_m": 60.0}) == pytest.approx(61 * 28.7e-6, rel=1e-9)
+    assert guards.hand_itca("bcs", 1.2, TCA_PARAMS) == pytest.approx(1.4637e-3 * (7 / 6.02) ** 2, rel=1e-4)
+
+
+def test_hand_gm_sum_known_numbers():
+    # 1.4637 mA: the units carry 50/51 of it, 1.4350 mA, at 38.4 /V; Cin = 1.5 fF/um2 x 8.11^2 + 0.04 fF/um x 4 x 8.11
+    # = 99.96 fF against Cgg 13.05 fF: 0.8845 of the pin on the gate; Cout = 47.94 fF against C_o 9.97 fF: 0.8278;
+    # times 0.64: 25.82 mS
+    hand = guards.hand_gtot(1.4637e-3, 27, TCA_PARAMS)
+    assert hand == pytest.approx(1.4350e-3 * 38.4 * 0.8845 * 0.8278 * 0.64, rel=1e-3)
+    assert hand == pytest.approx(25.82e-3, rel=1e-3)
+    # it follows Cin, the current and the temperature (gm/ID as 1/T)
+    assert guards.hand_gtot(1.4637e-3, 27, TCA_PARAMS | {"cin_w": 8.11e-6 * 2 ** 0.5}) == pytest.approx(
+        hand * (2 * 99.96 / (2 * 99.96 + 13.05)) / 0.8845, rel=2e-3)
+    assert guards.hand_gtot(2 * 1.4637e-3, 27, TCA_PARAMS) == pytest.approx(2 * hand, rel=1e-12)
+    assert guards.hand_gtot(1.4637e-3, 85, TCA_PARAMS) == pytest.approx(hand * 300.15 / 358.15, rel=1e-12)
+    with pytest.raises(ValueError):
+        guards.hand_gtot(float("nan"), 27, TCA_PARAMS)
+
+
+def tca_tripped(itca, gtot):
+    return tripped(guards.tca_check(itca, gtot * UNIT_GM, "typ", 1.2, 27, TCA_PARAMS))
+
+
+def test_tca_guard_passes_a_live_stage_and_trips_either_way():
+    hand_i = guards.hand_itca("typ", 1.2, TCA_PARAMS)
+    hand_g = guards.hand_gtot(hand_i, 27, TCA_PARAMS)
+    assert tca_tripped(hand_i, hand_g) == []
+    assert tca_tripped(hand_i * 1.2, hand_g * 1.2 * 0.8) == []
+    # the bench's failing case: the bias off leaves 0.3 uA and 2.35 mS through the passive path
+    assert tca_tripped(0.3e-6, 2.35e-3) == ["itca_over_hand", "gtot_over_hand"]
+    assert tca_tripped(0.0, 2.35e-3) == ["itca_over_hand", "gtot_over_hand"]
+    for factor in (0.7, 1.3):   # 30 % off either way, current or gm
+        assert tca_tripped(hand_i * factor, hand_g * factor) == ["itca_over_hand"]
+        assert tca_tripped(hand_i, hand_g * factor) == ["gtot_over_hand"]
+    with pytest.raises(ValueError):
+        guards.tca_check(hand_i, [1e-3] * 7, "typ", 1.2, 27, TCA_PARAMS)
+
 # ---- settledness (review finding B10) -------------------------------------------------------------------------
 TS = np.arange(0, 282e-9, 5e-12)
 MIX_START, MIX_STOP = 30e-9, 280e-9

@@ -170,15 +170,16 @@ def test_missing_block_file_fails(tmp_path):
         model.block_figures(tmp_path)
 
 
-def gm_files(folder, gms):
-    for h, f in tca_post.TONES.items():
+def gm_files(folder, gms, itca_ma=1.46):
+    for h, f in hrm.TONES.items():
         row(folder / f"gm{h}.txt", f, gms[h])
+    (folder / "tca_op.txt").write_text(f"itca_op_ma = {itca_ma}\n")
 
 
 def test_tca_model_hr_of_ideal_weights(tmp_path):
     g = W.astype(complex) * 0.2e-3 * np.exp(0.19j)
     gm_files(tmp_path, {1: g, 3: g * np.exp(-0.5j), 5: g * 0.7})
-    fig = tca_post.figures(tmp_path)
+    fig = tca_post.figures(tmp_path)[1]
     assert fig["model_hr3_db"] == pytest.approx(70.8, abs=0.05)
     # the 5th harmonic's tone sees 0.7 of the wanted tone's gm: 3.1 dB more rejection
     assert fig["model_hr5_db"] == pytest.approx(75.2 - 20 * math.log10(0.7), abs=0.05)
@@ -192,7 +193,7 @@ def test_tca_model_hr_takes_each_harmonics_own_gm(tmp_path, harmonic):
     gms = {1: g, 3: g, 5: g}
     gms[harmonic] = off
     gm_files(tmp_path, gms)
-    fig = tca_post.figures(tmp_path)
+    fig = tca_post.figures(tmp_path)[1]
     other = 5 if harmonic == 3 else 3
     assert fig[f"model_hr{harmonic}_db"] < 57 and fig[f"model_hr{other}_db"] > 70
 
@@ -207,3 +208,19 @@ def test_tca_model_hr_fails_on_a_missing_or_garbled_file(tmp_path):
     row(tmp_path / "gm5.txt", 1206.5e6, g)   # written at the wrong tone
     with pytest.raises(ValueError):
         tca_post.figures(tmp_path)
+
+
+def test_tca_model_hr_behind_the_transconductors_guard(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for key, value in (("SIGNOFF_RES", "typ"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(key, value)
+    g = W.astype(complex) * 0.17e-3 * np.exp(0.19j)    # 27.9 mS in all at 1.46 mA: a live stage
+    gm_files(tmp_path, {1: g, 3: g * np.exp(-0.5j), 5: g * 0.7})
+    assert all(ok for _, _, ok in tca_post.figures(tmp_path)[0])
+    tca_post.main()
+    assert "model_hr3_db = 70.78" in capsys.readouterr().out
+    for gain, itca in ((1 / 15, 1.46), (1.0, 0.0003)):   # the passive path alone, or no header current
+        gm_files(tmp_path, {1: g * gain, 3: g * gain * np.exp(-0.5j), 5: g * gain * 0.7}, itca_ma=itca)
+        tca_post.main()
+        text = capsys.readouterr().out
+        assert "guard tripped" in text and "model_hr3_db = 0\n" in text and "model_hr5_db = 0\n" in text
