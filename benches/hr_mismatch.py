@@ -1,17 +1,20 @@
-"""hr_mismatch bench (command): HR3 and HR5 of one mismatch sample through the model's HR formula.
+"""hr_mismatch bench (command): HR3, HR5 and the I/Q errors of one mismatch sample through the model.
 
-Two ngspice runs at the corner and seed that signoff gives ($SIGNOFF_HEADER loads the mismatch models and
-the seed; $SIGNOFF_NETLIST the cells):
-  1. gm.sp: the tca (array, header, coupling) into the switch core held in LO phase 0, with the real bias
-     block (itca and the buffers' lines) and the real buffer pairs (cbpair: cbuf, cmfb, loads) on the b
-     nodes, each behind a 0 V sense source (.op and .ac only: the common impedance of the buffers' inputs
-     is in the node gm); .ac at 403.5, 1206.5 and 2009.5 MHz, the mixer bench's three tones, gives each
-     node's complex gm at each tone, from its own RF pin (50 ohm per side).
-  2. edges.sp: phasegen (clkbuf, retimer, dividers, shapers, drivers) into the switch core and 10 fF of
-     wire per LO line, 1.598 GHz clock from 50 ohm per side; the 16 edge times (rise and fall of lo0..lo7 at
-     the switch threshold 0.8 V) of the one LO cycle after settling, at most a 5 ps step.
+Two ngspice runs of plain decks at the corner and seed that signoff gives ($SIGNOFF_HEADER loads the mismatch models
+and the seed; $SIGNOFF_NETLIST the cells):
+  1. benches/hr_mismatch_gm.sp: the RF core held in LO phase 0 (benches/rfcore.inc: tca, switch core, the real bias
+     and buffer pairs, each b node behind a 0 V sense source; .op and .ac only). The TCA's own supply current; each
+     node's complex gm at 403.5, 1206.5 and 2009.5 MHz (the mixer bench's three tones) from its own RF pin (50 ohm
+     per side); the I and Q pairs' transimpedance at 4 MHz (differential current into b0 - b4 and into b2 - b6).
+  2. benches/lo_edges.sp: the phase generator into the switch core on the whole-IP decks' clock; the 16 edge times
+     (rise and fall of lo0..lo7 at the switch threshold 0.8 V) of the one LO cycle after settling.
 Then each harmonic through the model's conversion with its own node gm: HR_h = |c_1(gm at 403.5 MHz)| /
-|c_h(gm at its own tone)| (review finding B8). Prints hr3_db, hr5_db and what they rest on.
+|c_h(gm at its own tone)| (review finding B8). The I and Q outputs of the wanted tone are the model's I and Q
+conversions (b0 - b4, b2 - b6) with the same node gm and edges, each times its own pair's transimpedance: their
+phase error (departure from a quarter turn), gain error and image rejection (model/hrm.py iq_errors). Without
+mismatch these are zero by the rotary core's symmetry; they measure what the sample's mismatch leaves.
+Behind the transconductors' guard (design law 11, meas/guards.py tca_check): the TCA's current and the sum of the
+node gm, each within 25 % of its hand value; a tripped guard prints failing figures (HR 0 dB, I/Q error 180 deg).
 """
 
 import os
@@ -22,81 +25,25 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import deck, edges  # noqa: E402
+from meas import deck, edges, guards, nodegm  # noqa: E402
 from model import hrm  # noqa: E402
 
-F_CLK = 1.598e9
-T_LO = 4 / F_CLK
+T_LO = hrm.T_LO
+F_IF = hrm.TONES[1] - hrm.F_LO
 THRESHOLD = 0.8
 SETTLE = 4e-9   # lo_rst released at 1 ns; lo0 first rises at 2.8-2.9 ns and the next cycle (from 5.3-5.4 ns) has
-                # the 16 edges of the one after it within 0.001 ps (tt, ss_cold, ff_cold, 2 samples each; doc/design-notes.md)
-TSTOP = SETTLE + 2 * T_LO + 0.2e-9   # the cycle from the first lo0 rise after SETTLE, with lo7's fall in it
-PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen"]
-
-TONES = {1: 403.5e6, 3: 1206.5e6, 5: 2009.5e6}   # harmonic of fLO: the mixer bench's tone near it
+                # the 16 edges of the one after it within 0.001 ps (doc/design-notes.md)
+TSTOP = 9.21e-9  # benches/lo_edges.sp's run: the cycle from the first lo0 rise after SETTLE, with lo7's fall in it
+GM_DECK = "benches/hr_mismatch_gm.sp"
+EDGE_DECK = "benches/lo_edges.sp"
 PHASE0_BUFFER = tuple((8 - i) % 8 for i in range(8))  # in LO phase 0 node i feeds b_(8 - i) mod 8 (swcore)
-
-
-def gm_columns():
-    """wrdata columns of the node gm: gm_i = -(AC current from the switch core into node i's buffer, through the
-    sense source vs_j) / (AC voltage at node i's own RF pin: rfp for nodes 0..3, rfn for 4..7)."""
-    return " ".join(f"real(-i(vs{j})/v({'rfp' if i < 4 else 'rfn'})) imag(-i(vs{j})/v({'rfp' if i < 4 else 'rfn'}))"
-                    for i, j in enumerate(PHASE0_BUFFER))
-
-
-GM_DECK = """
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vrfp sp 0 dc 0 ac 0.5
-Rsp sp rfp 50
-Vrfn sn 0 dc 0 ac 0.5 180
-Rsn sn rfn 50
-Xtca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd 0 tca
-Xsw t0 t1 t2 t3 t4 t5 t6 t7 bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 lo0 0 0 0 0 0 0 0 0 swcore
-Vlo0 lo0 0 {vdd}
-* the real bias block (itca, the buffers' lines) and the real buffer pairs on the b nodes, each b node behind a
-* 0 V sense source, so that the common impedance of the buffers' inputs and lines is in the node gm
-Xbias en itca vbn vbp vbpc vbref vcmref vdd 0 bias
-""" + "".join(f"Vs{j} bs{j} b{j} 0\n" for j in range(8)) + "".join(
-    f"Xp{j} b{j} b{j + 4} o{j}p o{j}n vbn vbp vbpc vbref vcmref vdd 0 cbpair\n" for j in range(4)) + """
-.control
-set wr_singlescale
-op
-""" + "".join(f"ac lin 1 {f} {f}\nwrdata gm{h}.txt {gm_columns()}\n" for h, f in TONES.items()) + """.endc
-"""
-
-EDGE_DECK = """
-.param tclk = {1/1.598e9}
-Vdd vdd 0 {vdd}
-Vrst rst_s 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
-Rrst rst_s lo_rst 1k
-Vckp ckp_s 0 PULSE(0 {vdd} 0 40p 40p {tclk/2-40p} {tclk})
-Vckn ckn_s 0 PULSE({vdd} 0 0 40p 40p {tclk/2-40p} {tclk})
-Rckp ckp_s clkp 50
-Rckn ckn_s clkn 50
-Xpg clkp clkn lo_rst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 phasegen
-Xsw t0 t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 b7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 swcore
-""" + "".join(f"Vb{j} b{j} 0 0.3\nCw{j} lo{j} 0 10f\n" for j in range(8)) + """
-.save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
-.control
-* at most a 5 ps step, up to one whole LO cycle after the first rise of lo0 after SETTLE (and its last fall)
-tran 5p """ + f"{TSTOP * 1e9:.4g}n" + """ 0 5p
-set wr_singlescale
-set wr_vecnames
-wrdata los.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
-.endc
-"""
+OUTPUTS = [f"gm{h}.txt" for h in hrm.TONES] + ["tca_op.txt", "zti.txt", "ztq.txt", "los.txt"]
+FAILING = {"hr3_db": 0.0, "hr5_db": 0.0, "iq_phase_err_deg": 180.0, "iq_gain_err_db": 99.0, "irr_db": 0.0}
 
 
 def node_gm(folder, harmonic=1):
     """The eight complex node gm (S) at the tone of the given harmonic, from gm<harmonic>.txt."""
-    path = Path(folder) / f"gm{harmonic}.txt"
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape != (1, 17) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path.name}: expected one row of frequency and 8 complex gm, got {data.shape}")
-    if abs(data[0, 0] / TONES[harmonic] - 1) > 1e-6:
-        raise ValueError(f"{path.name}: written at {data[0, 0]:g} Hz, not {TONES[harmonic]:g} Hz")
-    return data[0, 1::2] + 1j * data[0, 2::2]
+    return nodegm.read(Path(folder) / f"gm{harmonic}.txt", hrm.TONES[harmonic])
 
 
 def lo_edges(folder):
@@ -108,40 +55,52 @@ def lo_edges(folder):
     return found[:, 0], found[:, 1]
 
 
-def hr_own_gains(gms, rise, fall, harmonic):
-    """HR of the harmonic (dB, I output): the wanted conversion with the node gm at 403.5 MHz over the harmonic's
-    conversion with the node gm at that harmonic's own tone (review finding B8). gms: {harmonic: 8 node gm}."""
-    return hrm.hr_own_tones(gms, rise, fall, T_LO, harmonic)
+def iq_outputs(gm, rise, fall, z_i, z_q):
+    """The wanted tone's I and Q output phasors per RF volt: the model's I (b0 - b4) and Q (b2 - b6) conversions of
+    the node gm gm (as measured) with the 16 edges, each times its pair's transimpedance."""
+    g = hrm.signed(gm)
+    return (hrm.conversion(g, rise, fall, T_LO, 1, (0, 4)) * z_i,
+            hrm.conversion(g, rise, fall, T_LO, 1, (2, 6)) * z_q)
 
 
 def figures(folder):
-    """The bench's figures from the files of its two runs in folder, as (name, value) in print order."""
-    gms = {h: node_gm(folder, h) for h in TONES}
+    """The bench's guards and figures from the files of its two runs in folder, as (guards, {name: value}) in print
+    order."""
+    folder = Path(folder)
+    gms = {h: node_gm(folder, h) for h in hrm.TONES}
+    itca = guards.read_op(folder / "tca_op.txt", "itca_op_ma") * 1e-3
+    z_i = nodegm.row(folder / "zti.txt", F_IF, 1)[0]
+    z_q = nodegm.row(folder / "ztq.txt", F_IF, 1)[0]
     rise, fall = lo_edges(folder)
-    found = []
+    found = {"itca_ma": itca * 1e3, "gtot_ms": float(np.sum(np.abs(gms[1]))) * 1e3}
     for i, g in enumerate(gms[1]):  # node gm magnitudes: their spread over the samples falls as 1/sqrt(n_i)
-        found.append((f"gm_node{i}_ms", abs(g) * 1e3))
+        found[f"gm_node{i}_ms"] = abs(g) * 1e3
     for h, gm in gms.items():  # 29 over 12 units, worst of the 16 pairs, at each tone
         ratio = [abs(gm[j] / gm[i] * 12 / 29 - 1) * 100 for i in (0, 3, 4, 7) for j in (1, 2, 5, 6)]
-        found.append((f"gm_ratio_err{'' if h == 1 else h}_pct", max(ratio)))
+        found[f"gm_ratio_err{'' if h == 1 else h}_pct"] = max(ratio)
     step = np.diff(np.concatenate([rise, [rise[0] + T_LO]]))
-    found.append(("edge_spacing_err_ps", np.max(np.abs(step - T_LO / 8)) * 1e12))
+    found["edge_spacing_err_ps"] = np.max(np.abs(step - T_LO / 8)) * 1e12
     following = np.concatenate([rise[1:], [rise[0] + T_LO]])  # the rise of phase k + 1 after phase k
-    found.append(("overlap_mean_ps", np.mean(fall - following) * 1e12))
-    found.append(("hr3_db", hr_own_gains(gms, rise, fall, 3)))
-    found.append(("hr5_db", hr_own_gains(gms, rise, fall, 5)))
-    return found
+    found["overlap_mean_ps"] = np.mean(fall - following) * 1e12
+    found["zt_i_kohm"] = abs(z_i) / 1e3
+    found["zt_q_kohm"] = abs(z_q) / 1e3
+    found["hr3_db"] = hrm.hr_own_tones(gms, rise, fall, T_LO, 3)
+    found["hr5_db"] = hrm.hr_own_tones(gms, rise, fall, T_LO, 5)
+    phase, gain_db, irr = hrm.iq_errors(*iq_outputs(gms[1], rise, fall, z_i, z_q))
+    found["iq_phase_err_deg"] = abs(phase)
+    found["iq_gain_err_db"] = abs(gain_db)
+    found["irr_db"] = irr
+    return guards.tca_check(itca, gms[1]), found
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name in [f"gm{h}.txt" for h in TONES] + ["los.txt"]:
-        if (folder / name).exists():
-            (folder / name).unlink()
-    deck.run(folder, "gm", GM_DECK, PARENTS)
-    deck.run(folder, "edges", EDGE_DECK, PARENTS)
-    for name, value in figures(folder):
-        print(f"{name} = {value:.6g}")
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+    deck.run_file(folder, "gm", GM_DECK)
+    deck.run_file(folder, "edges", EDGE_DECK)
+    checks, found = figures(folder)
+    guards.report(checks, found, FAILING)
 
 
 if __name__ == "__main__":

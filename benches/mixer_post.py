@@ -6,7 +6,8 @@ gain of the 1206.5 (2009.5) MHz tone to 8 (12) MHz, each referred to the buffers
 the deck's .ac (the specification: each rejection is referred to the gain at its own IF).  Guards: quiescent
 current, output common mode, LO order, and settledness (the I and Q differential means over the first and the
 last LO cycle of the window, the fitted 4, 8 and 12 MHz tones subtracted, within 20 uV); a tripped guard prints
-failing figures, never a pass.
+failing figures, never a pass. The I/Q phase error is 0 by the rotary core's symmetry without mismatch: the
+hr_mismatch bench reads it under mismatch.
 """
 
 import math
@@ -18,9 +19,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import guards, tones  # noqa: E402
+from model import hrm  # noqa: E402
 
-F_LO = 1.598e9 / 4
-F_RF = {"w": 403.5e6, "h3": 1206.5e6, "h5": 2009.5e6}
+F_LO = hrm.F_LO
+F_RF = {"w": hrm.TONES[1], "h3": hrm.TONES[3], "h5": hrm.TONES[5]}
 F_IF = {"w": 4e6, "h3": 8e6, "h5": 12e6}
 START, STOP = 110e-9, 360e-9   # the deck's tstart and tstop
 FAILING = {"gain_db": -99, "q_gain_db": -99, "gain_min_db": -99, "hr3_db": 0, "hr5_db": 0,
@@ -59,7 +61,7 @@ def figures(folder):
         "q_gain_db": tones.db(g_q),
         "hr3_db": tones.db(wanted / (abs(gain(out_i, "h3")) / h[8])),
         "hr5_db": tones.db(wanted / (abs(gain(out_i, "h5")) / h[12])),
-        "iq_phase_err_deg": abs(abs(math.degrees(np.angle(g_q / g_i))) - 90),
+        "iq_phase_err_deg": abs(hrm.iq_errors(g_i, g_q)[0]),
         "hbuf_8_over_4_db": tones.db(h[8] / h[4]),
         "hbuf_12_over_4_db": tones.db(h[12] / h[4]),
     }

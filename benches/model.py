@@ -14,7 +14,8 @@ Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the dr
      circuit node gm g_t,i at 403.5 MHz.
   3. sw.sp: the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a 29-unit
      and a 12-unit node's switch: R_on.
-  4. edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core, the 16 LO edge times of one cycle.
+  4. edges.sp (the hr_mismatch bench's edge run, benches/lo_edges.sp): phasegen into the switch core on the whole-IP
+     decks' clock, the 16 LO edge times of one cycle.
   5. tran.sp: the whole IP (the mixer deck's stimulus and step control, 15 ps cap) with one tone, 403.5 MHz
      (IF 4 MHz), from 50 ohm per side; the tone at the pins and at the I output by joint least-squares sine fits
      over the window, behind the mixer bench's guards (quiescent current, output common mode, LO order,
@@ -341,7 +342,7 @@ def run_blocks(folder):
     fresh(folder, "sw")
     deck.run(folder, "sw", SW.format(vb=vb), PARENTS)
     fresh(folder, "edges")
-    deck.run(folder, "edges", hr_mismatch.EDGE_DECK, PARENTS)
+    deck.run_file(folder, "edges", hr_mismatch.EDGE_DECK)
 
 
 def run_tran(folder, stop=None):

@@ -1,5 +1,6 @@
 """One ngspice run of a command bench: the deck is signoff's header (models, corner, seed), the cells'
-netlist, the parent blocks that the bench names, and the bench's own body."""
+netlist, the parent blocks that the bench names, and the bench's own body (run), or a plain deck of benches/ that
+includes its own parents, after the .param lines the bench gives it (run_file)."""
 
 import os
 import subprocess
@@ -22,3 +23,10 @@ def run(folder, name, body, parents):
            if line.lower().startswith(("error", "fatal")) or any(word in line.lower() for word in FAILED)]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {name}.sp: {bad[:2] or done.returncode}")
+
+
+def run_file(folder, name, path, params=None):
+    """Run the plain deck at path (relative to the project's root, e.g. benches/lo_edges.sp) as folder/name.sp,
+    after a .param line for each item of params."""
+    lines = "".join(f".param {key} = {value}\n" for key, value in (params or {}).items())
+    run(folder, name, lines + (ROOT / path).read_text(), [])

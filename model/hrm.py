@@ -18,6 +18,7 @@ for every h but 8k +- 1 (the white-noise paper, section 1).  The coefficients ar
 constant between the 16 edges, so each interval integrates in closed form.
 """
 
+import cmath
 import math
 
 import numpy as np
@@ -124,11 +125,21 @@ def hr_db(gains, rise, fall, period, harmonic, pair=(0, 4), harmonic_gains=None)
     return math.inf if unwanted == 0 else 20 * math.log10(wanted / unwanted)
 
 
-def iq_phase_error_deg(gains, rise, fall, period):
-    """Departure from 90 degrees of Q (b2 - b6) against I (b0 - b4) at the wanted tone."""
-    i = conversion(gains, rise, fall, period, 1, (0, 4))
-    q = conversion(gains, rise, fall, period, 1, (2, 6))
-    return abs(abs(math.degrees(np.angle(q / i))) - 90.0)
+def iq_errors(i, q):
+    """I/Q errors of the same tone's phasors at the I and Q outputs: (phase error in degrees, the departure of Q's
+    angle against I from a quarter turn, |arg(q / i)| - 90, signed; gain error in dB, 20 log10 |q / i|, signed;
+    image rejection in dB). With g = |q / i| and the phase error phi, the image's share of the wanted output is
+    (1 - 2 g cos phi + g^2) / (1 + 2 g cos phi + g^2); a perfect pair rejects it without end (inf)."""
+    i, q = complex(i), complex(q)
+    if not (cmath.isfinite(i) and cmath.isfinite(q)) or i == 0 or q == 0:
+        raise ValueError(f"need finite non-zero I and Q phasors, got {i!r} and {q!r}")
+    ratio = q / i
+    phase = abs(math.degrees(cmath.phase(ratio))) - 90.0
+    g = abs(ratio)
+    c = math.cos(math.radians(phase))
+    image = 1 - 2 * g * c + g * g
+    irr = math.inf if image <= 0 else 10 * math.log10((1 + 2 * g * c + g * g) / image)
+    return phase, 20 * math.log10(g), irr
 
 
 def noise_ratio(n):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from meas import guards
+from tests.project_copy import copy_project
 
 ROOT = Path(__file__).resolve().parents[1]
 T_LO = 1 / guards.F_LO
@@ -73,17 +74,7 @@ def test_offset_deck_with_the_bias_forced_off_prints_failing_figures(tmp_path):
     """The offset bench itself, in a copy, with its en source at 0 V (the bias off) and a shortened settling
     time: the guards must trip and offset_mv must read as failing, not as a small offset."""
     assert shutil.which("signoff") and shutil.which("ngspice"), "signoff and ngspice are needed"
-    copy = tmp_path / "copy"
-    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.split()
-    for name in files:
-        if not name.startswith("build/") and (ROOT / name).is_file():
-            (copy / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / name, copy / name)
-    # the drawn array's merged extraction, which the configuration simulates (`make extracted`)
-    for built in ("build/gds", "build/extracted"):
-        assert (ROOT / built).is_dir(), f"{built} is missing: run make extracted"
-        shutil.copytree(ROOT / built, copy / built)
+    copy = copy_project(tmp_path / "copy")
     deck = (copy / "benches/offset.sp").read_text()
     stimulus = (copy / "benches/stimulus.inc").read_text()
     assert "Ven en 0 {vdd}" in stimulus and "let tsettle = 40e-9" in deck
@@ -116,6 +107,7 @@ def test_core_current_follows_rsil_and_supply():
     assert abs(23.9e-6 / guards.core_current("wcs", 1.08) - 1) < 0.25
     with pytest.raises(ValueError):
         guards.core_current("nominal")
+
 
 
 # ---- the transconductors' absolute (design law 11) ----------------------------------------------------------------

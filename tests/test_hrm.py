@@ -1,5 +1,6 @@
 """Known answers of the HR model: square-wave drive, ideal 12:29 weights, the paper's noise ratio."""
 
+import cmath
 import math
 
 import numpy as np
@@ -84,13 +85,48 @@ def test_skew_of_divider_b_degrades_hr3_and_more_with_more_skew():
     assert small - large == pytest.approx(6.0, abs=1.0)  # rejection falls as 1/skew
 
 
+def iq_phase(g, rise, fall):
+    i = hrm.conversion(g, rise, fall, T, 1, (0, 4))
+    q = hrm.conversion(g, rise, fall, T, 1, (2, 6))
+    return hrm.iq_errors(i, q)[0]
+
+
 def test_i_and_q_are_in_quadrature_and_skew_shows_as_phase_error():
     g = hrm.ideal_gains()
-    assert hrm.iq_phase_error_deg(g, *hrm.ideal_edges(T, overlap=20e-12), T) < 1e-6
+    assert abs(iq_phase(g, *hrm.ideal_edges(T, overlap=20e-12))) < 1e-6
     rise, fall = hrm.ideal_edges(T, overlap=20e-12)
     rise[2] += 10e-12
     fall[2] += 10e-12
-    assert hrm.iq_phase_error_deg(g, rise, fall, T) > 0.1
+    assert abs(iq_phase(g, rise, fall)) > 0.1
+
+
+@pytest.mark.parametrize("turn", [1j, -1j])   # Q a quarter turn ahead of I, or behind it
+def test_iq_errors_known_answers_both_signs(turn):
+    i = 0.3 - 0.7j
+    # a pure phase error of 0.5 deg either way: the sign follows, the gain error is 0, IRR = 20 log10(2 / phi)
+    for err in (0.5, -0.5):
+        away = cmath.exp(1j * math.copysign(math.radians(abs(err)), err * turn.imag))
+        phase, gain_db, irr = hrm.iq_errors(i, i * turn * away)
+        assert phase == pytest.approx(err, abs=1e-9)
+        assert gain_db == pytest.approx(0, abs=1e-12)
+        assert irr == pytest.approx(10 * math.log10((2 + 2 * math.cos(math.radians(0.5)))
+                                                    / (2 - 2 * math.cos(math.radians(0.5)))), abs=1e-9)
+        assert irr == pytest.approx(20 * math.log10(2 / math.radians(0.5)), abs=0.01)   # 47.2 dB
+    # a pure gain error of 1 % either way: IRR = 20 log10((2 + e) / e) for |Q| = (1 + e) |I|
+    for g in (1.01, 1 / 1.01):
+        phase, gain_db, irr = hrm.iq_errors(i, i * turn * g)
+        assert phase == pytest.approx(0, abs=1e-9)
+        assert gain_db == pytest.approx(20 * math.log10(g), abs=1e-12)
+        assert abs(gain_db) == pytest.approx(0.0864, abs=1e-4)
+        assert irr == pytest.approx(20 * math.log10((1 + g) / abs(1 - g)), abs=1e-9)
+    assert hrm.iq_errors(i, i * turn)[2] == math.inf
+
+
+def test_iq_errors_refuse_a_dead_output():
+    with pytest.raises(ValueError):
+        hrm.iq_errors(0, 1j)
+    with pytest.raises(ValueError):
+        hrm.iq_errors(1, complex("nan"))
 
 
 def test_signs_of_measured_node_gm():

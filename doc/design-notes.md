@@ -386,6 +386,48 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   from the phase at the lowest frequency, a loop with Re T <= 0 there prints 0, and the least margin over every
   unity crossing is kept.
 
+- **hr_mismatch passed with the transconductors dead** (review finding T1). With the bias off (en at 0 V in its gm
+  deck) the TCA drew 0.3 uA and the node gm summed 2.35 mS (28 mS alive), but the passive path Cin - R_f - Cout is
+  scaled 12:29 like the units, so the nominal run at tt still read HR3 39.47 dB, HR5 40.77 dB and an I/Q phase error
+  of 0.55 deg, each inside its row. Fix (design law 11): the gm deck, the tca bench and the array bench give the
+  TCA its own supply source and guard its .op current and the sum of its node gm at 403.5 MHz, each within 25 % of
+  a hand value from the unit's bias (meas/guards.py tca_check): I_TCA = (hdr_m + 1) I_ref with the bias core's hand
+  current; sum |g| = the units' share of the measured I_TCA x the unit's gm/ID (38.4 /V at 27 C, as 1/T) x
+  Cin / (Cin + Cgg) x Cout / (Cout + C_o) x 0.64, cin_w, cout_w and hdr_m read from tca's .subckt line. The hand
+  value of those factors alone (current x gm/ID x the pin's share) read the bench's sum 0.58 of it at tt and
+  0.32-0.69 over the corners:
+  the switch and buffer share (0.62-0.82, the model bench's model_share), Cout against C_o and R_f's feedback take
+  the rest, and the current of the hand value (19 % high at ss_hot) doubled the corner spread, so the measured
+  current carries the gm guard (the current has its own). A tripped guard prints hr3_db = hr5_db = 0 (and model_hr3_db
+  = 0, the array's hr3_db = 0, iq_phase_err_deg = 180) with the reason; tests/test_hr_mismatch.py runs the gm deck
+  with the bias off and sees them. Guard ratios (measured over hand, current / gm), `signoff sim signoff/lufhr8.toml
+  tca --corner C`, extracted array: tt 0.995 / 1.098, ss_hot 0.840 / 0.845, ss_cold 0.953 / 1.158, ff_cold 0.973 /
+  0.918; on copies with cin_w 11.5 um, hdr_m 60, rf_l 555.9 um: 0.992 / 1.117, 0.835 / 0.902, 0.945 / 1.188, 0.970 /
+  0.930, and with the differential boost amplifier's buffer pair as well 0.992 / 1.120, 0.835 / 0.904, 0.945 / 1.191,
+  0.970 / 0.934. ss_cold stands nearest its limit (gm/ID there is 48.5 /V, 6.5 % over the 1/T figure).
+- **Nothing measured the I/Q errors under mismatch** (review finding T2). With no mismatch the rotary core makes Q the
+  I output delayed by a quarter LO period, so the mixer's iq_phase_err_deg reads under 0.005 deg at every corner and
+  tells nothing. Fix: hr_mismatch takes the wanted tone's I (b0 - b4) and Q (b2 - b6) conversions of the sample's node
+  gm and 16 edges through the model, each times its own pair's transimpedance at 4 MHz from the same sample's .ac
+  (1 A of differential current into b0 - b4 and into b2 - b6), and prints the I/Q phase error, gain error and image
+  rejection (model/hrm.py iq_errors); the row iq_phase_mismatch holds the phase error to 1 deg over the 20 samples.
+  The transimpedance read with lo0 on put 0.04 deg of phase between I and Q at tt with no mismatch (the I pair's b
+  nodes see 12-unit t nodes through the closed switches, the Q pair's 29-unit ones; the running core averages that
+  out): it is read with every switch off, where the nominal run reads 0.0017 deg and 86.9 dB of image rejection.
+- **The hr_mismatch and model edge runs took a PULSE clock of their own** (review finding T8), with trapezoid corners
+  where the whole-IP decks drive tanh edges. Fix: the 1.598 GHz clock is one SPICE file, benches/clock.inc (first
+  rising mid-swing at .param tclk0), which stimulus.inc, the phasegen bench and the edge run benches/lo_edges.sp
+  include, and one Python constant, model/hrm.py F_CLK. Settling on the new clock (`signoff sim signoff/lufhr8.toml
+  hr_mismatch --corner C --samples 2 --seed 1`, copies of the edge deck run to 11.21 ns): the cycle from the first lo0
+  rise after 4 ns and the next one differ by 0.21 ps at most (tt, ss_cold, ff_cold, two samples each), where the
+  PULSE clock gave 0.001 ps: without breakpoints the 5 ps cap no longer lands the same timepoints every cycle. The
+  same deck at a 2 ps cap differs by 0.025 ps, and HR3 of the worst sample moves 47.226 / 47.384 dB (two cycles, 5 ps)
+  against 47.308 / 47.304 dB (2 ps), HR5 46.11 / 46.24 against 46.16 / 46.16 dB: the 5 ps cap reads within 0.08 dB of
+  the 2 ps run. Kept: 5 ps. The phasegen bench's release instants moved with the clock: its internal ck edge is
+  now 2657.5 ps (2664.1 ps with the PULSE clock) and the synchroniser's capture flips at trel 3206.2 ps (3208.1 ps),
+  found by bisection on single-release runs at tt; the releases sit +-2 ps about both (phasegen tt: 0 order errors,
+  2.47 ps spacing, the flip releases' first lo0 at 4766.0 and 5391.7 ps).
+
 ## Crossings (doc/crossings.md, `make crossings`, schematic)
 
 Figures of `make crossings` on commit 0074518 (this round's buffers and array layout) unless named.
