@@ -6,7 +6,7 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 * writes the pins, the outputs and the LO lines over a window of 250 ns (whole periods of 4, 8 and
 * 12 MHz). benches/mixer_post.py reads them: pin tones by least-squares fit at their own frequencies,
 * outputs by DFT bins, the buffers' response H(4, 8, 12 MHz) from the .ac below, and the guards.
-* Cost: about 400 MOS over 280 ns.
+* Cost: about 440 MOS over 360 ns.
 .include netlist/tca.spice
 .include netlist/cbpair.spice
 .include netlist/divider.spice
@@ -15,7 +15,9 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 .include netlist/hrmcore.spice
 .include netlist/lufhr8.spice
 
-.param arf = 4m        $ differential amplitude of each tone at the source (open circuit)
+.param arf = 0.7m     $ differential amplitude of each tone at the source (open circuit): the wanted tone's own third
++                      $ IF harmonic lands in the HR5 product's 12 MHz bin and falls 3 dB a dB of level, so it stays
++                      $ 20 dB under the HR5 product at this level (design law 12; runs in doc/design-notes.md)
 .param tstart = 110n   $ window start: LO released at 2 ns; the outputs' start-up tail (Q: 6.6 mV at 20 ns, time constant
 +                      $ ~17 ns) is within the 20 uV settledness guard from ~110 ns (doc/design-notes.md)
 .param tstop = 360n   $ 250 ns window: whole periods of 4, 8 and 12 MHz

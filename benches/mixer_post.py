@@ -5,9 +5,10 @@ a joint least-squares fit of the three tones at their exact frequencies.  HR3 (H
 gain of the 1206.5 (2009.5) MHz tone to 8 (12) MHz, each referred to the buffers' own response at its IF from
 the deck's .ac (the specification: each rejection is referred to the gain at its own IF).  Guards: quiescent
 current, output common mode, LO order, and settledness (the I and Q differential means over the first and the
-last LO cycle of the window, the fitted 4, 8 and 12 MHz tones subtracted, within 20 uV); a tripped guard prints
-failing figures, never a pass. The I/Q phase error is 0 by the rotary core's symmetry without mismatch: the
-hr_mismatch bench reads it under mismatch.
+last LO cycle of the window, the fitted 4, 8 and 12 MHz tones subtracted, within 20 uV at a tone level of 4 mV and in
+proportion to the deck's level: meas/guards.py tone_settle_limit); a tripped guard prints failing figures, never a
+pass. The I/Q phase error is 0 by the rotary core's symmetry without mismatch: the hr_mismatch bench reads it under
+mismatch.
 """
 
 import math
@@ -73,7 +74,7 @@ def figures(folder):
     iq = guards.read_op(folder / "guard_op.txt")
     res = os.environ.get("SIGNOFF_RES", "typ")
     checks = guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, START, STOP, res)
-    checks += guards.settledness(t_out, (ip - inn, qp - qn), START, STOP, guards.SETTLE_LIMIT_V["mixer"],
+    checks += guards.settledness(t_out, (ip - inn, qp - qn), START, STOP, guards.tone_settle_limit(),
                                  list(F_IF.values()))
     return result, checks
 

@@ -1,25 +1,25 @@
 """model bench (command): the model's conversion gain from block runs at the corner, against the transistors' from
 the IP's own single-tone transient.
 
-Runs at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the drawn array as its extraction):
-  1. blocks.sp: the tca (array, header, coupling) into the switch core held in LO phase 0, the real bias block and
-     the real buffer pairs on the b nodes, each b node behind a 0 V sense source, with the analog core's estimated
-     wire loads and the output pins' 200 fF. .op; .ac at 403.5 MHz: the node gm into the buffers g_b,i and each
-     buffer's input impedance Z_b; .ac of the I pair with 1 A of differential current injected at b0 - b4: its
-     transimpedance Z_T at 4 MHz and swept 0.1-100 MHz (20 points a decade); .ac at 403.5 MHz with every switch
-     off, the RF pins held and 1 A injected into each t node (in antiphase on the rfn nodes, as the signal drives
-     them): the node's output admittance Y_t,i. A lone R_L (the pair's rsil, 0.6 V common mode) gives R_L at the
-     corner.
-  2. gt.sp: the tca with its bias, each t node held at the b nodes' DC level through a 0 V sense source: the short-
-     circuit node gm g_t,i at 403.5 MHz.
-  3. sw.sp: the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a 29-unit
-     and a 12-unit node's switch: R_on.
-  4. edges.sp (the hr_mismatch bench's edge run, benches/lo_edges.sp): phasegen into the switch core on the whole-IP
-     decks' clock, the 16 LO edge times of one cycle.
-  5. tran.sp: the whole IP (the mixer deck's stimulus and step control, 15 ps cap) with one tone, 403.5 MHz
-     (IF 4 MHz), from 50 ohm per side; the tone at the pins and at the I output by joint least-squares sine fits
-     over the window, behind the mixer bench's guards (quiescent current, output common mode, LO order,
-     settledness 20 uV).
+Runs of plain decks at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the drawn array as its
+extraction):
+  1. benches/model_blocks.sp: the RF core held in LO phase 0 (benches/rfcore.inc: tca, switch core, the real bias
+     block and buffer pairs, each b node behind a 0 V sense source, the analog core's estimated wire loads and the
+     output pins' 200 fF). .op; .ac at 403.5 MHz: the node gm into the buffers g_b,i and each buffer's input
+     impedance Z_b; .ac of the I pair with 1 A of differential current injected at b0 - b4: its transimpedance Z_T
+     at 4 MHz and swept 0.1-100 MHz (20 points a decade); .ac at 403.5 MHz with every switch off, the RF pins held
+     and 1 A injected into each t node (in antiphase on the rfn nodes, as the signal drives them): the node's
+     output admittance Y_t,i. A lone R_L (the pair's rsil, 0.6 V common mode) gives R_L at the corner.
+  2. benches/model_gt.sp: the tca with its bias, each t node held at the b nodes' DC level through a 0 V sense
+     source: the short-circuit node gm g_t,i at 403.5 MHz.
+  3. sw.sp (below): the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a
+     29-unit and a 12-unit node's switch: R_on.
+  4. benches/lo_edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core on the whole-IP decks'
+     clock, the 16 LO edge times of one cycle.
+  5. benches/model_tran.sp: the whole IP (the mixer deck's stimulus and step control) with the wanted tone alone,
+     403.5 MHz (IF 4 MHz), at the mixer bench's level from 50 ohm per side; the tone at the pins and at the I output
+     by least-squares sine fits over the window (TSTART-TSTOP), behind the mixer bench's guards (quiescent current,
+     output common mode, LO order, settledness).
 The model (model/gain.py): the share of each node's current that reaches its buffer a_i = 1 / (1 + Y_t,i (R_on,i +
 Z_b)), g_b,i = a_i g_t,i, commutated with the 16 edges (model/hrm.py), G = |c_1| / 2 x R_L x |H(4 MHz)|, H = Z_T /
 R_L. Prints gain_error_db = |model - transistors| in dB, model_gain_db, tran_gain_db and every block figure, and
@@ -49,119 +49,27 @@ def _bench(name):
     return module
 
 
-hr_mismatch = _bench("hr_mismatch")   # its edge run (phasegen into the switch core) and its edge reader
+hr_mismatch = _bench("hr_mismatch")   # its edge reader (the edge run benches/lo_edges.sp is both benches')
 
-F_CLK = 1.598e9
-F_LO = F_CLK / 4
-T_LO = 1 / F_LO
-F_RF = 403.5e6
+F_LO = hrm.F_LO
+T_LO = hrm.T_LO
+F_RF = hrm.TONES[1]
 F_IF = F_RF - F_LO
-PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8"]
 PHASE0_BUFFER = hr_mismatch.PHASE0_BUFFER   # in LO phase 0 node i feeds b_(8 - i) mod 8 (swcore)
 WEIGHTS = hrm.WEIGHTS
-ARF = 4e-3          # differential amplitude of the tone at the source (open circuit), as each tone of the mixer bench
+DECKS = {"blocks": "benches/model_blocks.sp", "gt": "benches/model_gt.sp", "edges": hr_mismatch.EDGE_DECK,
+         "tran": "benches/model_tran.sp"}
 # Fit window: LO released at 2 ns (stimulus.inc); the IF starts from zero there, and its start-up tail is within the
-# 20 uV settledness guard from 66 ns at tt (19.7 uV; 8.5 uV from 70 ns; doc/design-notes.md, section Model); from 70 ns
-# the four corners read at most 13.6 uV (ss_hot)
-TSTART = 70e-9
+# settledness guard from 80 ns at tt and ss_cold with the fit below (doc/design-notes.md, section Model); 90 ns leaves
+# the guard more than half its limit at both
+TSTART = 90e-9
 TSTOP = TSTART + 40 * T_LO   # 40 whole LO cycles, 100.1 ns
-STEP = 15e-12       # trapezoidal, reltol 1e-3, a 15 ps cap: the mixer deck's. A 25 ps cap held the gain within 0.03 dB
-                    # with the PULSE clock, but with the smooth clock of stimulus.inc its numerical ripple tripped the
-                    # settledness guard at ss_hot, ss_cold and ff_cold (23.8-35.5 uV), and a 20 ps cap at ff_cold
-                    # (24.4 uV); 15 ps reads 14.2 uV at most (pairs in doc/design-notes.md, section Model)
-RF_PHASE_DEG = 0.0  # phase of the tone at rfp (rfn: + 180)
-# frequencies fitted jointly with the wanted tone at the pins: the LO kick-back (fLO and 2 fLO) and the IF carried
-# back up by the switches to fLO - IF (each under 1 uV at tt, where they move the pin tone by 0.0003 dB); the output
-# is fitted with DC at the IF and its second harmonic (a 100 ns
-# window holds 0.4 and 0.8 of their periods, so the 8 MHz product, ~-55 dBc, would otherwise read as drift)
-PIN_FREQS = (F_RF, F_LO, F_LO - F_IF, 2 * F_LO)
-OUT_FREQS = (F_IF, 2 * F_IF)
+# what is fitted: the one tone the deck drives, at the pins (the LO's kick-back there is under 0.15 uV, -90 dBc) and at
+# the output (with DC). Its own third IF harmonic, 12 MHz, was the one product at the output (-62.5 dBc at tt with
+# the tone at 4 mV); at the mixer bench's level it reads -89 dBc, 0.3 uV, under a tenth of the guard's limit
+PIN_FREQS = (F_RF,)
+OUT_FREQS = (F_IF,)
 
-# the analog core's estimated wire loads (netlist/hrmcore.spice) and the output pins' next stage (stimulus.inc)
-WIRES = ("".join(f"Cw_t{i} t{i} 0 {0.5 * w:g}f\n" for i, w in enumerate(WEIGHTS))
-         + "".join(f"Cw_b{j} b{j} 0 20f\n" for j in range(8))
-         + "".join(f"Cw_{n} {n} 0 50f\n" for n in ("vbn", "vbp", "vbpc", "vbref", "vcmref"))
-         + "".join(f"Cl_o{j}{s} o{j}{s} 0 200f\n" for j in range(4) for s in "pn"))
-
-
-def pin(i):
-    return "rfp" if i < 4 else "rfn"
-
-
-def pairs(expr):
-    """wrdata columns real(e) imag(e) of each expression."""
-    return " ".join(f"real({e}) imag({e})" for e in expr)
-
-
-BLOCKS = """
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vrfp sp 0 dc 0 ac 0.5
-Rsp sp rfp 50
-Vrfn sn 0 dc 0 ac 0.5 180
-Rsn sn rfn 50
-Xtca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd 0 tca
-Xsw t0 t1 t2 t3 t4 t5 t6 t7 bs0 bs1 bs2 bs3 bs4 bs5 bs6 bs7 lo0 0 0 0 0 0 0 0 0 swcore
-Vlo0 lo0 0 {{vdd}}
-Xbias en itca vbn vbp vbpc vbref vcmref vdd 0 bias
-""" + "".join(f"Vs{j} bs{j} b{j} 0\n" for j in range(8)) + "".join(
-    f"Xp{j} b{j} b{j + 4} o{j}p o{j}n vbn vbp vbpc vbref vcmref vdd 0 cbpair\n" for j in range(4)) + WIRES + """
-* the I pair's transimpedance: differential current into b0 - b4 (off in the other runs)
-Iz_p 0 b0 dc 0 ac 0
-Iz_n 0 b4 dc 0 ac 0
-* each t node's output admittance with every switch off: 1 A into the nodes of rfp and out of those of rfn, as the
-* signal drives them, so that the two sides' currents cancel on the shared rail vt (off in the other runs); the t
-* nodes held at the b level through 1 Gohm (a millionth of their reactance at 403.5 MHz) for an operating point
-""" + "".join(f"It{i} {f'0 t{i}' if i < 4 else f't{i} 0'} dc 0 ac 0\nRdc{i} t{i} vtd 1g\n"
-            for i in range(8)) + """Vtd vtd 0 0.3
-* a lone R_L: the pair's rsil (w = 1 um, 10 segments of 72 um), 10 mV across it at the 0.6 V output common mode
-XRLm rla rlb 0 rsil w=1u l=72u b=9
-Vrla rla 0 0.61
-Vrlb rlb 0 0.6
-.control
-set wr_singlescale
-op
-let vb = v(b0)
-let rl = 0.01/abs(i(vrlb))
-echo "$&vb $&rl" > op.txt
-ac lin 1 {f_rf} {f_rf}
-wrdata gmb.txt """ + pairs(f"-i(vs{j})/v({pin(i)})" for i, j in enumerate(PHASE0_BUFFER)) + """
-wrdata zb.txt """ + pairs(f"v(b{j})/i(vs{j})" for j in PHASE0_BUFFER) + """
-alter vrfp ac = 0
-alter vrfn ac = 0
-alter iz_p ac = 0.5
-alter iz_n ac = -0.5
-ac lin 1 {f_if} {f_if}
-wrdata zt4.txt real(v(o0p)-v(o0n)) imag(v(o0p)-v(o0n))
-ac dec 20 0.1meg 100meg
-wrdata ztf.txt real(v(o0p)-v(o0n)) imag(v(o0p)-v(o0n))
-alter iz_p ac = 0
-alter iz_n ac = 0
-alter vlo0 dc = 0
-* the node gm is referred to the voltage at its own pin, so the output admittance is taken with the pins held
-alter rsp = 1m
-alter rsn = 1m
-""" + "".join(f"alter it{i} ac = 1\n" for i in range(8)) + """ac lin 1 {f_rf} {f_rf}
-wrdata yt.txt """ + pairs(f"{'' if i < 4 else '-'}1/v(t{i})" for i in range(8)) + """
-.endc
-"""
-
-GT = """
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vrfp sp 0 dc 0 ac 0.5
-Rsp sp rfp 50
-Vrfn sn 0 dc 0 ac 0.5 180
-Rsn sn rfn 50
-Xtca rfp rfn t0 t1 t2 t3 t4 t5 t6 t7 itca vdd 0 tca
-Xbias en itca vbn vbp vbpc vbref vcmref vdd 0 bias
-""" + "".join(f"Vt{i} t{i} tq 0\n" for i in range(8)) + """Vtq tq 0 {vb}
-.control
-set wr_singlescale
-ac lin 1 {f_rf} {f_rf}
-wrdata gt.txt """ + pairs(f"-i(vt{i})/v({pin(i)})" for i in range(8)) + """
-.endc
-"""
 
 # the switch on-resistance in phase 0 (lo0 on: t1 feeds b7, t0 feeds b0), gate at vdd, 1 mV across
 SW = """
@@ -176,31 +84,6 @@ op
 let r29 = 1m/abs(i(vt1))
 let r12 = 1m/abs(i(vt0))
 echo "$&r29 $&r12" > sw.txt
-.endc
-"""
-
-# the whole IP with the wanted tone alone: the mixer deck with one tone, its stimulus, its step control but the cap
-TRAN = f'.include "{ROOT / "benches" / "stimulus.inc"}"\n' + """
-Vw_p sp 0 SIN(0 {arf_half} {f_rf} 0 0 {phase})
-Rs_p sp rfp 50
-Vw_n sn 0 SIN(0 {arf_half} {f_rf} 0 0 {phase_n})
-Rs_n sn rfn 50
-Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8
-.save v(rfp) v(rfn) v(ip) v(in) v(qp) v(qn) i(vdd)
-.save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
-.options reltol=1e-3 method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let iq_op = -i(vdd)*1e3
-echo "iq_op_ma = $&iq_op" > guard_op.txt
-tran 5p {tstop}n 0 {step}p
-rusage all
-linearize
-wrdata tran_pins.txt v(rfp) v(rfn)
-wrdata tran_outs.txt v(ip) v(in) v(qp) v(qn)
-wrdata tran_los.txt v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 .endc
 """
 
@@ -298,8 +181,8 @@ def block_figures(folder):
 
 def tran_gain(folder, start=None, stop=None):
     """The transistors' gain (dB) from the single-tone run, and its guards: the 4 MHz tone of the differential I
-    output over the 403.5 MHz tone of the differential pin voltage, each by a joint least-squares fit over the
-    window (PIN_FREQS at the pins, DC and OUT_FREQS at the output)."""
+    output over the 403.5 MHz tone of the differential pin voltage, each by a least-squares fit over the window
+    (PIN_FREQS at the pins, DC and OUT_FREQS at the output)."""
     folder = Path(folder)
     start = TSTART if start is None else start
     stop = TSTOP if stop is None else stop
@@ -309,11 +192,11 @@ def tran_gain(folder, start=None, stop=None):
     tw, vw = tones.window(t_pin, rfp - rfn, start, stop)
     v_pin = tones.sine_fit(tw, vw, PIN_FREQS)[F_RF]
     tw, vw = tones.window(t_out, ip - inn, start, stop)
-    v_out = tones.sine_fit(tw, vw, OUT_FREQS)[F_IF]
+    out = tones.sine_fit(tw, vw, OUT_FREQS)
     iq = guards.read_op(folder / "guard_op.txt")
     checks = guards.check(iq, t_lo, ((ip, inn), (qp, qn)), los, start, stop, os.environ.get("SIGNOFF_RES", "typ"))
-    checks += guards.settledness(t_out, (ip - inn, qp - qn), start, stop, guards.SETTLE_LIMIT_V["mixer"], OUT_FREQS)
-    return tones.db(v_out / v_pin), checks
+    checks += guards.settledness(t_out, (ip - inn, qp - qn), start, stop, guards.tone_settle_limit(), OUT_FREQS)
+    return tones.db(out[F_IF] / v_pin), checks
 
 
 def cpu_seconds(folder, run):
@@ -335,22 +218,20 @@ def write_gain_if(folder, rows):
 
 def run_blocks(folder):
     fresh(folder, "blocks")
-    deck.run(folder, "blocks", BLOCKS.format(f_rf=F_RF, f_if=F_IF), PARENTS)
+    deck.run_file(folder, "blocks", DECKS["blocks"])
     vb = numbers(Path(folder) / "op.txt", 2)[0]
     fresh(folder, "gt")
-    deck.run(folder, "gt", GT.format(vb=vb, f_rf=F_RF), PARENTS)
+    deck.run_file(folder, "gt", DECKS["gt"], {"vb": vb})
     fresh(folder, "sw")
-    deck.run(folder, "sw", SW.format(vb=vb), PARENTS)
+    deck.run(folder, "sw", SW.format(vb=vb), [])
     fresh(folder, "edges")
-    deck.run_file(folder, "edges", hr_mismatch.EDGE_DECK)
+    deck.run_file(folder, "edges", DECKS["edges"])
 
 
 def run_tran(folder, stop=None):
     fresh(folder, "tran")
     # 0.1 ns past the window, so that the record (linearized on 5 ps) covers its end
-    deck.run(folder, "tran", TRAN.format(arf_half=ARF / 2, f_rf=F_RF, phase=RF_PHASE_DEG, phase_n=RF_PHASE_DEG + 180,
-                                          tstop=f"{((stop or TSTOP) + 0.1e-9) * 1e9:.4f}", step=f"{STEP * 1e12:g}"),
-             PARENTS)
+    deck.run_file(folder, "tran", DECKS["tran"], {"arf": guards.mixer_level(), "tstop": f"{(stop or TSTOP) + 0.1e-9:.6g}"})
 
 
 def main():

@@ -1,4 +1,4 @@
-* RF core fixture of the .ac block runs (benches/hr_mismatch_gm.sp): the analog core of
+* RF core fixture of the .ac block runs (benches/hr_mismatch_gm.sp, benches/model_blocks.sp): the analog core of
 * netlist/hrmcore.spice with the LO held in phase 0 (lo0 at vdd: node t_i feeds b_(8-i) mod 8), built from its
 * blocks at top level so that each b node sits behind a 0 V sense source Vs<j> (the current from the switch core
 * into buffer j is i(vs<j>)), with hrmcore's estimated wire loads and 200 fF on each output pin (the next stage, as

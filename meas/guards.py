@@ -126,8 +126,31 @@ def report(found, figures, failing):
 
 
 # Settledness (review finding B10): the differential mean over the first and over the last whole LO cycle of the
-# measuring window, after the fitted tones are subtracted, may differ by no more than this much (V).
+# measuring window, after the fitted tones are subtracted, may differ by no more than this much (V). The mixer's 20 uV
+# was set with each tone at 4 mV (SETTLE_LEVEL_V); a tone's start-up tail and every product read beside it scale
+# with the tone's level, so the tone decks (mixer, model) hold the same share of it: tone_settle_limit().
 SETTLE_LIMIT_V = {"mixer": 20e-6, "offset": 0.1e-3, "ring": 0.1e-3}
+SETTLE_LEVEL_V = 4e-3
+MIXER_DECK = ROOT / "benches" / "mixer.sp"
+
+
+def mixer_level(path=None):
+    """The differential amplitude (V, open circuit) of each tone of the mixer bench, its deck's one .param arf: the
+    level the model's single tone takes too."""
+    path = Path(path or MIXER_DECK)
+    found = re.findall(r"(?im)^\.param\s+arf\s*=\s*(\S+)", path.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path.name}: expected one .param arf, found {len(found)}")
+    return si_value(found[0])
+
+
+def tone_settle_limit(level=None):
+    """The settledness limit (V) of a deck whose tones stand at level (V; default the mixer bench's): 20 uV at 4 mV,
+    in proportion."""
+    level = mixer_level() if level is None else float(level)
+    if not (math.isfinite(level) and level > 0):
+        raise ValueError(f"a tone level must be positive, got {level!r}")
+    return SETTLE_LIMIT_V["mixer"] * level / SETTLE_LEVEL_V
 
 
 def cycle_mean(t, v, start, stop):

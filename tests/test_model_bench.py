@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from meas import guards
 from model import gain, hrm
 from tests.bench_module import load
 
@@ -32,14 +33,20 @@ def lo_waves(t, rise, fall):
     return waves
 
 
-def tran_folder(folder, g, tail=0.0, amp=2e-3):
-    """A single-tone run: pins carry the tone (amp per pin) with LO kick-back at fLO and the IF carried back up to
-    fLO - IF; the I output the 4 MHz tone at g times the differential pin tone, plus an optional start-up tail."""
+LEVEL = guards.mixer_level()   # the tone's differential amplitude at the source, the mixer bench's
+
+
+def tran_folder(folder, g, tail=0.0, amp=None, if3=0.0):
+    """A single-tone run: pins carry the tone (amp per pin, half the bench's level by default) with LO kick-back at
+    fLO and the IF carried back up to fLO - IF; the I output the 4 MHz tone at g times the differential pin tone,
+    its 12 MHz product at if3 of it, plus an optional start-up tail (tail at t = 0, in units of the bench's level)."""
+    amp = LEVEL / 2 if amp is None else amp
     t = np.arange(0, model.TSTOP + 1e-9, 2e-12)
     tone = amp * np.cos(2 * np.pi * model.F_RF * t + 0.4)
     kick = 0.3 * amp * np.cos(2 * np.pi * model.F_LO * t) + 0.1 * amp * np.cos(2 * np.pi * (model.F_LO - 4e6) * t)
     write(folder / "tran_pins.txt", t, tone + kick, -tone + kick, names=["v(rfp)", "v(rfn)"])
-    out = g * 2 * amp * np.cos(2 * np.pi * 4e6 * t - 1.0) + tail * np.exp(-t / 17e-9)
+    out = (g * 2 * amp * (np.cos(2 * np.pi * 4e6 * t - 1.0) + if3 * np.cos(2 * np.pi * 12e6 * t + 0.7))
+           + tail * LEVEL * np.exp(-t / 17e-9))
     q = g * 2 * amp * np.sin(2 * np.pi * 4e6 * t - 1.0)
     write(folder / "tran_outs.txt", t, 0.57 + out / 2, 0.57 - out / 2, 0.57 + q / 2, 0.57 - q / 2,
           names=["v(ip)", "v(in)", "v(qp)", "v(qn)"])
@@ -51,25 +58,44 @@ def tran_folder(folder, g, tail=0.0, amp=2e-3):
 
 @pytest.mark.parametrize("g", [13.0, 6.5])
 def test_transistor_gain_known_answer(tmp_path, g):
-    tran_folder(tmp_path, g)
+    tran_folder(tmp_path, g, if3=10 ** (-90 / 20))   # the tone's own 12 MHz product at -90 dBc, not fitted
     found, checks = model.tran_gain(tmp_path)
     assert all(ok for _, _, ok in checks)
     assert found == pytest.approx(20 * math.log10(g), abs=0.01)
 
 
+def test_the_guard_limit_follows_the_tone_level(tmp_path):
+    assert guards.tone_settle_limit(4e-3) == pytest.approx(20e-6)
+    assert guards.tone_settle_limit(1e-3) == pytest.approx(5e-6)
+    assert guards.tone_settle_limit() == pytest.approx(20e-6 * LEVEL / 4e-3)
+    for bad in (0, -1e-3, float("nan")):
+        with pytest.raises(ValueError):
+            guards.tone_settle_limit(bad)
+    deck = tmp_path / "mixer.sp"
+    deck.write_text("* two levels\n.param arf = 1m\n.param arf = 4m\n")
+    with pytest.raises(ValueError):
+        guards.mixer_level(deck)
+    deck.write_text("* one\n.param arf = 2.5m  $ comment\n")
+    assert guards.mixer_level(deck) == pytest.approx(2.5e-3)
+
+
 def test_an_unsettled_output_trips_the_guard(tmp_path):
-    tran_folder(tmp_path, 13.0, tail=200e-3)   # 200 mV exp(-t / 17 ns): 3.3 mV at the window's start
+    # a tail of 50 levels exp(-t / 17 ns): 0.25 levels at the window's start (90 ns)
+    tran_folder(tmp_path, 13.0, tail=50.0)
     _, checks = model.tran_gain(tmp_path)
     assert not dict((n, ok) for n, _, ok in checks)["drift0_uv"]
 
 
 def test_a_tail_that_passes_the_guard_moves_the_gain_little(tmp_path):
-    # on a 100 ns window the fit of DC, 4 and 8 MHz takes up most of a slow tail, so the guard sees a part of it:
-    # 0.33 mV at the window's start (17 ns) reads ~19 uV; the gain it leaves is under 0.1 dB
-    tran_folder(tmp_path, 13.0, tail=20e-3)
+    # on a 100 ns window the fit of DC and 4 MHz takes up part of a slow tail, so the guard sees a part of it: 2 levels
+    # exp(-t / 17 ns), 0.01 of the level at the window's start, reads 0.7 of the limit; the gain it leaves is 0.004 dB,
+    # and a tail 1.5 times larger trips the guard
+    tran_folder(tmp_path, 13.0, tail=2.0)
     found, checks = model.tran_gain(tmp_path)
     assert dict((n, ok) for n, _, ok in checks)["drift0_uv"]
-    assert abs(found - 20 * math.log10(13.0)) < 0.1
+    assert abs(found - 20 * math.log10(13.0)) < 0.01
+    tran_folder(tmp_path, 13.0, tail=3.0)
+    assert not dict((n, ok) for n, _, ok in model.tran_gain(tmp_path)[1])["drift0_uv"]
 
 
 def test_missing_or_garbled_transient_fails(tmp_path):

@@ -385,7 +385,6 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
 - **The loop margin could be read from the wrong crossing or sign** (review finding B7): the margin is now taken
   from the phase at the lowest frequency, a loop with Re T <= 0 there prints 0, and the least margin over every
   unity crossing is kept.
-
 - **hr_mismatch passed with the transconductors dead** (review finding T1). With the bias off (en at 0 V in its gm
   deck) the TCA drew 0.3 uA and the node gm summed 2.35 mS (28 mS alive), but the passive path Cin - R_f - Cout is
   scaled 12:29 like the units, so the nominal run at tt still read HR3 39.47 dB, HR5 40.77 dB and an I/Q phase error
@@ -427,6 +426,38 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   now 2657.5 ps (2664.1 ps with the PULSE clock) and the synchroniser's capture flips at trel 3206.2 ps (3208.1 ps),
   found by bisection on single-release runs at tt; the releases sit +-2 ps about both (phasegen tt: 0 order errors,
   2.47 ps spacing, the flip releases' first lo0 at 4766.0 and 5391.7 ps).
+- **The hr_mismatch and model decks were Python strings** (review finding T10). They are plain decks now:
+  benches/hr_mismatch_gm.sp, benches/model_blocks.sp, model_gt.sp, model_tran.sp and the shared edge run
+  benches/lo_edges.sp, run through meas/deck.py run_file with the .param lines a bench gives (vb, arf, tstop); the RF
+  core held in LO phase 0 that the two benches share is one fixture, benches/rfcore.inc, with hrmcore's estimated
+  wire loads and 200 fF on each output pin (the hr_mismatch gm deck had neither before). The model's switch
+  on-resistance deck is still its own string. hr_mismatch before and after, three samples at tt (`--samples 3`):
+  HR3 47.558 / 51.700 / 47.924 -> 47.226 / 51.448 / 47.951 dB, HR5 46.176 / 49.929 / 56.846 -> 46.109 / 50.151 /
+  57.101 dB (the fixture's loads and the clock together).
+- **The wanted tone's own 12 MHz product stood in the HR5 bin** (review finding T6, design law 12). Its third IF
+  harmonic lands where the HR5 product is read: -63.0 dBc at 4 mV (the review's run). Runs of the mixer deck with the
+  1206.5 and 2009.5 MHz sources at 0 (a copy of benches/mixer.sp run with `signoff sim` on a scratch configuration
+  that includes signoff/lufhr8.toml; the I output's DFT bins over 110-360 ns, as mixer_post reads them), against the
+  12 MHz bin of the full deck at the same level, the wanted's own bin taken out of it (extracted array):
+
+  | level | corner | wanted's own 12 MHz, I / Q | HR5 product, I / Q | margin, I / Q | mixer HR5 |
+  |---|---|---|---|---|---|
+  | 1 mV | tt | -86.1 / -87.3 dBc | -64.0 / -63.7 dBc | 22.0 / 23.6 dB | 60.88 dB |
+  | 1 mV | ss_hot | -97.7 / -102.1 | -67.2 / -67.2 | 30.5 / 34.8 | 64.32 |
+  | 1 mV | ss_cold | -83.7 / -83.6 | -64.7 / -64.9 | 19.0 / 18.7 | 62.12 |
+  | 1 mV | ff_cold | -91.1 / -90.5 | -58.6 / -58.4 | 32.5 / 32.1 | 55.46 |
+  | 0.7 mV | tt | -89.1 / -95.9 | -63.8 / -63.7 | 25.3 / 32.2 | 60.58 |
+  | 0.7 mV | ss_cold | -90.0 / -89.8 | -64.7 / -64.9 | 25.4 / 25.0 | 61.73 |
+  | 0.7 mV | ff_cold | -89.4 / -94.2 | -58.6 / -58.4 (the 1 mV run's) | 30.8 / 35.7 | |
+
+  From 4 to 1 mV the product fell 23.1 dB against the wanted tone at tt (2.9 dB a dB of level); 1 mV left ss_cold
+  under 20 dB. Kept: 0.7 mV (benches/mixer.sp arf; the model bench takes the same level), 25 dB or more at tt and
+  ss_cold. At ff_cold the 0.7 mV bins (8 MHz 0.28 / 0.71 uV, 12 MHz 0.25 / 0.15 uV) sit on the deck's numerical floor:
+  they read higher than at 1 mV. The mixer at tt at 0.7 mV: gain 22.535 dB (22.534 at 4 mV in the CI run of 159c9ac),
+  HR3 46.558 dB (46.566), HR5 60.578 dB (62.323, which the tone's own product lifted), power 4.7146 mW, settledness
+  drift 0.31 / 0.61 uV; ss_cold gain 21.019 dB, HR3 49.916, HR5 61.726 dB. The settledness limit (20 uV, set at 4 mV)
+  follows the level (meas/guards.py tone_settle_limit: 3.5 uV at 0.7 mV), since a tone's start-up tail and every
+  product read beside it scale with it; an absolute 20 uV would be 5.7 times looser on the smaller signal.
 
 ## Crossings (doc/crossings.md, `make crossings`, schematic)
 
@@ -567,8 +598,9 @@ commutated with the 16 LO edges of the phase generator's block run; G = |c_1| / 
   60-189.8 ns. Windows of 40 LO cycles (100.1 ns) read from one 190 ns run at tt (15 ps cap), DC with 4 and 8 MHz
   fitted: guard drift (I, Q) 24.0 / 35.6 uV from 60 ns (trips), 4.4 / 19.7 uV from 66 ns, 2.0 / 8.5 uV from 70 ns;
   gain 22.500, 22.470, 22.468 dB, and 22.480 dB from 80 ns, 22.495 dB from 88 ns; the whole 60-189.8 ns (4, 8, 12 MHz)
-  22.531 dB. Kept: 70-170.1 ns. Not used: the 4 MHz tone alone trips the guard from every start up to 88 ns (28-50
-  uV: the 8 MHz product, ~-55 dBc, is 0.8 of a period in the window and reads as drift); with 4, 8 and 12 MHz the
+  22.531 dB. Kept then: 70-170.1 ns (since replaced: the 8 MHz term was a phantom, see the window note below). Not used:
+  the 4 MHz tone alone trips the guard from every start up to 88 ns (28-50 uV; the cause first given here, an 8 MHz
+  product at ~-55 dBc, was wrong: it is the tone's own 12 MHz product); with 4, 8 and 12 MHz the
   guard passes from 50 ns (14.0 / 13.0 uV) where the gain reads 23.20 dB, 0.7 dB off (three tones on 0.4 of a period
   take up the tail). On a 100 ns window the guard sees only part of a tail: a 0.33 mV tail (17 ns) at the window's
   start reads 19 uV and moves the gain by 0.07 dB (synthetic case in tests/test_model_bench.py).
@@ -606,3 +638,22 @@ commutated with the 16 LO edges of the phase generator's block run; G = |c_1| / 
   (8.3 / 24.4 uV), the other corners pass. Fix: the mixer deck's 15 ps cap: drift at most 14.2 uV (ss_hot), gain_error
   0.077 / 0.029 / 0.023 / 0.173 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim` at each corner, eight runs on
   eight cores: the transient 316-371 CPU-s).
+- **The transient's guard held only because the fit took a tone that is not there** (review finding T4). The window of
+  70-170.1 ns was fitted with DC, 4 and 8 MHz; the single tone puts no 8 MHz product out (its 8 MHz bin reads -100 dBc
+  in a 250 ns DFT of the mixer deck with the other tones at 0, tt), and without that term the guard read 108.6 / 39.9
+  uV (I / Q) at tt and 96.3 / 86.9 uV at ss_cold against 20 uV: the phantom term took up both the start-up tail and
+  the tone's one real product, its third IF harmonic at 12 MHz (-62.5 dBc at tt, -59 dBc at ss_cold at 4 mV; a fit
+  over 80-300 ns of a 300 ns run at each corner, `benches/model.py`'s decks on `signoff sim`-assembled headers), and
+  moved the gain by 0.07 dB (22.462 dB from 70 ns against 22.535 dB settled). Windows of 100.1 ns on the same 300 ns
+  runs at 4 mV with DC, 4 and 12 MHz fitted: the guard passes from 80 ns (tt 11.6 / 1.2 uV, ss_cold 9.8 / 3.2 uV) and
+  the gain holds at 22.535 dB (tt) and 21.019 dB (ss_cold) within 0.003 dB from 90 to 190 ns. At the mixer bench's
+  level of 0.7 mV (section Benches) the 12 MHz product is 0.3 uV, under a tenth of the guard's 3.5 uV, and is not
+  fitted: the model fits only the tone the deck drives, DC and 4 MHz at the output and 403.5 MHz alone at the pins
+  (the LO's kick-back there is under 0.15 uV, -90 dBc). Windows from the bench's runs at 0.7 mV (`signoff sim
+  signoff/lufhr8.toml model --corner C`), guard drift I / Q from 80 ns: tt 2.4 / 2.0, ss_hot 0.5 / 2.6, ss_cold 3.2 /
+  1.4, ff_cold 0.2 / 0.0 uV; from 90 ns 1.0 / 1.3, 0.6 / 0.5, 0.8 / 2.4, 0.3 / 0.5 uV. Kept: 90-190.1 ns, 20 ns
+  longer than before (the transient 149 / 165 / 162 / 215 CPU-s at tt / ss_hot / ss_cold / ff_cold, KLU as in the
+  mixer deck, the machine lightly loaded). The figures: tran_gain_db 22.5358 / 19.2752 / 21.0197 / 22.7925 dB,
+  model_gain_db 22.3852 / 19.2503 / 20.8875 / 22.6050 dB, gain_error_db 0.151 / 0.025 / 0.132 / 0.188 dB (0.077 /
+  0.029 / 0.023 / 0.173 dB with the phantom term in the CI run of 159c9ac). The earlier note above, which took the
+  4 MHz tone's drift for an 8 MHz product, is corrected there.
