@@ -119,6 +119,13 @@ def test_a_missing_file_fails(case, name, capsys):
     assert not (out / "datasheet.md").exists()
 
 
+def test_a_missing_signoff_run_names_the_command_that_makes_it(case, capsys):
+    shutil.rmtree(case / "run" / "lufhr8")
+    assert run(case)[0] == 1
+    err = capsys.readouterr().err
+    assert "report.json: missing" in err and "make test" in err
+
+
 def test_a_missing_model_run_fails_a_signoff_run(case, capsys):
     shutil.rmtree(case / "run" / "lufhr8" / "spec" / "model")
     assert run(case)[0] == 1

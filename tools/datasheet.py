@@ -40,8 +40,8 @@ import datasheet_plots as plots  # noqa: E402
 from model import hrm  # noqa: E402
 
 CONFIGS = ("lufhr8", "tca_array")
-F_LO = 1.598e9 / 4
-T_LO = 1 / F_LO
+F_LO = hrm.F_LO
+T_LO = hrm.T_LO
 
 # The netlist each bench simulates, as the datasheet tags its figures, with the reason. A row whose bench is
 # not here stops the script: a new bench needs its line.
@@ -294,6 +294,9 @@ def load_run(build, root=ROOT):
     for name in CONFIGS:
         config = read_config(name, root)
         folder = Path(build) / name
+        if not (folder / "report.json").is_file():
+            raise DatasheetError(f"{folder / 'report.json'}: missing; a whole sign-off writes it: run `make test` (or "
+                                 f"`make signoff`) first (`make sim` writes build/sim, not {Path(build)})")
         config.verdict, config.checks = read_report(folder / "report.json", name)
         config.values = read_values(folder / "spec" / "values.csv", config)
         config.status = read_table(folder / "spec" / "table.md", config)
@@ -652,6 +655,10 @@ def markdown(sheet, base, plots, not_made, layout_png, root=ROOT):
     for config in sheet.configs.values():
         rows = [r for r in config.rows.values() if r.bench not in LOGIC]
         out += [f"### {config.name} (signoff/{config.name}.toml)", ""] + row_lines(sheet, config.name, rows) + [""]
+    out += ["The mixer bench's I/Q phase error (row iq_phase) is 0 by symmetry without mismatch: the rotary core makes "
+            "Q the I output delayed by a quarter LO period. The hr_mismatch bench reads the I/Q phase error, gain error "
+            "and image rejection of each mismatch sample from its node gm, LO edges and I and Q pairs (row "
+            "iq_phase_mismatch).", ""]
     logic = [r for r in lufhr8.rows.values() if r.bench in LOGIC]
     out += ["### Power-up sequencer (logic rows of lufhr8)", ""] + row_lines(sheet, "lufhr8", logic) + [""]
     out += ["### Netlist of each bench", "",

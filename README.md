@@ -10,17 +10,49 @@ A small synthesisable sequencer, `lufhr8_seq` (rtl/), powers it up from a refere
 time counted out, the LO released, ready raised. Its datasheet is `doc/datasheet.md`.
 
     make sim     # the whole mixer at typical, on transistors: gain, HR3, HR5 from one three-tone transient
+    make sim CORNER=ff_cold   # the same at another corner of the four: tt, ss_hot, ss_cold, ff_cold
     make test    # draws and extracts the array, the unit tests, then the whole sign-off (both configurations)
 
-`make sim` and `make test` install the Python packages they use (pinned, from PyPI) and need the tools of the
-machine: ngspice (with XSPICE), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under
-`$FLOW_HOME` (with OpenROAD and Yosys), and **`signoff`**, the project's sign-off command,
-which runs the benches over corners and mismatch and holds every figure to the specification. Only a run whose
-last line reads **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints. `.ci/run` is what CI runs: it installs what is missing and
-calls `make test`. Two configurations: `signoff/tca_array.toml` (kind analog) judges the drawn transconductor
-array alone (DRC, LVS, extraction, its mismatch row and the merged extraction's checks); `signoff/lufhr8.toml`
-(kind models) judges the whole IP at the four corners, with the drawn array simulated as its extraction.
+`make sim` and `make test` install the Python packages they use (`make deps`: pinned in the Makefile, from PyPI)
+and need the tools of the machine: ngspice (with XSPICE), Icarus Verilog, the IHP SG13G2 kit at
+`$PDK_ROOT/ihp-sg13g2` (where `PDK_ROOT` is unset, signoff and the Makefile take `/opt/pdk`; `tools/plot_array.py`
+run by hand needs it set), OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys), and **`signoff`**,
+the project's sign-off command, which runs the benches over corners and mismatch and holds every figure to the
+specification. Only a run whose last line reads **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` is what CI runs: it installs what
+is missing and calls `make test`. Two configurations: `signoff/tca_array.toml` (kind analog) judges the drawn
+transconductor array alone (DRC, LVS, extraction, its mismatch row and the merged extraction's checks);
+`signoff/lufhr8.toml` (kind models) judges the whole IP at the four corners, with the drawn array simulated as its
+extraction.
+
+`make sim` draws and extracts the array only where the layout script or the layout is newer than what build/ holds,
+then runs the mixer bench (5-11 CPU-minutes with the machine's load, nothing printed until it ends; its log grows in
+`build/sim/mixer-CORNER/spec/mixer/CORNER/run.log`) and ends with signoff's table of the rows against their limits
+and the cells simulated from their layout. That is tca_array alone, as its Magic extraction with each node's units
+merged into one kit device; every other block is schematic. signoff words a whole-IP row 'met on the schematic'
+because it calls a row schematic while any block in its deck is: the figures are those of the extracted array all
+the same. At a corner other than tt, signoff sim also judges the power row, which the specification holds at tt
+alone: at ff_cold it reads missed there and `make sim` exits 1. `signoff sim signoff/lufhr8.toml BENCH --corner C
+--out build/sim/BENCH-C` runs any one bench.
+
+Each run leaves its assembled deck in its folder: `build/sim/mixer-tt/spec/mixer/tt/run.sp` holds the corner's
+models, the cells' netlists and the bench's deck; a command bench's folder holds `header.spice`, `cells.spice` and
+one deck a run (`gm.sp`, `edges.sp`, ...). Rerun one by hand with the run's ngspice start-up file, then its post
+script from the project's root with the corner's settings:
+
+    cd build/sim/mixer-tt/spec/mixer/tt && SPICE_USERINIT_DIR=../../../spice ngspice -b run.sp
+    SIGNOFF_DIR=build/sim/mixer-tt/spec/mixer/tt SIGNOFF_VDD=1.2 SIGNOFF_RES=typ SIGNOFF_TEMP=27 python3 benches/mixer_post.py
+
+`../shared`, beside the checkout, holds the project's architecture (the design laws, the budgets and the bench
+definitions), the specification, the review findings, the known traps of the tools and the kit, and `lock/`: the
+locked limit files, which nobody here edits. `make lock` copies them into `signoff/` (`lufhr8.limits.toml`,
+`tca_array.limits.toml`, each included by its configuration) and `signoff lock` compares the copies with the lock.
+`make datasheet RUN="..."` needs a whole sign-off's folders in build/signoff: run `make test` (or `make signoff`)
+first.
+
+The I/Q phase error of the mixer bench is 0 by symmetry without mismatch (the rotary core makes Q the I output
+delayed by a quarter LO period): the hr_mismatch bench reads the I/Q phase and gain error and the image rejection of
+each mismatch sample (row iq_phase_mismatch).
 
 ## Block diagram
 
@@ -54,7 +86,10 @@ transistors' own single-tone transient. The sequencer is `rtl/lufhr8_seq.sv` wit
 slow and fast corners (`flow/`; `make flow`); the startup and phasegen benches also run it in ngspice (XSPICE
 d_cosim on Icarus). `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the folders a whole
 sign-off left in build/signoff (`tools/datasheet.py`). `make tables` makes the gm/ID tables that the sizes cite (`tools/gmid_tables.py`, `doc/gmid.png`).
-The whole-IP decks share one stimulus (`benches/stimulus.inc`: supply, clock, lo_rst release, output loads).
+The whole-IP decks share one stimulus (`benches/stimulus.inc`: supply, lo_rst release, output loads), and every deck that runs
+the LO one clock (`benches/clock.inc`); the hr_mismatch and model benches run plain decks (`benches/hr_mismatch_gm.sp`,
+`benches/model_*.sp`, the edge run `benches/lo_edges.sp`) on one fixture of the RF core held in one LO phase
+(`benches/rfcore.inc`).
 
 The transconductor array is drawn: `layout/tca_array.py` (gdstk) draws its 164 units in common centroid with
 a ring of dummies, one RF side per band, per-node tracks scaled with the node's weight (12-unit tracks 12/29 as

@@ -458,6 +458,12 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   drift 0.31 / 0.61 uV; ss_cold gain 21.019 dB, HR3 49.916, HR5 61.726 dB. The settledness limit (20 uV, set at 4 mV)
   follows the level (meas/guards.py tone_settle_limit: 3.5 uV at 0.7 mV), since a tone's start-up tail and every
   product read beside it scale with it; an absolute 20 uV would be 5.7 times looser on the smaller signal.
+- **`make sim` redrew and re-extracted the array on every call** (review finding T9): layout and extracted were phony
+  targets. They are file targets now (build/gds/tca_array.gds from layout/tca_array.py, the extraction from it and
+  the merge from the extraction); `make layout` alone still draws whatever is there, as the planted layout fault's
+  build runs it on a patched copy. `make sim` takes CORNER=, says where its log grows, and ends with signoff's table
+  of rows against limits and the cells simulated from their layout. At a corner other than tt signoff judges the
+  power row too, which the specification holds at tt alone: `make sim CORNER=ff_cold` reads it missed and exits 1.
 
 ## Crossings (doc/crossings.md, `make crossings`, schematic)
 
