@@ -12,8 +12,8 @@ extraction):
      output admittance Y_t,i. A lone R_L (the pair's rsil, 0.6 V common mode) gives R_L at the corner.
   2. benches/model_gt.sp: the tca with its bias, each t node held at the b nodes' DC level through a 0 V sense
      source: the short-circuit node gm g_t,i at 403.5 MHz.
-  3. sw.sp (below): the switch core alone in phase 0, gate at vdd, both ends at the b nodes' level, 1 mV across a
-     29-unit and a 12-unit node's switch: R_on.
+  3. benches/switch_on.sp (the noise bench's switch deck): the switch core alone in phase 0, both ends at the b
+     nodes' level, 1 mV across a 29-unit and a 12-unit node's switch: R_on = 1 / g with the gate at vdd.
   4. benches/lo_edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core on the whole-IP decks'
      clock, the 16 LO edge times of one cycle.
   5. benches/model_tran.sp: the whole IP (the mixer deck's stimulus and step control) with the wanted tone alone,
@@ -36,7 +36,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import deck, edges, guards, nodegm, tones  # noqa: E402
+from meas import deck, edges, guards, nodegm, switch_on, tones  # noqa: E402
 from model import gain, hrm  # noqa: E402
 
 
@@ -57,6 +57,7 @@ F_RF = hrm.TONES[1]
 F_IF = F_RF - F_LO
 PHASE0_BUFFER = hr_mismatch.PHASE0_BUFFER   # in LO phase 0 node i feeds b_(8 - i) mod 8 (swcore)
 WEIGHTS = hrm.WEIGHTS
+SWITCH_DECK = "benches/switch_on.sp"   # the noise bench's switch deck: the on-conductance at a gate of vdd
 DECKS = {"blocks": "benches/model_blocks.sp", "gt": "benches/model_gt.sp", "edges": hr_mismatch.EDGE_DECK,
          "tran": "benches/model_tran.sp"}
 # Fit window: LO released at 2 ns (stimulus.inc); the IF starts from zero there, and its start-up tail is within the
@@ -70,22 +71,6 @@ TSTOP = TSTART + 40 * T_LO   # 40 whole LO cycles, 100.1 ns
 PIN_FREQS = (F_RF,)
 OUT_FREQS = (F_IF,)
 
-
-# the switch on-resistance in phase 0 (lo0 on: t1 feeds b7, t0 feeds b0), gate at vdd, 1 mV across
-SW = """
-Vdd vdd 0 {{vdd}}
-Vlo0 lo0 0 {{vdd}}
-Vb b 0 {vb}
-Vt1 t1 b 1m
-Vt0 t0 b 1m
-Xsw t0 t1 b b b b b b b b b b b b b b lo0 0 0 0 0 0 0 0 0 swcore
-.control
-op
-let r29 = 1m/abs(i(vt1))
-let r12 = 1m/abs(i(vt0))
-echo "$&r29 $&r12" > sw.txt
-.endc
-"""
 
 OUTPUTS = {
     "blocks": ("op.txt", "gmb.txt", "zb.txt", "zt4.txt", "ztf.txt", "yt.txt"),
@@ -146,7 +131,8 @@ def block_figures(folder):
     f_sweep, z_sweep = sweep(folder / "ztf.txt")
     y_t = nodegm.row(folder / "yt.txt", F_RF, 8)
     g_t = nodegm.read(folder / "gt.txt", F_RF)
-    r29, r12 = numbers(folder / "sw.txt", 2)
+    _, g29, g12 = switch_on.read(folder / "sw.txt")
+    r29, r12 = 1 / g29[1], 1 / g12[1]   # the gate at vdd
     r_on = np.array([r12 if w == 12 else r29 for w in WEIGHTS])
     rise, fall = hr_mismatch.lo_edges(folder)
 
@@ -223,7 +209,7 @@ def run_blocks(folder):
     fresh(folder, "gt")
     deck.run_file(folder, "gt", DECKS["gt"], {"vb": vb})
     fresh(folder, "sw")
-    deck.run(folder, "sw", SW.format(vb=vb), [])
+    deck.run_file(folder, "sw", SWITCH_DECK, {"vb": vb})
     fresh(folder, "edges")
     deck.run_file(folder, "edges", DECKS["edges"])
 

@@ -46,12 +46,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import deck, edges, guards, nf, noiseparts  # noqa: E402
+from meas import deck, edges, guards, nf, noiseparts, switch_on  # noqa: E402
 from model import nf as model_nf, switchnoise  # noqa: E402
 
 DECKS = ROOT / "benches" / "noise"
 SWITCH_DECK = ROOT / "benches" / "switch_on.sp"
 STIMULUS = ROOT / "benches" / "stimulus.inc"
+WIRES = ROOT / "benches" / "core_wires.inc"
 PARENTS = ["tca", "cbpair", "divider", "retimer", "phasegen", "hrmcore", "lufhr8"]
 # ring step: LO released at 2 ns, the step at 10 ns, the DC read over the 2 LO cycles before it and the 2 cycles
 # ending at 67.1 ns, behind the settledness guard (0.1 mV between the first and last cycle of that window). With
@@ -129,13 +130,9 @@ def switch_block(folder, vb):
     from the step to vdd - 50 mV, V_eff = g / beta, the capacitance of t1 (29 units) and t0 (12 units), and the
     12-unit switch's on-conductance."""
     sw = run(folder, "sw", SWITCH_DECK, ("sw.txt",), {"vb": vb})
-    data = np.loadtxt(sw / "sw.txt", ndmin=2)
-    if data.shape != (2, 3) or not np.all(np.isfinite(data)) or not data[0, 0] < data[1, 0]:
-        raise ValueError(f"sw.txt: expected two gate voltages, rising, and two conductances, got {data.shape}")
-    (_, g29_low, _), (_, g29, g12) = data
-    beta = (g29 - g29_low) / (data[1, 0] - data[0, 0])
-    if not (g29 > g29_low > 0 and g12 > 0):
-        raise ValueError(f"switch conductances out of order: {g29_low:.4g}, {g29:.4g}, {g12:.4g} S")
+    offsets, g29s, g12s = switch_on.read(sw / "sw.txt")
+    g29, g12 = g29s[1], g12s[1]
+    beta = (g29s[1] - g29s[0]) / (offsets[1] - offsets[0])
     ct = run(folder, "ct", DECKS / "ct.sp", ("ct.txt",), {"vb": vb})
     c_t1, c_t0 = (float(x) for x in (ct / "ct.txt").read_text().split())
     if not (c_t1 > 0 and c_t0 > 0):
@@ -186,7 +183,7 @@ def main():
             found.append(value)
     g29, beta29, v_eff, c_t1, c_t0, g12 = switch_block(folder, vbs[0])
     ring = run(folder, "ring", DECKS / "ring.sp", ("ring.txt",),
-               {"step": STEP_V, "t_step": RING_STEP, "t_edge": RING_STEP + 0.1e-9}, {"t_stop": RING_STOP}, [STIMULUS])
+               {"step": STEP_V, "t_step": RING_STEP, "t_edge": RING_STEP + 0.1e-9}, {"t_stop": RING_STOP}, [STIMULUS, WIRES])
     gains, follow, settled = ring_gains(ring / "ring.txt")
     slope = lo_slope(ring / "ring.txt")
     s_diff = float(np.mean(cbs))

@@ -34,28 +34,9 @@ Xp1 b1 b5 o1p o1n vbn vbp vbpc vbref vcmref vdd 0 cbpair
 Xp2 b2 b6 o2p o2n vbn vbp vbpc vbref vcmref vdd 0 cbpair
 Xp3 b3 b7 o3p o3n vbn vbp vbpc vbref vcmref vdd 0 cbpair
 
-* hrmcore's estimated wire loads: t_i 0.5 fF a unit, b_j 20 fF, the bias lines 50 fF
-Cw_t0 t0 0 6f
-Cw_t1 t1 0 14.5f
-Cw_t2 t2 0 14.5f
-Cw_t3 t3 0 6f
-Cw_t4 t4 0 6f
-Cw_t5 t5 0 14.5f
-Cw_t6 t6 0 14.5f
-Cw_t7 t7 0 6f
-Cw_b0 b0 0 20f
-Cw_b1 b1 0 20f
-Cw_b2 b2 0 20f
-Cw_b3 b3 0 20f
-Cw_b4 b4 0 20f
-Cw_b5 b5 0 20f
-Cw_b6 b6 0 20f
-Cw_b7 b7 0 20f
-Cw_vbn vbn 0 50f
-Cw_vbp vbp 0 50f
-Cw_vbpc vbpc 0 50f
-Cw_vbref vbref 0 50f
-Cw_vcmref vcmref 0 50f
+* hrmcore's estimated wire loads
+.include benches/core_wires.inc
+
 * the next stage on each output pin
 Cl_o0p o0p 0 200f
 Cl_o0n o0n 0 200f

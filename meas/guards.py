@@ -24,11 +24,13 @@ from model import hrm
 ROOT = Path(__file__).resolve().parents[1]
 F_LO = hrm.F_LO
 # Quiescent current by hand, lo_rst held, at typical (rsil 7 ohm/sq at 27 C), every current a copy of the
-# constant-gm core's 25 uA: TCA header 50 x 25 uA + its 25 uA reference = 1.275 mA; 8 buffers x (25 uA sink +
-# 120 uA boost tail) = 1.16 mA; 4 CMFB x (6.25 uA tail + 12.5 uA bleed) = 0.075 mA; bias core 2 x 25 uA,
-# vbpc leg 6.25 uA, vbref replica 2 x 25 uA = 0.106 mA; the vcmref divider (vdd / 80 kohm, 15 uA, left
-# unscaled: 0.6 %). Sum 2.63 mA.
-IQ_HAND_MA = 2.63
+# constant-gm core's 25 uA: the TCA header hdr_m x 25 uA + its 25 uA reference (hdr_m from netlist/tca.spice, so the
+# hand value follows it: 1.525 mA at hdr_m = 60), and the rest, IQ_REST_MA: 8 buffer sinks x 25 uA = 0.2 mA; 4 boost
+# amplifiers x 35 units of 5 uA (tail 33, common-mode amplifier 1, common-mode source 1) = 0.70 mA; 4 CMFB x
+# (6.25 uA tail + 12.5 uA bleed) = 0.075 mA; bias core 2 x 25 uA, vbpc leg 6.25 uA, vbref replica 2 x 25 uA =
+# 0.106 mA; the vcmref divider (vdd / 80 kohm, 15 uA, left unscaled: 0.6 %). Sum 2.61 mA at hdr_m = 60.
+IQ_REF_MA = 0.025
+IQ_REST_MA = 0.2 + 0.70 + 0.075 + 0.106
 RSIL_OHM_SQ = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}   # at 27 C
 RSIL_TC_PER_K = 3.1e-3      # rsil temperature coefficient, about +3100 ppm/K
 MU_TEMP_EXP = 1.5           # carrier mobility goes as T^-1.5
@@ -74,9 +76,11 @@ def core_current(res="typ", vdd=1.2):
     return CORE_TT_A / rsil_scale(res, 27.0) ** 2 * (1 + CORE_PER_VOLT * (float(vdd) - 1.2))
 
 
-def hand_iq_ma(res="typ", temp=None):
-    """The hand value of the quiescent current at the rsil corner res and temperature temp (C)."""
-    return IQ_HAND_MA * core_scale(res, temp)
+def hand_iq_ma(res="typ", temp=None, params=None):
+    """The hand value of the quiescent current (mA) at the rsil corner res and temperature temp (C): the TCA's
+    (hdr_m + 1) copies of the core's 25 uA and the rest (IQ_REST_MA), scaled with the core's current."""
+    params = params or tca_params()
+    return ((params["hdr_m"] + 1) * IQ_REF_MA + IQ_REST_MA) * core_scale(res, temp)
 
 
 def read_op(path, name="iq_op_ma"):

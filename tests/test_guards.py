@@ -89,8 +89,11 @@ def test_offset_deck_with_the_bias_forced_off_prints_failing_figures(tmp_path):
 
 
 def test_hand_current_follows_the_rsil_corner():
-    assert guards.hand_iq_ma("typ") == pytest.approx(2.63)
-    assert guards.hand_iq_ma("bcs") == pytest.approx(2.63 * (7.0 / 6.02) ** 2)
+    # 61 x 25 uA of the TCA at hdr_m = 60 and 1.081 mA for the rest; 51 x 25 uA at hdr_m = 50
+    assert guards.hand_iq_ma("typ", params={"hdr_m": 60}) == pytest.approx(2.606)
+    assert guards.hand_iq_ma("typ", params={"hdr_m": 50}) == pytest.approx(2.356)
+    assert guards.hand_iq_ma("bcs", params={"hdr_m": 60}) == pytest.approx(2.606 * (7.0 / 6.02) ** 2)
+    assert guards.hand_iq_ma("typ") == pytest.approx(guards.hand_iq_ma("typ", params=guards.tca_params()))
     assert guards.hand_iq_ma("wcs") < guards.hand_iq_ma("typ") < guards.hand_iq_ma("bcs")
     # 3.6 mA is a healthy core at least rsil, an overdriven one at typical
     assert tripped(guards.check(3.6, T, GOOD_OUTS, lo_waves(T), 10e-9, 35e-9, "bcs")) == []

@@ -132,7 +132,8 @@ def blocks_folder(folder, y_scale=1.0, r_l=5000.0, h=0.95):
     row(folder / "gmb.txt", model.F_RF, g_b)
     row(folder / "zb.txt", model.F_RF, z_b)
     row(folder / "yt.txt", model.F_RF, y_t)
-    (folder / "sw.txt").write_text(f"{500.0 * 12 / 29} 500.0\n")
+    # benches/switch_on.sp's record: the gate at vdd - 50 mV, then at vdd (the row the model takes: R_on = 1 / g)
+    (folder / "sw.txt").write_text(f"-0.05 {0.9 * 29 / 12 / 500.0} {0.9 / 500.0}\n0 {29 / 12 / 500.0} {1 / 500.0}\n")
     pole = lambda f: r_l * h * (1 + 1j * 4e6 / 35e6) / (1 + 1j * f / 35e6)   # |H(4 MHz)| = h
     row(folder / "zt4.txt", model.F_IF, [pole(model.F_IF)])
     f = np.logspace(5, 8, 61)
@@ -177,7 +178,7 @@ def test_gain_if_file_header_and_columns(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("name,text", [
-    ("sw.txt", "207.0\n"),                 # one switch missing
+    ("sw.txt", "0 4.8e-3\n"),              # one switch and one gate missing
     ("op.txt", "0.27 nan\n"),              # R_L not a number
     ("gt.txt", "4.035e8 1 2 3\n"),         # nodes missing
     ("zt4.txt", "4.035e8 5000 0\n"),       # written at the RF, not at 4 MHz

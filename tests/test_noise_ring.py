@@ -71,10 +71,13 @@ def _caps(text):
     return found
 
 
-def test_ring_deck_wire_loads_are_the_netlists():
-    deck = (ROOT / "benches" / "noise" / "ring.sp").read_text()
-    netlists = (ROOT / "netlist" / "hrmcore.spice").read_text() + (ROOT / "netlist" / "lufhr8.spice").read_text()
-    assert _caps(deck) == _caps(netlists) and len(_caps(deck)) == 29
+def test_wire_loads_are_the_netlists():
+    core = _caps((ROOT / "benches" / "core_wires.inc").read_text())
+    assert core == _caps((ROOT / "netlist" / "hrmcore.spice").read_text()) and len(core) == 21
+    ring = _caps((ROOT / "benches" / "noise" / "ring.sp").read_text())
+    assert ring == _caps((ROOT / "netlist" / "lufhr8.spice").read_text()) and len(ring) == 8
+    for deck in ("benches/rfcore.inc", "benches/noise/ring.sp"):
+        assert not set(_caps((ROOT / deck).read_text())) & set(core), deck
 
 
 def test_ring_deck_pair0_has_the_pairs_load():

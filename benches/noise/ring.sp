@@ -29,29 +29,8 @@ X0CM ct0 vcmref vcp0 vbn vdd 0 cmfb
 Xp1 b1 b5 o45p o45n vbn vbp vbpc vbref vcmref vdd 0 cbpair
 Xp2 b2 b6 qp qn vbn vbp vbpc vbref vcmref vdd 0 cbpair
 Xp3 b3 b7 o135p o135n vbn vbp vbpc vbref vcmref vdd 0 cbpair
-* estimated wire loads of netlist/hrmcore.spice (t_i in proportion to n_i, b_j, bias lines) and of
-* netlist/lufhr8.spice (LO lines)
-Cw_t0 t0 0 6f
-Cw_t1 t1 0 14.5f
-Cw_t2 t2 0 14.5f
-Cw_t3 t3 0 6f
-Cw_t4 t4 0 6f
-Cw_t5 t5 0 14.5f
-Cw_t6 t6 0 14.5f
-Cw_t7 t7 0 6f
-Cw_b0 b0 0 20f
-Cw_b1 b1 0 20f
-Cw_b2 b2 0 20f
-Cw_b3 b3 0 20f
-Cw_b4 b4 0 20f
-Cw_b5 b5 0 20f
-Cw_b6 b6 0 20f
-Cw_b7 b7 0 20f
-Cw_vbn vbn 0 50f
-Cw_vbp vbp 0 50f
-Cw_vbpc vbpc 0 50f
-Cw_vbref vbref 0 50f
-Cw_vcmref vcmref 0 50f
+* the estimated wire loads of netlist/hrmcore.spice (benches/core_wires.inc, included by benches/noise.py) and of
+* netlist/lufhr8.spice (the LO lines)
 Cw_lo0 lo0 0 10f
 Cw_lo1 lo1 0 10f
 Cw_lo2 lo2 0 10f
