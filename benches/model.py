@@ -154,6 +154,8 @@ def block_figures(folder):
     fig["sch_vb_v"] = vb
     fig["sch_rl_ohm"] = r_l
     fig["sch_h4"] = abs(h4)
+    # the commutation's gain factor |c_1| / 2 / G_tot with these edges (0.0932 for ideal edges and 12:29 weights)
+    fig["model_gain_factor"] = gain.gain_factor(rise, fall, T_LO)
     fig["sch_pole_mhz"] = pole_hz(f_sweep, z_sweep) / 1e6
     fig["sch_overlap_ps"] = float(np.mean(fall - following)) * 1e12
     fig["model_share12"] = float(np.mean(np.abs(share[[0, 3, 4, 7]])))

@@ -21,9 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import edges as E  # noqa: E402
-
-F_CLK = 1.598e9
-T_LO = 4 / F_CLK
+from model.hrm import T_LO  # noqa: E402
 THRESHOLD = 0.8  # switch threshold: v(b) 0.3 V + Vth
 N_RUNS = 5
 N_RISES = 9

@@ -137,14 +137,6 @@ def sixteen_edges(edges, start):
     return out
 
 
-def worst_abs(values):
-    """The entry of largest magnitude (sign kept). Raises on an empty list."""
-    a = np.asarray(values, dtype=float).ravel()
-    if not len(a) or not np.all(np.isfinite(a)):
-        raise ValueError("need a non-empty, finite list")
-    return float(a[np.argmax(np.abs(a))])
-
-
 def read_wrdata(path, names):
     """Columns `names` of an ngspice wrdata file written with wr_singlescale and wr_vecnames (first
     column time). Returns (time, [columns]). Raises on a missing file, a missing name or a garbled row."""

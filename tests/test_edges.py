@@ -108,13 +108,6 @@ def test_worst_spacing_found_in_either_position():
         assert sp.max() == pytest.approx(20e-12, abs=0.1e-12)
 
 
-def test_worst_abs_both_orders():
-    assert E.worst_abs([-5.0, 3.0]) == -5.0
-    assert E.worst_abs([3.0, -5.0]) == -5.0
-    assert E.worst_abs([2.0, -1.0]) == 2.0
-    assert E.worst_abs([-1.0, 2.0]) == 2.0
-
-
 def test_garbled_input_raises(tmp_path):
     with pytest.raises(ValueError):
         E.crossings([], [], 0.8, "rise")
@@ -126,8 +119,6 @@ def test_garbled_input_raises(tmp_path):
         E.crossings([0, 1e-12], [0, 1], 0.5, "up")
     with pytest.raises(ValueError):
         E.phase_edges([0, 1e-12], [[0, 1]] * 7, 0.5)
-    with pytest.raises(ValueError):
-        E.worst_abs([])
     bad = tmp_path / "bad.dat"
     bad.write_text("time v(lo0)\n0 0.1\n1e-12 oops\n")
     with pytest.raises(ValueError):
