@@ -4,8 +4,8 @@ lufhr8 is the I/Q down-conversion mixer of a MedRadio (402-405 MHz) receiver on 
 current-commutating passive harmonic-rejection mixer. Eight transconductor nodes, weighted 12:29:29:12 (twice,
 one set from each RF pin) as sin(pi/8) : sin(3 pi/8), feed a rotary switch core of 64 NMOS switches driven by
 eight LO phases, so that the effective LO holds only the harmonics 8k +- 1: no 3rd and no 5th. Eight
-common-gate current buffers take the commutated currents into four differential outputs: I, 45 deg, Q and
-135 deg. fLO is 399.5 MHz, from a 1.598 GHz differential clock; supply 1.2 V (1.08 to 1.32 V), -20 to 85 C.
+common-gate current buffers, in four pairs each with one differential gm-boost amplifier, take the commutated
+currents into four differential outputs: I, 45 deg, Q and 135 deg. fLO is 399.5 MHz, from a 1.598 GHz differential clock; supply 1.2 V (1.08 to 1.32 V), -20 to 85 C.
 A small synthesisable sequencer, `lufhr8_seq` (rtl/), powers it up from a reference clock: bias on, the start-up
 time counted out, the LO released, ready raised. Its datasheet is `doc/datasheet.md`.
 
@@ -59,11 +59,13 @@ each mismatch sample (row iq_phase_mismatch).
 ```
  rfp --+--[Cin]--TCA node 0..3 (12,29,29,12 units)--[Cout]-- t0..t3 --+
  rfn --+--[Cin]--TCA node 4..7 (12,29,29,12 units)--[Cout]-- t4..t7 --+-- swcore: S(i,j) joins t_i to b_j
-        TCA rail vt: PMOS header mirrored x50 from the bias (itca)    |   in LO phase (i + j) mod 8
+        TCA rail vt: PMOS header mirrored x60 from the bias (itca)    |   in LO phase (i + j) mod 8
                                                                        b0..b7 (current-buffer inputs, ~0.3 V, Cb 7.8 pF)
  clkp/clkn -> clkbuf -> retimer (2 ck flops, ckb hop) -> divider A (ck), divider B (ckb)
            -> 8 shapers p_k = S_k . /S_k+1 (on-overlap ~18 ps) -> 8 lodrv -> lo0..lo7
- cbpair j = cbuf(b_j) + cbuf(b_j+4), 2 R_L (5.1 kohm a side) with centre tap, C_L (pole ~40 MHz), cmfb
+ cbpair j = cbuf(b_j) + cbuf(b_j+4) (common-gate halves) + one differential gm-boost amplifier (boost: senses
+        b_j against b_j+4, drives both CG gates; its own slow loop holds the b nodes' common mode at vbref),
+        2 R_L (5.1 kohm a side) with centre tap, C_L (pole 32-51 MHz), cmfb
         -> I = b0-b4 (ip, in), 45 = b1-b5, Q = b2-b6 (qp, qn), 135 = b3-b7
  bias: constant-gm beta multiplier (rsil R_B) with start-up and enable: itca, buffer and CMFB bias lines,
        vbref (b node level: a replica of the buffers' sink), vcmref (output common mode: vdd/2 from rsil)
@@ -73,7 +75,7 @@ each mismatch sample (row iq_phase_mismatch).
 ```
 
 One block a file in `netlist/` (hand-written SPICE, the reason for each size beside the device):
-`tca_unit`, `tca_array`, `tca`, `swcore`, `cbuf`, `cmfb`, `cbpair`, `bias`, `clkbuf`, `dff`, `divider`,
+`tca_unit`, `tca_array`, `tca`, `swcore`, `cbuf`, `boost`, `cmfb`, `cbpair`, `bias`, `clkbuf`, `dff`, `divider`,
 `retimer`, `shaper`, `lodrv`, `phasegen`, `hrmcore` (the analog core: everything but the phase generator) and
 `lufhr8` (the top). Benches are plain ngspice decks in `benches/` (with a Python post script where the figure
 needs one), or command benches where several runs make one figure (`loops`, `noise`, `hr_mismatch`, `model`). The
@@ -89,7 +91,10 @@ sign-off left in build/signoff (`tools/datasheet.py`). `make tables` makes the g
 The whole-IP decks share one stimulus (`benches/stimulus.inc`: supply, lo_rst release, output loads), and every deck that runs
 the LO one clock (`benches/clock.inc`); the hr_mismatch and model benches run plain decks (`benches/hr_mismatch_gm.sp`,
 `benches/model_*.sp`, the edge run `benches/lo_edges.sp`) on one fixture of the RF core held in one LO phase
-(`benches/rfcore.inc`).
+(`benches/rfcore.inc`), the noise bench plain decks in `benches/noise/` (its ring deck builds the IP from its blocks,
+so that a differential step can sit in series with pair 0's amplifier inputs), and the noise and model benches one
+switch on-conductance deck (`benches/switch_on.sp`); the analog core's estimated wire loads for the decks that build
+the core from its blocks are `benches/core_wires.inc`.
 
 The transconductor array is drawn: `layout/tca_array.py` (gdstk) draws its 164 units in common centroid with
 a ring of dummies, one RF side per band, per-node tracks scaled with the node's weight (12-unit tracks 12/29 as
