@@ -1,12 +1,13 @@
 * bias -- constant-gm bias with start-up for lufhr8 (IHP SG13G2, sg13_lv MOS, rsil, cap_cmim)
 *
 * Ports: en     enable (high: on; low: every current off, start-up idle, reference divider cut)
-*        itca   sinks I_ref = 25 uA out of the TCA header's diode PMOS (~0.5 V below vdd)
-*        vbn    NMOS bias line: the sink unit W=16u L=3u carries 25 uA (CB sinks, CMFB tails)
-*        vbp    PMOS bias line: the unit W=8u L=1u carries 5 uA (gm-boost tails)
+*        itca   sinks I_ref out of the TCA header's diode PMOS (~0.5 V below vdd); I_ref is 25 uA by the
+*               square law, 28.65 uA at tt by .op (M2's body effect)
+*        vbn    NMOS bias line: the sink unit W=16u L=3u carries I_ref (CB sinks, CMFB tails)
+*        vbp    PMOS bias line: the unit W=8u L=1u carries I_ref / 5 (boost amplifiers' tails and their
+*               common-mode loops)
 *        vbpc   PMOS cascode bias line (CB loads)
-*        vbref  CB input reference (DC level of the b nodes): the sink's saturation voltage plus a margin,
-*               0.21 / 0.27 / 0.34 / 0.26 V at ss_cold / tt / ss_hot / ff_cold
+*        vbref  CB input reference (DC level of the b nodes): the sink's saturation voltage plus a margin
 *        vcmref output common-mode reference, vdd/2
 *        vdd vss
 *
@@ -19,8 +20,7 @@
 * cuts the vcmref divider (Men).
 * References (design law 9): no operating point hangs on I R of the core. vcmref is a supply ratio;
 * vbref comes from a replica of the buffer's sink. Both are low-impedance and carry no filter cap.
-* Figures in the comments: schematic, `signoff sim signoff/lufhr8.toml cbuf --corner C` (C = tt, ss_cold,
-* ss_hot, ff_cold), cbuf bench with this block.
+* Per-corner levels and the sizes tried are in doc/design-notes.md (section on the buffers and the bias).
 * Layout intent: one finger per 4 um of width; junctions from the kit (as/ad = 0).
 * MOS count: 20.
 .subckt bias en itca vbn vbp vbpc vbref vcmref vdd vss
@@ -45,27 +45,24 @@ XMoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * outputs
 XMit  itca vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
 * output common-mode reference (design law 9): vdd/2 from an rsil ratio, so the output common mode and
-* the PMOS loads' headroom follow the supply, not I R of the core: 0.54 / 0.61 / 0.54 / 0.67 V at
-* ss_cold / tt / ss_hot / ff_cold. 2 x 40 kohm (2857 um of 0.5 um rsil each, 15 uA at 1.2 V) into
-* the four CMFB gates (~4 x 0.2 pF): tau ~20 ns. No reference cap: its noise is common to every
-* output. Men cuts the leg while en is low (~100 ohm against 40 kohm).
+* the PMOS loads' headroom follow the supply, not I R of the core. 2 x 40 kohm (2857 um of 0.5 um rsil
+* each, 15 uA at 1.2 V) into the four CMFB gates (~4 x 0.2 pF): tau ~20 ns. No reference cap: its noise
+* is common to every output. Men cuts the leg while en is low (~100 ohm against 40 kohm).
 XRc1  vdd    vcmref vss rsil w=0.5u l=285.7u b=9
 XRc2  vcmref vcm0   vss rsil w=0.5u l=285.7u b=9
 XMen  vcm0   en     vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 * b-node reference (design law 9): a replica of the buffer's sink (Mrs, the sink device, 25 uA, gate
 * vbn) under a source follower Mfr (W/L = 160, weak inversion); the follower's gate is a diode Mdr
 * (W/L = 2, 25 uA), so vbref = Vgs(Mdr) - Vgs(Mfr) sits at the sink's saturation voltage plus a
-* margin and rises with it where the core's I/gm rises. The sink keeps 64 / 90 / 110 / 90 mV above
-* its Vdsat at ss_cold / tt / ss_hot / ff_cold (cbuf bench). Mdr at W/L = 1 gave 86-141 mV and
-* squeezed the tail and loads at ss_hot; at W/L = 2 with a 40/1 follower at 50 uA, 2-23 mV.
-* Output ~1/gm of Mfr (~1.6 kohm) into eight boost-pair gates (~1 pF each): settles in tens of ns.
+* margin and rises with it where the core's I/gm rises. Mdr's W/L = 2 sets that margin (the sink
+* above its Vdsat at every corner, the boost input pairs' headroom kept).
+* Output ~1/gm of Mfr (~1.6 kohm) into the four common-mode amplifiers' gates: settles in tens of ns.
 XMbr  vgr    vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5
 XMdr  vgr    vgr vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 XMfr  vdd    vgr vbref vss sg13_lv_nmos w=160u l=1u ng=32 m=1
 XMrs  vbref  vbn vss vss sg13_lv_nmos w=16u l=3u ng=4 m=1
-* cascode bias of the loads: 6.25 uA into a W/L = 0.9 diode; Vsg sets the load's Vsd against the
-* cascode's: load / cascode keep 63 / 206, 87 / 181, 92 / 63, 106 / 230 mV above Vdsat at ss_cold /
-* tt / ss_hot / ff_cold (1u/2u left the cascode 27 mV under its Vdsat at ss_hot)
+* cascode bias of the loads: 6.25 uA into a W/L = 0.9 diode, whose Vsg shares the stack's headroom between
+* the load and its cascode
 XMc   vbpc vbn vss vss sg13_lv_nmos w=4u l=3u ng=1 m=1
 XMpc  vbpc vbpc vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1 m=1
 * The core has a zero-current state as well as its on-state: every operating point starts from the on-state

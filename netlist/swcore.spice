@@ -8,14 +8,11 @@
 * (4 wide + 4 narrow gates, equal for every phase).
 * Widths scale with the node weight (everything on node i scales with n_i): W = 6 um on the 29-unit
 * nodes 1, 2, 5, 6 (the gate charge kept small for the LO drivers), 6 x 12/29 = 2.48 um on the 12-unit nodes
-* 0, 3, 4, 7. The on-resistance is ~1/4 of the node's TCA output impedance at 403.5 MHz, not the ~1/20 first
-* aimed at: 507 / 210 ohm (12 / 29 units) at tt against ~1.9 kohm for a 12-unit node, 1,362 / 566 ohm at ss_hot
-* (the model bench's sch_ron figures), so 18-20 % of a node's current (37-38 % at ss_hot) does not reach the
-* buffers: the model's share (model/gain.py).
+* 0, 3, 4, 7. The on-resistance is ~1/4 of the node's TCA output impedance at 403.5 MHz, so a share of each
+* node's current stays in the node: the model's share (model/gain.py; figures in doc/design-notes.md).
 * Minimum L 0.13 um (least on-resistance and gate charge). Drain on t_i, source on b_j.
 * Fingers of one width on both sizes, so the on-resistance scales with W: 2.48 um as ng = 2 (1.24 um),
-* 6 um as ng = 5 (1.2 um). Measured at 403.5 MHz (tt, gate 1.2 V, b at 0.3 V, hand .ac): 554 ohm and
-* 230 ohm, i.e. 229 vs 230 ohm scaled to 6 um; with 6 um as ng = 2 (3 um fingers) it was 205 ohm, 11% off.
+* 6 um as ng = 5 (1.2 um).
 * Junctions: as/ad/ps/pd left at 0, so the kit computes each MOS's junction areas from w, ng, z1, z2 (its
 * layout formula for the finger count given).
 .subckt swcore t0 t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 b7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vss

@@ -207,6 +207,25 @@ tca_itot_ma x 1.2 V of the tca bench (1.4565 -> 1.7362 mA at tt). The TCA group 
   68.3 deg; the pair's pole 22.8 MHz (was 23.7; row 31-53), set by R_L and C_L at rsil wcs and 85 C, which the
   four corners' centring (31.6-52.4 MHz) cannot also cover. Open.
 
+### The switch core's comments (sizes unchanged)
+
+Moved from netlist/swcore.spice: the on-resistance is ~1/4 of the node's TCA output impedance at 403.5 MHz, not the
+~1/20 first aimed at: 507 / 210 ohm (12 / 29 units) at tt against ~1.9 kohm for a 12-unit node, 1,362 / 566 ohm at
+ss_hot (the model bench's sch_ron figures, first transconductor), so 18-20 % of a node's current (37-38 % at
+ss_hot) did not reach the buffers; with the transconductor of this revision the model bench reads model_share 0.855
+(12 units) and 0.841 (29 units) at tt. Fingers: measured at 403.5 MHz (tt, gate 1.2 V, b at 0.3 V, hand .ac) 554 ohm
+and 230 ohm, i.e. 229 vs 230 ohm scaled to 6 um; with 6 um as ng = 2 (3 um fingers) it was 205 ohm, 11 % off.
+
+### The bias block's comments (sizes unchanged)
+
+Figures and trims that stood in netlist/bias.spice's comments, moved here (schematic, `signoff sim signoff/lufhr8.toml
+cbuf --corner C` with the single-ended boost amplifiers of the first pairs): vbref 0.21 / 0.27 / 0.34 / 0.26 V and
+vcmref 0.54 / 0.61 / 0.54 / 0.67 V at ss_cold / tt / ss_hot / ff_cold; the sink 64 / 90 / 110 / 90 mV above its
+Vdsat; Mdr at W/L = 1 gave 86-141 mV and squeezed the boost tail and the loads at ss_hot, W/L = 2 with a 40/1
+follower at 50 uA 2-23 mV; the loads and cascodes 63 / 206, 87 / 181, 92 / 63, 106 / 230 mV above Vdsat (1u/2u
+left the cascode 27 mV under its Vdsat at ss_hot). The bias gives I_ref 28.65 uA at tt by .op, not the square law's
+25 uA (M2's body effect).
+
 ### One differential boost amplifier per buffer pair (boost, the common-gate cbuf, cbpair)
 
 Each pair now has one fully differential gm-boost amplifier (netlist/boost.spice) in place of the two
