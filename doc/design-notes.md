@@ -703,6 +703,37 @@ Figures of `make crossings` on commit 0074518 (this round's buffers and array la
   path and ngspice fell back to a transient operating point at every corner. Fix: each t node is held at its
   working 0.3 V through 1 Gohm (a millionth of its reactance at 403.5 MHz): sum(C_t) 2.26 pF at tt as before.
 
+### The differential pair and the quieter transconductor together; the ring step rebuilt (review findings T5, T7, U4)
+
+The two changes were made apart (each on the other's first cut) and joined here. Runs: `signoff sim
+signoff/lufhr8.toml BENCH --corner C`, the array as its extraction merged per node, every other block schematic.
+
+- **The ring step's node was gone.** The noise bench stepped each buffer's local reference (vrefl), which the
+  differential amplifier does not have; a step of vbref moves common mode only and reads ring gains of ~0 (U4),
+  and a current into the gate lines (the stop-gap while the pair was designed) is an offset of ~2 I/gm_p whose size
+  the bench does not know. Fix: the ring deck (benches/noise/ring.sp) builds the IP from its blocks, as
+  lufhr8.spice, hrmcore.spice and cbpair.spice join them, so that a differential source of +-1 mV sits in series
+  with pair 0's amplifier inputs, where that amplifier's input-referred noise sits; the gains are read per volt of
+  that source (not per volt of b0 - b4, which follows only ~0.93 of it with the LO running: T7), times the b0 - b4
+  noise of the frozen core (the pair's differential input noise); b0 - b4 must follow at least 0.9 of the step or
+  every figure fails. The deck's wire loads come from one include (benches/core_wires.inc), held to hrmcore.spice by
+  a test, as pair 0's R_L and C_L are held to cbpair.spice.
+- **Noise with both changes** (tt / ss_hot / ss_cold / ff_cold): nf 9.85 / 11.29 / 10.46 / 8.26 dB (the pair alone
+  11.59 / 13.18 / 12.28 / 10.07 on the stop-gap step, the transconductor alone 11.68 / 12.51 / 12.47 / 9.60), ring
+  term 0.52 / 0.33 / 0.59 / 0.33 dB, follow 0.925 / 0.929 / 0.922 / -. At ss_hot F = 13.47: source 1.05, TCA units
+  and R_f 6.35, switches 2.60, buffers 2.49, ring 0.98 (budget 6 / 2.5 / 2.5 / 2 for 11.5 dB): the TCA and switch
+  groups stand a little over their budget, the total under it.
+- **Whole IP with both changes** (mixer bench; tt and ss_hot with the tones at 4 mV, ss_cold and ff_cold at
+  0.7 mV): gain 24.87 / 21.96 / 23.40 / 25.05 dB, HR3 47.4 / 50.2 / 49.6 / 45.4 dB, HR5 61.0 / 59.0 / 66.8 /
+  66.5 dB, power 4.738 mW at tt (aim 4.8, row 5). A mixer run now takes ~5 CPU-minutes at tt (4.9 min with the
+  machine shared), against ~10 before: fewer timepoints with the differential pair's settled IF path.
+- **The quiescent-current hand value left out the new currents.** It was 2.63 mA (50 header copies, eight 120 uA
+  boost tails); the run read 2.86 mA at tt (within 25 %). Fix: the TCA's part takes hdr_m from netlist/tca.spice
+  ((hdr_m + 1) x 25 uA), the rest the four amplifiers' 35 units of 5 uA: 2.61 mA at tt.
+- **The fault rf_node0_for_29 with both changes** (tca bench on a patched copy, tt / ss_hot / ss_cold / ff_cold):
+  model HR3 45.40 / 42.28 / 42.92 / 48.12 dB: the row fails at ss_hot and ss_cold, so the faults check holds. The slip weighs less than with the first transconductor (41.5-44.2 dB at every corner),
+  where R_f loaded its node more (section Transconductors).
+
 ## Sequencer (lufhr8_seq: rtl/, benches seq_sim and seq_flow, its events in the startup and phasegen benches)
 
 The sequencer runs on a 16 MHz crystal reference: wake through two flops, en, a wait of 40 cycles (2.5 us:
