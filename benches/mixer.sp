@@ -15,9 +15,11 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 .include netlist/hrmcore.spice
 .include netlist/lufhr8.spice
 
-.param arf = 0.7m     $ differential amplitude of each tone at the source (open circuit): the wanted tone's own third
-+                      $ IF harmonic lands in the HR5 product's 12 MHz bin and falls 3 dB a dB of level, so it stays
-+                      $ 20 dB under the HR5 product at this level (design law 12; runs in doc/design-notes.md)
+.param arf = 0.7m     $ differential amplitude of the wanted tone at the source (open circuit): its own third IF
++                      $ harmonic lands in the HR5 product's 12 MHz bin and falls 3 dB a dB of level; at 0.7 mV it
++                      $ stays 20 dB under the HR5 product (design law 12; runs in doc/design-notes.md)
+.param arf_h = 4m     $ the 3fLO and 5fLO tones' amplitude: each HR is referred to its own tone's pin amplitude, and at
++                      $ 4 mV their products stand well above the transient's numerical floor (~0.1-0.3 uV)
 .param tstart = 110n   $ window start: LO released at 2 ns; the outputs' start-up tail (Q: 6.6 mV at 20 ns, time constant
 +                      $ ~17 ns) is within the 20 uV settledness guard from ~110 ns (doc/design-notes.md)
 .param tstop = 360n   $ 250 ns window: whole periods of 4, 8 and 12 MHz
@@ -27,12 +29,12 @@ lufhr8 mixer bench: the whole IP, three tones in one transient
 
 * RF: bench balun, 50 ohm per side; each side carries half of each tone, in antiphase
 Vw_p s1p 0 SIN(0 {arf/2} 403.5e6 0 0 0)
-V3_p s2p s1p SIN(0 {arf/2} 1206.5e6 0 0 0)
-V5_p s3p s2p SIN(0 {arf/2} 2009.5e6 0 0 0)
+V3_p s2p s1p SIN(0 {arf_h/2} 1206.5e6 0 0 0)
+V5_p s3p s2p SIN(0 {arf_h/2} 2009.5e6 0 0 0)
 Rs_p s3p rfp 50
 Vw_n s1n 0 SIN(0 {arf/2} 403.5e6 0 0 180)
-V3_n s2n s1n SIN(0 {arf/2} 1206.5e6 0 0 180)
-V5_n s3n s2n SIN(0 {arf/2} 2009.5e6 0 0 180)
+V3_n s2n s1n SIN(0 {arf_h/2} 1206.5e6 0 0 180)
+V5_n s3n s2n SIN(0 {arf_h/2} 2009.5e6 0 0 180)
 Rs_n s3n rfn 50
 
 Xdut rfp rfn clkp clkn en lo_rst ip in qp qn o45p o45n o135p o135n vdd 0 lufhr8

@@ -17,7 +17,7 @@ extraction):
   4. benches/lo_edges.sp (the hr_mismatch bench's edge run): phasegen into the switch core on the whole-IP decks'
      clock, the 16 LO edge times of one cycle.
   5. benches/model_tran.sp: the whole IP (the mixer deck's stimulus and step control) with the wanted tone alone,
-     403.5 MHz (IF 4 MHz), at the mixer bench's level from 50 ohm per side; the tone at the pins and at the I output
+     403.5 MHz (IF 4 MHz), at the mixer bench's wanted-tone level from 50 ohm per side; the tone at the pins and at the I output
      by least-squares sine fits over the window (TSTART-TSTOP), behind the mixer bench's guards (quiescent current,
      output common mode, LO order, settledness).
 The model (model/gain.py): the share of each node's current that reaches its buffer a_i = 1 / (1 + Y_t,i (R_on,i +

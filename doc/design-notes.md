@@ -644,6 +644,22 @@ Figures from `signoff run signoff/tca_array.toml` and `signoff sim signoff/lufhr
   of rows against limits and the cells simulated from their layout. At a corner other than tt signoff judges the
   power row too, which the specification holds at tt alone: `make sim CORNER=ff_cold` reads it missed and exits 1.
 
+- **With the differential pair and the quieter transconductor the HR5 product fell to the deck's numerical floor.**
+  At 0.7 mV for every tone (tt, both changes joined): HR5 77.70 dB with the deck's step control and 75.96 dB in a
+  5 ps gear run (reltol 1e-4) of the same deck; the I output's 12 MHz bin 0.83 uV against 1.01 uV, where a run of
+  the wanted tone alone (the other tones' sources at 0) reads 0.094 uV (I) and 0.285 uV (Q) in that bin: the
+  wanted's own product and the transient's numerical floor together, 18.9 dB (I) and 7.7 dB (Q) under the HR5
+  product, short of law 12's 20 dB. (At 4 mV the same design read HR5 61.0 dB at tt: the wanted's own product,
+  not the HR5 product, filled the bin.) Fix: the 3fLO and 5fLO tones at 4 mV (benches/mixer.sp arf_h), the wanted
+  at 0.7 mV (arf, which the model bench and the settledness limit take): each HR is referred to its own tone's
+  pin amplitude, so the levels need not be equal. The I output's 12 MHz bin then reads 4.77 / 21.2 / 14.0 /
+  18.1 uV at tt / ss_hot / ss_cold / ff_cold against the wanted-alone 0.094 / - / - / 0.165 uV (I) and 0.285 / - /
+  - / 0.185 uV (Q) at tt and ff_cold: 34.1 and 40.8 dB under on I, 22.7 and 40.8 dB on Q. Mixer (`signoff sim
+  signoff/lufhr8.toml mixer --corner C`, extracted array): gain 24.87 / 21.96 / 23.40 / 25.05 dB, HR3 47.32 /
+  50.27 / 49.62 / 45.35 dB, HR5 77.61 / 61.80 / 67.10 / 65.65 dB, settledness drift at most 2.78 uV (tt, limit
+  3.5 uV). The 4 mV tones' own intermodulation 2 x 1206.5 - 2009.5 MHz lands on the wanted frequency: at 40 dB or
+  more below compression it moves the wanted tone by hundredths of a dB.
+
 ## Crossings (doc/crossings.md, `make crossings`, schematic)
 
 Figures of `make crossings` on commit 0074518 (this round's buffers and array layout) unless named.
