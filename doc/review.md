@@ -44,7 +44,7 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | T3 cb_pole met on a bench without its load | benches/cbuf.sp puts 200 fF on each output pin; C_L re-centred (27 -> 14 um) with the new pair | pole 34.2 / 33.0 / 31.9 / 51.4 MHz at tt / ss_hot / ss_cold / ff_cold, met (CIRUN) |
 | T4 the model bench's guard held by a phantom tone | the model bench fits only the tone its deck drives (DC and 4 MHz at the output, 403.5 MHz at the pins) over 90-190.1 ns, where the guard holds without it; the design note corrected | gain error 0.12 dB at tt, every corner within 0.2 dB (CIRUN) |
 | T5 the NF miss had causes the attempts never touched | one differential boost amplifier per pair (netlist/boost.spice: 4 x 179 uA at tt against 8 x 120 uA), Cin x2, the header at 60 copies, R_f x1.5 (model_hr3 held at every corner, 49.2-50.9 dB); the noise bench prints each budget group's part of F | nf 9.85 / 11.29 / 10.46 / 8.26 dB at tt / ss_hot / ss_cold / ff_cold (13.45 / 14.41 / 14.30 / 11.51 before); at ss_hot F 13.47: TCA 6.35, switches 2.60, buffers 2.49, ring 0.98 (budget 6 / 2.5 / 2.5 / 2); power 4.74 mW at tt (CIRUN) |
-| T6 the HR5 bin carries the wanted tone's own 12 MHz product | the mixer's tones at 0.7 mV (benches/mixer.sp arf), chosen by runs of the wanted tone alone at tt, ss_hot, ss_cold and ff_cold (doc/design-notes.md, outside CI); the settledness limit follows the level | its product 25.3 dB (tt) and 25.4 dB (ss_cold) under the HR5 product at 0.7 mV; at ff_cold the bins sit on the deck's numerical floor; mixer HR5 61.0 / 59.0 / 66.8 / 66.5 dB (CIRUN) |
+| T6 the HR5 bin carries the wanted tone's own 12 MHz product | the wanted tone at 0.7 mV (benches/mixer.sp arf), chosen by runs of the wanted tone alone (doc/design-notes.md, outside CI); the 3fLO and 5fLO tones at 4 mV (arf_h), so that their products stand over the transient's numerical floor once the new pair and transconductor took HR5 to ~77 dB at tt; the settledness limit follows the wanted's level | the wanted's own 12 MHz bin 34.1 / 22.7 dB (I / Q) under the HR5 product at tt and 40.8 dB at ff_cold (runs of this revision, doc/design-notes.md); mixer HR5 77.6 / 61.8 / 67.1 / 65.6 dB at tt / ss_hot / ss_cold / ff_cold (CIRUN) |
 | T7 the ring term took S_v,CB with the switches frozen | noise bench ring deck (benches/noise/ring.sp, the IP built from its blocks): a differential step of +-1 mV in series with pair 0's amplifier inputs, b0 - b4 guarded to follow >= 0.9 of it, gains per volt of the step times the pair's differential input noise (model/nf.py ring_density); `tests/test_noise_ring.py` | follow 0.925 tt, 0.929 ss_hot, 0.922 ss_cold; ring term 0.52 / 0.33 / 0.59 / 0.33 dB (CIRUN) |
 | T8 lesser: the baseband note, PULSE edge clocks, I_ref, stale figures | model/nf.py and meas/nf.py: K S_bb / S_source is exact (note corrected); the edge runs on the whole-IP clock (benches/clock.inc, one SPICE place; model/hrm.py F_CLK, one Python place); netlist/tca.spice gives I_ref 28.65 uA (.op); README, pending and the datasheet from the CIRUN; mixer.sp's run length | edge run within 0.08 dB of HR3 against a 2 ps run (doc/design-notes.md) |
 | T9 a new user's first run | `make sim` with file targets for the layout and extraction, CORNER=, signoff's table at the end and the cells from layout named; README: ../shared, `make lock`, the kit path, the 'schematic' label, rerunning a deck by hand; `make datasheet` names the run to make first; one place for the pip pins (`make deps`, called by .ci/run) | `make sim` at tt reruns no layout when nothing changed (doc/design-notes.md) |
