@@ -613,7 +613,8 @@ def markdown(sheet, base, plots, not_made, layout_png, root=ROOT):
         "current-commutating passive harmonic-rejection mixer. Eight transconductor nodes weighted 12:29:29:12 (twice, "
         "one set from each RF pin), as sin(pi/8) : sin(3 pi/8), feed a rotary core of 64 NMOS switches driven by eight "
         "LO phases, so that the effective LO holds only the harmonics 8k +- 1: no 3rd and no 5th. Common-gate current "
-        "buffers take the commutated currents into four differential outputs (I, 45 deg, Q, 135 deg). "
+        "buffers, in four pairs each with one differential gm-boost amplifier, take the commutated currents into four "
+        "differential outputs (I, 45 deg, Q, 135 deg). "
         f"fLO = {F_LO / 1e6:.1f} MHz from a {4 * F_LO / 1e9:.3f} GHz differential clock; the wanted tone at 403.5 MHz "
         "comes out at 4 MHz IF.",
         "",

@@ -108,100 +108,103 @@ and writes `doc/crossings.md`.
 
 ## Results
 
-Figures of the clean-clone CI run of commit 159c9ac (`.ci/run` with an empty HOME, 8 cores: `make test`, both
-configurations), simulated in ngspice with the kit's models; `doc/datasheet.md` prints the same run row by row. The
-clean-clone run of commit 4ab409a (the same benches, some measurement code shared out) gave every figure the same. **ext**: the drawn array as Magic's capacitance
-extraction (the array's own configuration unit by unit; the whole-IP and lufhr8 block benches with each node's
-units merged into one kit device), every other block schematic. **sch**: schematic only. tt is 1.2 V 27 C;
-ss_hot ss 1.08 V 85 C; ss_cold ss 1.08 V -20 C; ff_cold ff 1.32 V -20 C (rsil and cap_cmim corners as in
-signoff/lufhr8.limits.toml). **model**: the model's figures (block runs feeding model/), held to a whole-IP
-transient with the array extracted. **RTL**, **routed**: the sequencer in Icarus, and through the OpenROAD flow.
-Mismatch rows: 20 fixed-seed samples at tt. A row missed at any corner stands in
-signoff/pending with its figures and cause; `signoff sim signoff/lufhr8.toml BENCH --corner C` reruns one.
+Figures of the clean-clone CI run of commit 5deb203 (`.ci/run` with an empty HOME, 8 cores: `make test`, both
+configurations), simulated in ngspice with the kit's models; `doc/datasheet.md` prints the same run row by row.
+**ext**: the drawn array as Magic's capacitance extraction (the array's own configuration unit by unit; the whole-IP
+and lufhr8 block benches with each node's units merged into one kit device), every other block schematic (signoff
+words these rows 'on the schematic', see above). **sch**: schematic only. tt is 1.2 V 27 C; ss_hot ss 1.08 V 85 C;
+ss_cold ss 1.08 V -20 C; ff_cold ff 1.32 V -20 C (rsil and cap_cmim corners as in signoff/lufhr8.limits.toml).
+**model**: the model's figures (block runs feeding model/), held to a whole-IP transient with the array extracted.
+**RTL**, **routed**: the sequencer in Icarus, and through the OpenROAD flow. Mismatch rows: 20 fixed-seed samples at
+tt. A row missed at any corner stands in signoff/pending with its figures and cause; `signoff sim
+signoff/lufhr8.toml BENCH --corner C` reruns one. The mixer's tones: the wanted at 0.7 mV, the 3fLO and 5fLO tones at
+4 mV (differential, open circuit, 50 ohm a side), each HR referred to its own tone.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | netlist |
 |---|---|---|---|---|---|---|
-| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 22.53, 22.53 | 19.27, 19.27 | 21.02, 21.02 | 22.79, 22.79 | ext |
-| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 46.6 | 52.4 | 49.9 | 43.8 | ext |
-| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 62.3 | 66.6 | 59.2 | 54.2 | ext |
-| I/Q phase error (mixer) | < 1 deg, stretch | 0.001 | 0.000 | 0.000 | 0.004 | ext |
-| supply power, LO running (mixer) | <= 5 mW at tt | 4.71 | 4.40 | 3.25 | 6.84 | ext |
+| conversion gain RF pins to I, Q (mixer) | >= 18 dB | 24.87, 24.87 | 21.96, 21.96 | 23.40, 23.40 | 25.05, 25.05 | ext |
+| HR3, 3fLO + 8 MHz (mixer) | >= 35 dB | 47.3 | 50.3 | 49.6 | 45.3 | ext |
+| HR5, 5fLO + 12 MHz (mixer) | >= 35 dB | 77.6 | 61.8 | 67.1 | 65.6 | ext |
+| I/Q phase error (mixer; 0 by symmetry without mismatch) | < 1 deg, stretch | 0.002 | 0.001 | 0.000 | 0.002 | ext |
+| supply power, LO running (mixer) | <= 5 mW at tt | 4.74 | | | | ext |
 | HR3 worst of 20 samples (hr_mismatch) | >= 32 dB (40 stretch) | 42.21 | | | | ext |
-| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 6.32 | | | | ext |
-| DSB NF at 1 MHz, estimate at 290 K (noise) | <= 12 dB | 13.45 | 14.41 | 14.30 | 11.51 | ext |
-| ring share of that NF (noise) | <= 1 dB | 2.50 | 1.62 | 2.76 | 1.86 | ext |
-| NF without the ring (noise) | budget 10.5 dB at ss_hot | 10.94 | 12.79 | 11.54 | 9.65 | ext |
-| bias start-up, worst of 3 events (startup) | <= 2 us | 1.31 | 1.49 | 1.49 | 1.13 | sch |
-| start-up driven by the sequencer's RTL: bias settled / lo_rst released (startup, 4th event) | lo_rst after the bias | 1.22 / 2.64 | 1.18 / 2.64 | 1.36 / 2.64 | 1.10 / 2.64 | sch |
-| least loop phase margin: boost, CMFB, TCA self-bias (loops) | >= 45 deg | 60.7 | 66.9 | 59.9 | 60.8 | ext |
-| 12:29 node gm ratio error, real buffers on b (tca) | <= 1.5 % | 2.19 | 1.83 | 1.69 | 3.19 | ext |
-| sum(C_t) at the TCA nodes (tca) | <= 0.65 pF | 2.27 | 2.16 | 2.15 | 2.73 | ext |
-| TCA header drop (tca) | >= 0.12 V | 0.415 | 0.263 | 0.170 | 0.546 | ext |
-| buffer input resistance at 4 MHz (cbuf) | <= 200 ohm | 75.7 | 83.5 | 88.4 | 37.4 | sch |
-| buffer input noise at 1 MHz (cbuf) | <= 5 nV/rtHz | 6.79 | 7.58 | 6.42 | 5.40 | sch |
-| baseband pole (cbuf) | 31-53 MHz | 34.0 | 33.8 | 31.6 | 52.4 | sch |
-| buffers' least saturation margin (cbuf) | >= 50 mV | 86.9 | 59.5 | 63.2 | 90.6 | sch |
+| I/Q phase error, worst of 20 samples (hr_mismatch; gain error <= 0.049 dB, image rejection >= 48.8 dB) | <= 1 deg (project row) | 0.330 | | | | ext |
+| offset worst of 20 samples, of 4 pairs (offset) | <= 12 mV | 5.24 | | | | ext |
+| DSB NF at 1 MHz, estimate at 290 K (noise) | <= 12 dB | 9.85 | 11.29 | 10.46 | 8.26 | ext |
+| ring share of that NF (noise) | <= 1 dB | 0.52 | 0.33 | 0.59 | 0.33 | ext |
+| NF without the ring (noise) | | 9.33 | 10.97 | 9.87 | 7.92 | ext |
+| F by budget group: source, TCA units and R_f, switches, buffers, ring (noise) | at ss_hot for 11.5 dB: -, 6, 2.5, 2.5, 2 | 1.05, 4.65, 1.63, 1.24, 1.09 | 1.05, 6.35, 2.60, 2.49, 0.98 | 1.05, 4.54, 2.39, 1.72, 1.42 | 1.05, 3.35, 0.94, 0.86, 0.50 | ext |
+| bias start-up, worst of 3 events (startup) | <= 2 us | 1.14 | 1.39 | 1.16 | 1.03 | sch |
+| start-up driven by the sequencer's RTL: bias settled / lo_rst released (startup, 4th event) | lo_rst after the bias | 1.00 / 2.64 | 1.25 / 2.64 | 1.12 / 2.64 | 1.03 / 2.64 | sch |
+| least loop phase margin: boost differential and common mode, CMFB, TCA self-bias (loops) | >= 45 deg (aim 60) | 55.2 | 57.5 | 54.6 | 53.9 | ext |
+| 12:29 node gm ratio error, real buffers on b (tca) | <= 1.5 % | 1.79 | 1.91 | 1.55 | 2.28 | ext |
+| sum(C_t) at the TCA nodes (tca) | <= 0.65 pF | 2.39 | 2.26 | 2.31 | 2.74 | ext |
+| TCA header drop (tca) | >= 0.12 V | 0.397 | 0.242 | 0.156 | 0.528 | ext |
+| buffer pair's differential input resistance per side at 4 MHz (cbuf) | <= 200 ohm | 95.0 | 104.4 | 111.1 | 43.9 | sch |
+| buffer pair's differential input noise at 1 MHz (cbuf) | <= 5 nV/rtHz | 4.41 | 4.94 | 4.20 | 3.35 | sch |
+| baseband pole, 200 fF on each output (cbuf) | 31-53 MHz | 34.2 | 33.0 | 31.9 | 51.4 | sch |
+| buffers' least saturation margin (cbuf) | >= 50 mV | 86.9 | 58.6 | 63.2 | 90.2 | sch |
 | LO order errors, 4 release points and one by the sequencer's RTL (phasegen) | 0 | 0 | 0 | 0 | 0 | sch |
-| LO spacing error (phasegen) | <= 31.3 ps | 2.43 | 3.86 | 3.88 | 1.46 | sch |
-| array HR3 worst of 20, ideal edges (tca_array: array) | >= 32 dB | 42.70 | | | | ext |
-| merged against unit-by-unit node gm (tca_array: merge) | <= 0.05 % | 0.031 | 0.00004 | 0.00002 | 0.00001 | ext |
-| merged against unit-by-unit node C_o (tca_array: merge) | <= 0.1 fF | 9.03 | 12.8 | 8.65 | 7.15 | ext |
-| C_o/gm of a unit (tca_array: merge) | <= 35 ps | 32.9 | 37.3 | 28.9 | 29.4 | ext |
-| conversion gain, model / transistors' single tone (model) | | 22.39 / 22.46 | 19.25 / 19.22 | 20.89 / 20.91 | 22.61 / 22.78 | model / ext |
-| model gain against the transistors (model) | <= 1 dB | 0.08 | 0.03 | 0.02 | 0.17 | model |
-| model HR3 from the tca bench's node gm, ideal edges (tca) | >= 45 dB | 50.6 | 56.9 | 54.3 | 48.1 | model |
+| LO spacing error (phasegen) | <= 31.3 ps | 2.47 | 4.0 | 4.0 | 1.5 | sch |
+| array HR3 worst of 20, ideal edges (tca_array: array) | >= 32 dB | 42.91 | | | | ext |
+| merged against unit-by-unit node gm (tca_array: merge) | <= 0.05 % | 0.00001 | 0.00001 | 0.00001 | 0.00003 | ext |
+| merged against unit-by-unit node C_o (tca_array: merge) | <= 0.1 fF | 8.65 | 12.23 | 8.65 | 6.40 | ext |
+| C_o/gm of a unit (tca_array: merge) | <= 35 ps | 26.2 | 28.4 | 30.3 | 18.5 | ext |
+| conversion gain, model / transistors' single tone (model) | | 24.75 / 24.87 | 21.99 / 21.97 | 23.30 / 23.41 | 24.90 / 25.05 | model / ext |
+| model gain against the transistors (model) | <= 1 dB | 0.12 | 0.03 | 0.11 | 0.15 | model |
+| model HR3 from the tca bench's node gm, ideal edges (tca) | >= 45 dB | 50.0 | 50.2 | 50.9 | 49.2 | model |
 | sequencer bench: failures, unknown outputs after reset (seq_sim) | 0, 0 | 0, 0 | | | | RTL |
 | sequencer flow: violations; worst setup, hold slack, slow and fast, 5 % derate (seq_flow) | 0; >= 0 ns | 0; 48.90, 0.134 ns | | | | routed |
 
 The drawn array: zero DRC errors in the kit's KLayout deck, an LVS match (Magic and netgen), 7,073 um2; the
 planted layout fault (one unit's gate strapped to the neighbouring node) fails LVS, the planted start-up fault
 (start-up device on the wrong core line) fails the startup row, the planted model fault (node 0's R_f drawn at the
-29-unit width) takes the model's HR3 to 41.5-44.2 dB and fails model_hr3, and the planted logic fault (ready raised
-in the cycle that lo_rst falls) fails the sequencer's bench. Both configurations end SIGNOFF OPEN: every
-failing item stands in signoff/pending. The noise estimate prints each contributor's part of F (at tt: the
-source 4.8 %, TCA units 28 %, R_f 3.4 %, buffers' sources and loads 8.9 %, switch terms of the white-noise paper
-9.4 %, ring 44 %). `make spread` (doc/merge-spread.md, outside CI, extracted, 100 samples at tt) shows the merged
-netlist's node gm spread 1.18x (12-unit nodes) and 1.27x (29-unit) the unit-by-unit one: the kit draws W and L
-mismatch once per instance, not divided by m, so the whole-IP mismatch rows read the array's spread high (pending).
-Outside the corners see `doc/crossings.md` (`make crossings`, schematic).
+29-unit width) takes the model's HR3 to 45.4 / 42.3 / 42.9 / 48.1 dB and fails model_hr3 at ss_hot and ss_cold
+(`signoff sim ... tca` on a patched copy), and the planted logic fault (ready raised in the cycle that lo_rst falls)
+fails the sequencer's bench: the faults checks passed in both configurations. Both configurations end SIGNOFF OPEN:
+every failing item (tca_ratio, tca_ring_cap, merge_co) stands in signoff/pending. The four boost amplifiers draw
+716 uA at tt (cbuf bench), the four buffer pairs 1.20 mW. `make spread` (doc/merge-spread.md, outside CI,
+extracted, 100 samples at tt, run on the first transconductor's bias) shows the merged netlist's node gm spread 1.18x
+(12-unit nodes) and 1.27x (29-unit) the unit-by-unit one: the kit draws W and L mismatch once per instance, not
+divided by m, so the whole-IP mismatch rows read the array's spread high (pending). Outside the corners see
+`doc/crossings.md` (`make crossings`, schematic; the record of commit 0074518, not rerun on this revision).
 
-Simulation cost: the clean-clone `.ci/run` of commit 4ab409a on 8 cores took 21.5 minutes of wall time and 139.0
+Simulation cost: the clean-clone `.ci/run` of commit 5deb203 on 8 cores took 15.8 minutes of wall time and 96.9
 CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about
-70 minutes (139.0 / 2, an estimate: not run on 2 cores). The same benches took 153.5 CPU-minutes in the run of
-159c9ac an hour before, 3.5 over the budget: the spans move by ~10 % with the machine's load, so the margin is not
-sure (pending, ci_cost). Each mixer run takes ~10-11 minutes. Minutes per bench in the run of 4ab409a, the sum of
-each run folder's span (`tools/ci_tally.py`; one thread a run, so an upper bound of the CPU time; 135.6 in all):
+48 minutes (96.9 / 2, an estimate: not run on 2 cores). The first circuit's last two runs took 139.0 and 153.5
+CPU-minutes: a whole-IP transient of this revision takes ~35 % less (the mixer 6.0-6.8 minutes a run, ~10 before).
+Minutes per bench in the run of 5deb203, the sum of each run folder's span (`tools/ci_tally.py`; one thread a run, so
+an upper bound of the CPU time; 93.5 in all):
 
 | configuration | bench or fault (runs) | minutes |
 |---|---|---|
-| lufhr8 | mixer (4) | 38.8 |
-| lufhr8 | offset (20) | 27.6 |
-| lufhr8 | model (4) | 22.4 |
-| lufhr8 | hr_mismatch (20) | 12.2 |
-| lufhr8 | noise (4) | 11.3 |
-| lufhr8 | phasegen (4) | 9.2 |
-| lufhr8 | seq_flow (1), seq_sim (1) | 3.1 |
-| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 3.1 |
-| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.2 |
-| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 6.5 + 0.1 |
-| both | make layout, extracted, unit tests (284) | ~3.5 |
+| lufhr8 | mixer (4) | 25.2 |
+| lufhr8 | model (4) | 16.8 |
+| lufhr8 | offset (20) | 15.9 |
+| lufhr8 | hr_mismatch (20) | 8.5 |
+| lufhr8 | noise (4) | 7.2 |
+| lufhr8 | phasegen (4) | 6.8 |
+| lufhr8 | seq_flow (1), seq_sim (1) | 2.0 |
+| lufhr8 | startup (4), loops (4), tca (4), cbuf (4) | 2.3 |
+| lufhr8 | faults no_startup, rf_node0_for_29, seq_ready_early | 1.0 |
+| tca_array | array (20), merge (4), fault array_gate_slip, DRC, LVS, extraction | 7.9 + 0.3 |
+| both | make layout, extracted, unit tests (324) | ~3 |
 
 Each whole-IP run costs about 440 MOS x T x 9 ms at a 5 ps step; the mixer, offset, ring and model decks run with
-trapezoidal integration, reltol 1e-3, a 15 ps cap and the KLU solver (0.39x the CPU of the 5 ps run at tt, and KLU
-5-12 % less again). The bench clock's edges are smooth (tanh, 32 ps 10-90 %), so that they set no breakpoints: ~22 %
-fewer timepoints than a PULSE's corners gave (benches/stimulus.inc). Against a 5 ps gear run with the same clock, the
-15 ps deck holds every figure within 0.1 dB and 0.5 % at tt, but moves HR3 by +0.16 dB and HR5 by +0.31 dB at ff_cold
-(pending step_control_pair; pairs in doc/design-notes.md). The mixer's window starts at 110 ns, where its outputs'
-start-up tail is within the 20 uV settledness guard (that tail comes with the RF tones: with them off the outputs
-settle by 10 ns), so a run covers 360 ns; the model's single tone is read over 70-170 ns. The offset deck settles
-40 ns; the hr_mismatch edge run 4 ns.
+trapezoidal integration, reltol 1e-3, a 15 ps cap and the KLU solver. The bench clock's edges are smooth (tanh,
+32 ps 10-90 %, benches/clock.inc), so that they set no breakpoints. Against a 5 ps gear run of the same deck, the
+15 ps deck holds gain and power within 0.002 dB and 0.16 %, HR3 within 0.01 dB at tt but +0.29 dB at ff_cold, and
+reads HR5 0.75 dB (tt) and 1.59 dB (ff_cold) high (pending step_control_pair). The mixer's window starts at 110 ns,
+where its outputs' start-up tail is within the settledness guard (20 uV at a 4 mV tone, in proportion to the wanted
+tone's level: 3.5 uV), so a run covers 360 ns; the model's single tone is read over 90-190.1 ns. The offset deck
+settles 35 ns; the hr_mismatch edge run 4 ns.
 
 ## Documents
 
 - `doc/datasheet.md`: the figures of a whole sign-off run against the analytic baseline, pins and plots
   (generated by `make datasheet`).
 - `doc/design-notes.md`: every design failure met, with its cause and fix.
-- `doc/review.md`: the review findings R1-R10, B1-B14 and P1-P5 and the bench, test or run that shows each handled,
+- `doc/review.md`: the review findings R1-R10, B1-B14, P1-P5, T1-T12 and U1-U5 and the bench, test or run that shows each handled,
   and the case of the second reading of the plan that held.
 - `doc/crossings.md`: the blocks outside the sign-off corners (generated by `make crossings`).
 - `doc/merge-spread.md`: the node gm spread of the drawn array over 100 mismatch samples at tt, Magic's

@@ -11,7 +11,7 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | finding | shown by | last result |
 |---|---|---|
 | R1 gain below 18 dB at the slow corners | TCA header mirrored from the constant-gm bias (netlist/tca.spice); rows `function`, `gain` at ss_hot and ss_cold; header loop: the header is a plain mirror with no feedback, so it has no loop to break; header drop row `tca_header` | gain 21.8 dB tt, 18.4 dB ss_hot, 22.0 dB ff_cold; missed at ss_cold, where the buffers collapse (doc/design-notes.md; pending) |
-| R2 TCA noise referred to all of G_tot | noise bench averages all eight frozen phases and prints the TCA group's part of F (part_tca; model/nf.py budget, `tests/test_model_nf.py::test_budget_groups_sum_their_members`); the hand term of the first plan (1 + gamma/(6.95 ohm x G_tot)) was a function only a test used, removed | TCA units and R_f 6.35 of F = 13.47 at ss_hot; nf 9.85 / 11.29 / 10.46 / 8.26 dB at tt / ss_hot / ss_cold / ff_cold, met (CIRUN) |
+| R2 TCA noise referred to all of G_tot | noise bench averages all eight frozen phases and prints the TCA group's part of F (part_tca; model/nf.py budget, `tests/test_model_nf.py::test_budget_groups_sum_their_members`); the hand term of the first plan (1 + gamma/(6.95 ohm x G_tot)) was a function only a test used, removed | TCA units and R_f 6.35 of F = 13.47 at ss_hot; nf 9.85 / 11.29 / 10.46 / 8.26 dB at tt / ss_hot / ss_cold / ff_cold, met (clean-clone CI run of 5deb203) |
 | R3 node capacitance riding the ring | tca bench prints sum(C_t) (row `tca_ring_cap`); noise bench adds the ring term from a measured gain (LO running) | sum(C_t) 2.1-2.4 pF against 0.65 pF; the ring adds 4.3-5.4 dB to nf_db: both missed, pending |
 | R4 offset through the ring, budget miscounted | offset bench: worst of the four pairs, each printed; rows `offset` (20 samples); cbuf boost pair WL ~120 um2, one reference line | worst of 20 samples x 4 pairs 10.8 mV (met) |
 | R5 CB input capacitance sized at the wrong frequency | Cb = 7.8 pF (>= 7 pF at cap bcs) in netlist/cbuf.spice; cbuf bench rin_2flo_ohm; rows `hr3`, `hr5` at every corner | rin at 800 MHz 21 ohm at tt; HR3 41.5-45.7 dB, HR5 47.9-59.1 dB at tt, ss_hot, ff_cold; ss_cold missed (buffers) |
@@ -28,7 +28,7 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | B6 buffer offset budget on a wrong comment | cbuf mirror 24/7 um (168 um2), gm_n/gm_p ~0.25; row `offset` (20 samples, extracted array) | input DC sigma 0.22 mV by hand from the kit's mismatch coefficients (not simulated); offset: README |
 | B7 a positive-feedback loop passes the stability row | meas/loopgain.py: phase from its DC value, Re T > 0 at the lowest frequency, least margin over every crossing; `tests/test_loopgain.py::test_sign_flipped_loop_fails`, `::test_least_margin_over_every_crossing` | tests pass; least margins 60.7 / 66.9 / 59.9 / 60.8 deg at tt / ss_hot / ss_cold / ff_cold (loops bench, CI run of 159c9ac; the TCA self-bias loop the least) |
 | B8 hr_mismatch at one frequency, ideal b sources | benches/hr_mismatch.py: each node's gm at 403.5, 1206.5 and 2009.5 MHz, real buffer pairs and bias on the b nodes (also the tca bench and the TCA self-bias loop); `tests/test_hr_mismatch.py` (the 1%/3% case) | HR3 worst of 20 42.21 dB (hr_mismatch, tt, extracted array, CI run of 159c9ac) |
-| B9 NF referred to the corner temperature; stale result files | model/nf.py refers to 290 K; `tests/test_model_nf.py::test_referred_to_290_kelvin_at_two_temperatures`; noise bench runs each deck in its own folder, its result files deleted before it runs | tests pass; nf 9.85 dB at tt, 8.26 dB at ff_cold (noise bench, CIRUN) |
+| B9 NF referred to the corner temperature; stale result files | model/nf.py refers to 290 K; `tests/test_model_nf.py::test_referred_to_290_kelvin_at_two_temperatures`; noise bench runs each deck in its own folder, its result files deleted before it runs | tests pass; nf 9.85 dB at tt, 8.26 dB at ff_cold (noise bench, clean-clone CI run of 5deb203) |
 | B10 no deck shows it has settled | meas/guards.py `settledness` in the mixer, offset and ring posts; `tests/test_guards.py::test_decaying_tail_under_tones_trips`, `tests/test_bench_posts.py::test_mixer_run_still_settling_trips_its_guard` | the guard tripped the mixer's 30 ns window; the window starts at 110 ns (guard drift 2.5 / 3.2 uV at tt in the CI run of 159c9ac; from 80 ns it tripped with the PULSE clock); it also caught the model's 25 ps transient with the smooth clock (CI run of e98af64), now on 15 ps, offset settles 40 ns (measured), ring read 57 ns after its step |
 | B11 post scripts that pick a worst or carry a factor untested | tests/test_bench_posts.py, test_phasegen_post.py, test_hr_mismatch.py, test_startup_post.py, test_array_post.py, test_nf.py: known answers, worst in both orders, missing and garbled input | the failing cases of B11 (source reference halved, best spacing for worst, wrong buffer) each fail a test (tried on a throwaway copy) |
 | B12 start-up enable events can't fail | startup post: current below 1% while en is low and below 50% in the 50 ns pulse, else 4 us; `tests/test_startup_post.py::test_an_enable_that_does_nothing_fails`, `::test_a_dead_re_enable_pulse_fails` | tests pass; planted fault `no_startup` prints 4 us |
@@ -39,23 +39,23 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | P3 the merged extraction's check could not decide | tca_array's `merge` bench: node gm at 403.5 and 1206.5 MHz and C_o, merged against unit by unit, four corners, mismatch off; rows `merge_gm`, `merge_co`, `merge_caps`; `make spread` (tools/merge_spread.py, doc/merge-spread.md): spreads pooled per weight over 100 samples | gm within 0.031%, capacitors 0%, C_o 7.1-12.8 fF off (kit's m; pending); merged spread 1.18x / 1.27x the unit-by-unit one, the kit's W and L mismatch not divided by m (pending `merge_spread`) |
 | P4 shorter L trades matching | unit kept at W/L 4/0.25 and 12/0.25 um; C_o cut by layout only (drains inside, staggered contacts, redrawn tracks) | C_o 9.97 fF a unit extracted; HR3 worst of 20 42.21 dB (CI run of 159c9ac) |
 | P5 the suggested model fault would be caught by LVS | the layout fault `array_gate_slip` (tca_array.toml) fails lvs; the model-moving circuit fault `rf_node0_for_29` (node 0's R_f drawn at the 29-unit width, an undrawn part) fails the row `model_hr3` (the model's HR3 from the tca bench's node gm, >= 45 dB) at every corner | both caught in the CI run of 159c9ac (faults check passed in both configurations); model HR3 50.6 / 56.9 / 54.3 / 48.1 dB, with the fault 44.1 / 41.5 / 41.6 / 44.2 dB (`signoff sim ... tca` on a patched copy, doc/design-notes.md) |
-| T1 hr_mismatch passes with the transconductors dead | design law 11: the hr_mismatch gm deck, the tca bench and the array bench give the TCA its own supply source and guard its .op current and the sum of its node gm, each within 25 % of a hand value from the unit's bias, hdr_m, cin_w and cout_w read from netlist/tca.spice (meas/guards.py tca_check); a tripped guard prints hr3_db = hr5_db = 0 (model_hr3_db, the array's hr3_db = 0, iq_phase_err_deg = 180); `tests/test_hr_mismatch.py` runs the gm deck with the bias off | the bias-off test sees 0 dB and 180 deg (unguarded it read HR3 39.47 dB); guard ratios (current / gm sum) 0.99 / 1.12 tt, 0.84 / 0.90 ss_hot, 0.95 / 1.19 ss_cold, 0.97 / 0.93 ff_cold (tca bench, CIRUN): the gm sum's hand value carries a factor 0.64 set from the tca bench's own runs (doc/design-notes.md), and ss_cold stands 0.06 from its limit |
-| T2 the I/Q phase error is zero by construction, nothing measures it under mismatch | hr_mismatch prints per sample the I/Q phase and gain error and the image rejection from the sample's node gm, 16 edges and the I and Q pairs' transimpedance at 4 MHz (model/hrm.py iq_errors, tests with known answers); project row `iq_phase_mismatch` (<= 1 deg, 20 samples); README and datasheet say the mixer's figure is 0 by symmetry | worst of 20 at tt 0.33 deg, gain error <= 0.035 dB, image rejection >= 49 dB (CIRUN) |
-| T3 cb_pole met on a bench without its load | benches/cbuf.sp puts 200 fF on each output pin; C_L re-centred (27 -> 14 um) with the new pair | pole 34.2 / 33.0 / 31.9 / 51.4 MHz at tt / ss_hot / ss_cold / ff_cold, met (CIRUN) |
-| T4 the model bench's guard held by a phantom tone | the model bench fits only the tone its deck drives (DC and 4 MHz at the output, 403.5 MHz at the pins) over 90-190.1 ns, where the guard holds without it; the design note corrected | gain error 0.12 dB at tt, every corner within 0.2 dB (CIRUN) |
-| T5 the NF miss had causes the attempts never touched | one differential boost amplifier per pair (netlist/boost.spice: 4 x 179 uA at tt against 8 x 120 uA), Cin x2, the header at 60 copies, R_f x1.5 (model_hr3 held at every corner, 49.2-50.9 dB); the noise bench prints each budget group's part of F | nf 9.85 / 11.29 / 10.46 / 8.26 dB at tt / ss_hot / ss_cold / ff_cold (13.45 / 14.41 / 14.30 / 11.51 before); at ss_hot F 13.47: TCA 6.35, switches 2.60, buffers 2.49, ring 0.98 (budget 6 / 2.5 / 2.5 / 2); power 4.74 mW at tt (CIRUN) |
-| T6 the HR5 bin carries the wanted tone's own 12 MHz product | the wanted tone at 0.7 mV (benches/mixer.sp arf), chosen by runs of the wanted tone alone (doc/design-notes.md, outside CI); the 3fLO and 5fLO tones at 4 mV (arf_h), so that their products stand over the transient's numerical floor once the new pair and transconductor took HR5 to ~77 dB at tt; the settledness limit follows the wanted's level | the wanted's own 12 MHz bin 34.1 / 22.7 dB (I / Q) under the HR5 product at tt and 40.8 dB at ff_cold (runs of this revision, doc/design-notes.md); mixer HR5 77.6 / 61.8 / 67.1 / 65.6 dB at tt / ss_hot / ss_cold / ff_cold (CIRUN) |
-| T7 the ring term took S_v,CB with the switches frozen | noise bench ring deck (benches/noise/ring.sp, the IP built from its blocks): a differential step of +-1 mV in series with pair 0's amplifier inputs, b0 - b4 guarded to follow >= 0.9 of it, gains per volt of the step times the pair's differential input noise (model/nf.py ring_density); `tests/test_noise_ring.py` | follow 0.925 tt, 0.929 ss_hot, 0.922 ss_cold; ring term 0.52 / 0.33 / 0.59 / 0.33 dB (CIRUN) |
-| T8 lesser: the baseband note, PULSE edge clocks, I_ref, stale figures | model/nf.py and meas/nf.py: K S_bb / S_source is exact (note corrected); the edge runs on the whole-IP clock (benches/clock.inc, one SPICE place; model/hrm.py F_CLK, one Python place); netlist/tca.spice gives I_ref 28.65 uA (.op); README, pending and the datasheet from the CIRUN; mixer.sp's run length | edge run within 0.08 dB of HR3 against a 2 ps run (doc/design-notes.md) |
+| T1 hr_mismatch passes with the transconductors dead | design law 11: the hr_mismatch gm deck, the tca bench and the array bench give the TCA its own supply source and guard its .op current and the sum of its node gm, each within 25 % of a hand value from the unit's bias, hdr_m, cin_w and cout_w read from netlist/tca.spice (meas/guards.py tca_check); a tripped guard prints hr3_db = hr5_db = 0 (model_hr3_db, the array's hr3_db = 0, iq_phase_err_deg = 180); `tests/test_hr_mismatch.py` runs the gm deck with the bias off | the bias-off test sees 0 dB and 180 deg (unguarded it read HR3 39.47 dB); guard ratios (current / gm sum) 0.99 / 1.12 tt, 0.84 / 0.90 ss_hot, 0.95 / 1.19 ss_cold, 0.97 / 0.93 ff_cold (tca bench, clean-clone CI run of 5deb203): the gm sum's hand value carries a factor 0.64 set from the tca bench's own runs (doc/design-notes.md), and ss_cold stands 0.06 from its limit |
+| T2 the I/Q phase error is zero by construction, nothing measures it under mismatch | hr_mismatch prints per sample the I/Q phase and gain error and the image rejection from the sample's node gm, 16 edges and the I and Q pairs' transimpedance at 4 MHz (model/hrm.py iq_errors, tests with known answers); project row `iq_phase_mismatch` (<= 1 deg, 20 samples); README and datasheet say the mixer's figure is 0 by symmetry | worst of 20 at tt 0.330 deg, gain error <= 0.049 dB, image rejection >= 48.8 dB (clean-clone CI run of 5deb203) |
+| T3 cb_pole met on a bench without its load | benches/cbuf.sp puts 200 fF on each output pin; C_L re-centred (27 -> 14 um) with the new pair | pole 34.2 / 33.0 / 31.9 / 51.4 MHz at tt / ss_hot / ss_cold / ff_cold, met (clean-clone CI run of 5deb203) |
+| T4 the model bench's guard held by a phantom tone | the model bench fits only the tone its deck drives (DC and 4 MHz at the output, 403.5 MHz at the pins) over 90-190.1 ns, where the guard holds without it; the design note corrected | gain error 0.12 dB at tt, every corner within 0.2 dB (clean-clone CI run of 5deb203) |
+| T5 the NF miss had causes the attempts never touched | one differential boost amplifier per pair (netlist/boost.spice: 4 x 179 uA at tt against 8 x 120 uA), Cin x2, the header at 60 copies, R_f x1.5 (model_hr3 held at every corner, 49.2-50.9 dB); the noise bench prints each budget group's part of F | nf 9.85 / 11.29 / 10.46 / 8.26 dB at tt / ss_hot / ss_cold / ff_cold (13.45 / 14.41 / 14.30 / 11.51 before); at ss_hot F 13.47: TCA 6.35, switches 2.60, buffers 2.49, ring 0.98 (budget 6 / 2.5 / 2.5 / 2); power 4.74 mW at tt (clean-clone CI run of 5deb203) |
+| T6 the HR5 bin carries the wanted tone's own 12 MHz product | the wanted tone at 0.7 mV (benches/mixer.sp arf), chosen by runs of the wanted tone alone (doc/design-notes.md, outside CI); the 3fLO and 5fLO tones at 4 mV (arf_h), so that their products stand over the transient's numerical floor once the new pair and transconductor took HR5 to ~77 dB at tt; the settledness limit follows the wanted's level | the wanted's own 12 MHz bin 34.1 / 22.7 dB (I / Q) under the HR5 product at tt and 40.8 dB at ff_cold (runs of this revision, doc/design-notes.md); mixer HR5 77.6 / 61.8 / 67.1 / 65.6 dB at tt / ss_hot / ss_cold / ff_cold (clean-clone CI run of 5deb203) |
+| T7 the ring term took S_v,CB with the switches frozen | noise bench ring deck (benches/noise/ring.sp, the IP built from its blocks): a differential step of +-1 mV in series with pair 0's amplifier inputs, b0 - b4 guarded to follow >= 0.9 of it, gains per volt of the step times the pair's differential input noise (model/nf.py ring_density); `tests/test_noise_ring.py` | follow 0.925 tt, 0.929 ss_hot, 0.922 ss_cold; ring term 0.52 / 0.33 / 0.59 / 0.33 dB (clean-clone CI run of 5deb203) |
+| T8 lesser: the baseband note, PULSE edge clocks, I_ref, stale figures | model/nf.py and meas/nf.py: K S_bb / S_source is exact (note corrected); the edge runs on the whole-IP clock (benches/clock.inc, one SPICE place; model/hrm.py F_CLK, one Python place); netlist/tca.spice gives I_ref 28.65 uA (.op); README, pending and the datasheet from the clean-clone CI run of 5deb203; mixer.sp's run length | edge run within 0.08 dB of HR3 against a 2 ps run (doc/design-notes.md) |
 | T9 a new user's first run | `make sim` with file targets for the layout and extraction, CORNER=, signoff's table at the end and the cells from layout named; README: ../shared, `make lock`, the kit path, the 'schematic' label, rerunning a deck by hand; `make datasheet` names the run to make first; one place for the pip pins (`make deps`, called by .ci/run) | `make sim` at tt reruns no layout when nothing changed (doc/design-notes.md) |
 | T10 style | the noise, model, hr_mismatch and loops decks as plain decks (benches/noise/, benches/model_*.sp, benches/hr_mismatch_gm.sp, benches/lo_edges.sp, benches/loops/); one RF-core fixture (benches/rfcore.inc), one switch deck (benches/switch_on.sp), one wire-load include (benches/core_wires.inc); tca.spice's parameters on its .subckt line; the clock in one file per language; no function used only by tests; the crossings configuration beside its generator (tools/crossings.toml), the second plan reading's case in this file; trim history moved from the netlists and the layout script's docstring to the design notes | done in the files this revision touched, and in the bias and switch-core comments (their figures moved to doc/design-notes.md); a few devices keep a short 'the next size left X mV' as their reason (cmfb, bias, lodrv), and the other netlists were not reread for it |
 | T11 the datasheet is a table of rows | not built in this revision: per-row conditions, a pin table with DC levels and input impedance, the characterisation rows (IIP3, blocker compression at 3fLO, input impedance, LO leakage) | open (signoff/pending `datasheet_characterisation`) |
 | T12 phasegen's capture-flip releases set at tt's instant | not built in this revision: the flip instant moved with the new clock (3206.2 ps, found at tt) and is still used at every corner | open (signoff/pending `phasegen_flip_per_corner`) |
-| U1 buffer noise target loose, set at the wrong corner | row `cb_noise` restated as the pair's differential input noise b_j - b_j+4 (<= 5 nV/rtHz), set at ss_cold and ss_hot | 4.41 / 4.94 / 4.20 / 3.35 nV/rtHz at tt / ss_hot / ss_cold / ff_cold, met (CIRUN) |
-| U2 power and noise pulled apart | four amplifiers with their common-mode loops at <= 732 uA; mixer bench power at tt | 715.6 uA at tt (cbuf bench); power 4.74 mW at tt (CIRUN) |
-| U3 the NF counted R_f x2 before its HR3 was seen at every corner | R_f x1.5 kept after the tca bench's model_hr3 at all four corners (x2 left 0.37 dB at ss_hot); the NF budgeted without it first (doc/design-notes.md) | model_hr3 49.2-50.9 dB (CIRUN) |
+| U1 buffer noise target loose, set at the wrong corner | row `cb_noise` restated as the pair's differential input noise b_j - b_j+4 (<= 5 nV/rtHz), set at ss_cold and ss_hot | 4.41 / 4.94 / 4.20 / 3.35 nV/rtHz at tt / ss_hot / ss_cold / ff_cold, met (clean-clone CI run of 5deb203) |
+| U2 power and noise pulled apart | four amplifiers with their common-mode loops at <= 732 uA; mixer bench power at tt | 715.6 uA at tt (cbuf bench); power 4.74 mW at tt (clean-clone CI run of 5deb203) |
+| U3 the NF counted R_f x2 before its HR3 was seen at every corner | R_f x1.5 kept after the tca bench's model_hr3 at all four corners (x2 left 0.37 dB at ss_hot); the NF budgeted without it first (doc/design-notes.md) | model_hr3 49.2-50.9 dB (clean-clone CI run of 5deb203) |
 | U4 a reference step reads ring gains of zero | the ring step is a differential source in series with the amplifier's two inputs; b0 - b4 must follow >= 0.9 of it, else every figure fails; tests of a step that b0 - b4 does not follow | as T7 |
-| U5 a loop broken at one gate line mixes differential and common mode | loops bench: boost_dm and boost_cm broken by their own differential and common-mode probe pairs on both gate lines (benches/loops/boost_dm.sp, boost_cm.sp); start-up counts the b nodes' common mode within 5 mV of vbref | boost_dm 55.2 / 57.5 / 54.6 / 53.9 deg (aim 60, row 45); boost_cm crossing 2.1-3.8 MHz, 64-70 deg; start-up 1.15 / 1.39 / 1.17 / 1.03 us (CIRUN) |
+| U5 a loop broken at one gate line mixes differential and common mode | loops bench: boost_dm and boost_cm broken by their own differential and common-mode probe pairs on both gate lines (benches/loops/boost_dm.sp, boost_cm.sp); start-up counts the b nodes' common mode within 5 mV of vbref | boost_dm 55.2 / 57.5 / 54.6 / 53.9 deg (aim 60, row 45); boost_cm crossing 2.1-3.8 MHz, 64-70 deg; start-up 1.15 / 1.39 / 1.17 / 1.03 us (clean-clone CI run of 5deb203) |
 
 ## Second reading of the plan: the case that held
 
