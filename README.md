@@ -167,7 +167,9 @@ every failing item (tca_ratio, tca_ring_cap, merge_co) stands in signoff/pending
 extracted, 100 samples at tt, run on the first transconductor's bias) shows the merged netlist's node gm spread 1.18x
 (12-unit nodes) and 1.27x (29-unit) the unit-by-unit one: the kit draws W and L mismatch once per instance, not
 divided by m, so the whole-IP mismatch rows read the array's spread high (pending). Outside the corners see
-`doc/crossings.md` (`make crossings`, schematic; the record of commit 0074518, not rerun on this revision).
+`doc/crossings.md` (`make crossings` on commit ff45169, schematic): at ff, 1.08 V, 85 C, rsil and cap_cmim wcs the
+buffer pair's noise (5.65 nV/rtHz) and pole (23.3 MHz) miss their rows (pending); the whole mixer at ss, 1.08 V,
+-20 C, rsil and cap_cmim bcs reads gain 21.67 dB, HR3 41.3 dB, HR5 49.0 dB.
 
 Simulation cost: the clean-clone `.ci/run` of commit 5deb203 on 8 cores took 15.8 minutes of wall time and 96.9
 CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about

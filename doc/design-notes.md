@@ -680,6 +680,13 @@ Figures of `make crossings` on commit 0074518 (this round's buffers and array la
   4.25 mW (schematic array). sf and fs at 1.08 V, -20 C: the same; the buffers' saturation margin is 50.06 mV at sf
   (row 50 mV); start-up 1.32 / 1.35 us.
 
+- **The crossings' loops bench could not find the new boost cell** (`make crossings` on ff45169: `unknown subckt ...
+  boost` at all four crossings): tools/crossings.toml's loops bench listed its cells without boost. Fix: boost in that
+  list; the loops runs redone at the four crossings and the record written again (`tools/crossings.sh --report`):
+  boost_dm 54.2-57.2 deg, boost_cm 65.5-74.5 deg, CMFB 68.2-76.8 deg. With the differential pair the ff, 1.08 V, 85 C,
+  wcs crossing's start-up passes (1.49 us) and its input resistance (189 ohm) too; its noise (5.65 nV/rtHz) and pole
+  (23.3 MHz) do not.
+
 ## Integration (hrmcore, lufhr8, benches)
 
 - **The planted start-up fault first removed the device that the bench probes**, which would make the
