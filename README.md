@@ -173,7 +173,9 @@ buffer pair's noise (5.65 nV/rtHz) and pole (23.3 MHz) miss their rows (pending)
 
 Simulation cost: the clean-clone `.ci/run` of commit 5deb203 on 8 cores took 15.8 minutes of wall time and 96.9
 CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about
-48 minutes (96.9 / 2, an estimate: not run on 2 cores). The first circuit's last two runs took 139.0 and 153.5
+48 minutes (96.9 / 2, an estimate: not run on 2 cores). The clean-clone run of commit 0950298 (the same benches;
+docs, the crossings record and the datasheet's text since) gave every figure the same in 14.8 minutes and 91.7
+CPU-minutes. The first circuit's last two runs took 139.0 and 153.5
 CPU-minutes: a whole-IP transient of this revision takes ~35 % less (the mixer 6.0-6.8 minutes a run, ~10 before).
 Minutes per bench in the run of 5deb203, the sum of each run folder's span (`tools/ci_tally.py`; one thread a run, so
 an upper bound of the CPU time; 93.5 in all):
