@@ -35,7 +35,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import edges, guards  # noqa: E402
-from meas.settle import settle_time  # noqa: E402
+from meas.settle import band_exit, settle_time  # noqa: E402
 
 FAIL_US = 4.0
 # (name, measurement start, window end, en low interval or None) in seconds
@@ -87,18 +87,7 @@ def cm_settle(t, errors, t0):
     worst = np.max(np.abs(np.vstack(errors)), axis=0)
     tail_start = t[-1] - CM_TAIL * (t[-1] - t[0])
     final = float(np.max(worst[t >= tail_start]))
-    outside = worst > CM_BAND
-    if not outside.any():
-        return max(0.0, float(t[0] - t0)), final
-    k = int(np.nonzero(outside)[0][-1])
-    if k == len(t) - 1:
-        return None, final
-    # interpolate the band crossing between the last sample outside and the next one
-    x = (worst[k] - CM_BAND) / (worst[k] - worst[k + 1]) if worst[k] != worst[k + 1] else 1.0
-    ts = t[k] + min(max(x, 0.0), 1.0) * (t[k + 1] - t[k])
-    if ts > tail_start:
-        return None, final
-    return float(ts - t0), final
+    return band_exit(t, worst, -CM_BAND, CM_BAND, t0, tail_start), final
 
 
 def evaluate_seq(t, iit, ipairs, isu, ven, vlo, *rest):

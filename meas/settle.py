@@ -7,8 +7,6 @@ settled (None).
 """
 from __future__ import annotations
 
-import math
-
 import numpy as np
 
 from meas.series import checked
@@ -39,21 +37,22 @@ def settle_time(t, y, band: float = 0.01, t0: float | None = None, tail: float =
     final = float(np.mean(y[t >= tail_start]))
     if final == 0:
         return None, final
-    outside = np.abs(y - final) > band * abs(final)
+    return band_exit(t, y, final - band * abs(final), final + band * abs(final), t0, tail_start), final
+
+
+def band_exit(t, y, lo, hi, t0, tail_start):
+    """The time from t0 after which y stays within [lo, hi] to the record's end (samples t, y from t0 on), the
+    crossing interpolated between the last sample outside and the next; None when y ends outside the band or
+    leaves it after tail_start."""
+    outside = (y < lo) | (y > hi)
     if not outside.any():
-        return 0.0 if t[0] <= t0 else float(t[0] - t0), final
-    last_out = int(np.nonzero(outside)[0][-1])
-    if last_out == len(t) - 1:
-        return None, final
-    # interpolate the band crossing between the last sample outside and the next one
-    k = last_out
-    lim = final + math.copysign(band * abs(final), y[k] - final)
-    if y[k + 1] != y[k]:
-        x = (lim - y[k]) / (y[k + 1] - y[k])
-        x = min(max(x, 0.0), 1.0)
-    else:
-        x = 1.0
+        return 0.0 if t[0] <= t0 else float(t[0] - t0)
+    k = int(np.nonzero(outside)[0][-1])
+    if k == len(t) - 1:
+        return None
+    lim = hi if y[k] > hi else lo
+    x = min(max((lim - y[k]) / (y[k + 1] - y[k]), 0.0), 1.0) if y[k + 1] != y[k] else 1.0
     ts = t[k] + x * (t[k + 1] - t[k])
     if ts > tail_start:
-        return None, final
-    return float(ts - t0), final
+        return None
+    return float(ts - t0)
