@@ -419,7 +419,8 @@ def baseline():
 # (ports, direction, function). The ports must be those of netlist/lufhr8.spice and rtl/lufhr8_seq.sv.
 LUFHR8_PINS = [
     ("rfp rfn", "in", "RF input, balanced, unmatched (402-405 MHz; gain is defined at these pins)"),
-    ("clkp clkn", "in", "differential clock at 4 fLO: 1.598 GHz for fLO = 399.5 MHz"),
+    ("clkp clkn", "in", "rail-to-rail differential clock at 4 fLO (1.598 GHz for fLO = 399.5 MHz), 50 % duty cycle, "
+     "clkp and clkn complementary: the HR rows need it (Operating conditions)"),
     ("en", "in", "bias enable, high: on"),
     ("lo_rst", "in", "LO reset, high: the LO held with only lo7 on; released once the bias has started"),
     ("ip in", "out", "I output, differential (b0 - b4 through the buffer pair's load)"),
@@ -429,6 +430,19 @@ LUFHR8_PINS = [
     ("vdd", "supply", "1.2 V (1.08 to 1.32 V)"),
     ("vss", "ground", ""),
 ]
+# The clock that the HR rows need, printed under the corners.
+CLOCK_CONDITION = (
+    f"Clock: clkp, clkn: rail-to-rail differential clock at 4 fLO ({4 * F_LO / 1e9:.3f} GHz), 50 % duty cycle, clkp "
+    "and clkn complementary. The HR rows hold only for such a clock. clkbuf makes ck from clkn and ckb from clkp, "
+    "each by one inverter. Divider A counts on ck's rising edge (clkn's falling edge) and makes the even squares S0, "
+    "S2, S4, S6; divider B counts on ckb's (clkp's falling edge) and makes the odd ones; LO phase k runs from the rise "
+    "of S_k to the rise of S_k+1, so one of its edges is A's and the other B's. A duty-cycle error therefore moves "
+    "every edge of B against those of A by the error times the clock period, and a skew between clkp and clkn moves "
+    "them by the skew: the even LO phases widen and the odd ones narrow by that time, or the reverse, and HR3 and HR5 "
+    "fall. Nothing in the phase generator corrects it. No tolerance on duty cycle or skew has been characterised: "
+    "every bench of this datasheet that runs the LO drives it with the benches' clock, 50 % duty with clkp and clkn "
+    "exactly complementary, 0 to vdd through 50 ohm per side, edges of 32 ps (10-90 %)."
+)
 SEQ_PINS = [
     ("ref_clk", "in", "reference clock, counts the bias start-up time"),
     ("rst_n", "in", "asynchronous reset, low: en low, lo_rst high, ready low"),
@@ -648,6 +662,7 @@ def markdown(sheet, base, plots, not_made, layout_png, root=ROOT):
         "|---|---|---|---|---|---|",
     ] + [f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} | {c.get('res', 'typ')} | {c.get('cap', 'typ')} |"
          for c in lufhr8.corners]
+    out += ["", CLOCK_CONDITION]
     out += ["", "## Specification and results", "",
             f"Figures of {sheet.run}. least and greatest: over every corner and sample of the row; tt: the typical "
             "corner without mismatch; worst sample: the sample of least margin. Status: the sign-off's own word (spec/"

@@ -5,9 +5,11 @@ current-commutating passive harmonic-rejection mixer. Eight transconductor nodes
 one set from each RF pin) as sin(pi/8) : sin(3 pi/8), feed a rotary switch core of 64 NMOS switches driven by
 eight LO phases, so that the effective LO holds only the harmonics 8k +- 1: no 3rd and no 5th. Eight
 common-gate current buffers, in four pairs each with one differential gm-boost amplifier, take the commutated
-currents into four differential outputs: I, 45 deg, Q and 135 deg. fLO is 399.5 MHz, from a 1.598 GHz differential clock; supply 1.2 V (1.08 to 1.32 V), -20 to 85 C.
-A small synthesisable sequencer, `lufhr8_seq` (rtl/), powers it up from a reference clock: bias on, the start-up
-time counted out, the LO released, ready raised. Its datasheet is `doc/datasheet.md`.
+currents into four differential outputs: I, 45 deg, Q and 135 deg. fLO is 399.5 MHz, from a rail-to-rail
+1.598 GHz differential clock of 50 % duty cycle with clkp and clkn complementary: the HR figures hold only for such
+a clock (the datasheet's Operating conditions say why). Supply 1.2 V (1.08 to 1.32 V), -20 to 85 C. A small
+synthesisable sequencer, `lufhr8_seq` (rtl/), powers it up from a reference clock: bias on, the start-up time
+counted out, the LO released, ready raised. Its datasheet is `doc/datasheet.md`.
 
     make sim     # the whole mixer at typical, on transistors: gain, HR3, HR5 from one three-tone transient
     make sim CORNER=ff_cold   # the same at another corner of the four: tt, ss_hot, ss_cold, ff_cold

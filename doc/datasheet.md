@@ -15,7 +15,7 @@ lufhr8 (netlist/lufhr8.spice: `.subckt lufhr8 rfp rfn clkp clkn en lo_rst ip in 
 | pin | direction | function |
 |---|---|---|
 | rfp rfn | in | RF input, balanced, unmatched (402-405 MHz; gain is defined at these pins) |
-| clkp clkn | in | differential clock at 4 fLO: 1.598 GHz for fLO = 399.5 MHz |
+| clkp clkn | in | rail-to-rail differential clock at 4 fLO (1.598 GHz for fLO = 399.5 MHz), 50 % duty cycle, clkp and clkn complementary: the HR rows need it (Operating conditions) |
 | en | in | bias enable, high: on |
 | lo_rst | in | LO reset, high: the LO held with only lo7 on; released once the bias has started |
 | ip in | out | I output, differential (b0 - b4 through the buffer pair's load) |
@@ -66,6 +66,8 @@ Supply 1.08 to 1.32 V, temperature -20 to 85 C; the sign-off corners (signoff/lu
 | ss_hot | ss | 1.08 | 85 | bcs | bcs |
 | ss_cold | ss | 1.08 | -20 | wcs | wcs |
 | ff_cold | ff | 1.32 | -20 | bcs | bcs |
+
+Clock: clkp, clkn: rail-to-rail differential clock at 4 fLO (1.598 GHz), 50 % duty cycle, clkp and clkn complementary. The HR rows hold only for such a clock. clkbuf makes ck from clkn and ckb from clkp, each by one inverter. Divider A counts on ck's rising edge (clkn's falling edge) and makes the even squares S0, S2, S4, S6; divider B counts on ckb's (clkp's falling edge) and makes the odd ones; LO phase k runs from the rise of S_k to the rise of S_k+1, so one of its edges is A's and the other B's. A duty-cycle error therefore moves every edge of B against those of A by the error times the clock period, and a skew between clkp and clkn moves them by the skew: the even LO phases widen and the odd ones narrow by that time, or the reverse, and HR3 and HR5 fall. Nothing in the phase generator corrects it. No tolerance on duty cycle or skew has been characterised: every bench of this datasheet that runs the LO drives it with the benches' clock, 50 % duty with clkp and clkn exactly complementary, 0 to vdd through 50 ohm per side, edges of 32 ps (10-90 %).
 
 ## Specification and results
 

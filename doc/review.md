@@ -1,12 +1,13 @@
 # Review table
 
 Each finding of the architecture review (R1-R10), of the review of the first whole circuit (B1-B14), of the
-reading of the revised plan (P1-P5), of the review of the whole specification built (T1-T12) and of the reading of
-the plan that followed it (U1-U5), the bench, test or run that shows it handled, and its last result. R rows
-keep the figures of the clean-clone CI run of commit 809df6c (first circuit, schematic) where nothing newer is
-named; B and P rows name their runs: `signoff sim signoff/lufhr8.toml BENCH --corner C` of this revision, with
-the drawn array simulated as its extraction merged per node ('extracted array') and every other block
-schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted unit by unit).
+reading of the revised plan (P1-P5), of the review of the whole specification built (T1-T12), of the reading of
+the plan that followed it (U1-U5) and of a reading of the documents on the clock (C1), the bench, test or run that
+shows it handled, and its last result. R rows keep the figures of the clean-clone CI run of commit 809df6c
+(first circuit, schematic) where nothing newer is named; B and P rows name their runs: `signoff sim
+signoff/lufhr8.toml BENCH --corner C` of this revision, with the drawn array simulated as its extraction merged
+per node ('extracted array') and every other block schematic, and `signoff run signoff/tca_array.toml` (the
+array alone, extracted unit by unit).
 
 | finding | shown by | last result |
 |---|---|---|
@@ -56,6 +57,7 @@ schematic, and `signoff run signoff/tca_array.toml` (the array alone, extracted 
 | U3 the NF counted R_f x2 before its HR3 was seen at every corner | R_f x1.5 kept after the tca bench's model_hr3 at all four corners (x2 left 0.37 dB at ss_hot); the NF budgeted without it first (doc/design-notes.md) | model_hr3 49.2-50.9 dB (clean-clone CI run of 5deb203) |
 | U4 a reference step reads ring gains of zero | the ring step is a differential source in series with the amplifier's two inputs; b0 - b4 must follow >= 0.9 of it, else every figure fails; tests of a step that b0 - b4 does not follow | as T7 |
 | U5 a loop broken at one gate line mixes differential and common mode | loops bench: boost_dm and boost_cm broken by their own differential and common-mode probe pairs on both gate lines (benches/loops/boost_dm.sp, boost_cm.sp); start-up counts the b nodes' common mode within 5 mV of vbref | boost_dm 55.2 / 57.5 / 54.6 / 53.9 deg (aim 60, row 45); boost_cm crossing 2.1-3.8 MHz, 64-70 deg; start-up 1.15 / 1.39 / 1.17 / 1.03 us (clean-clone CI run of 5deb203) |
+| C1 the documents named no duty cycle or clkp-clkn skew for the HR rows | the datasheet's pin table and Operating conditions, and the README: 50 % duty, clkp and clkn complementary, and why | documents only; no tolerance characterised |
 
 ## Second reading of the plan: the case that held
 
