@@ -177,8 +177,11 @@ Simulation cost: the clean-clone `.ci/run` of commit 5deb203 on 8 cores took 15.
 CPU-minutes (user and system, `/usr/bin/time`), within the 150 CPU-minute budget; on 2 cores it would take about
 48 minutes (96.9 / 2, an estimate: not run on 2 cores). The clean-clone run of commit 0950298 (the same benches;
 docs, the crossings record and the datasheet's text since) gave every figure the same in 14.8 minutes and 91.7
-CPU-minutes, and that of ded2f0a (one band-exit search for the settling measures) in 15.1 minutes and 94.6. The first circuit's last two runs took 139.0 and 153.5
-CPU-minutes: a whole-IP transient of this revision takes ~35 % less (the mixer 6.0-6.8 minutes a run, ~10 before).
+CPU-minutes, that of ded2f0a (one band-exit search for the settling measures) in 15.1 minutes and 94.6, and that
+of db056b7 (documents only) in 8.7 minutes and 53.7 CPU-minutes on 8 cores (AMD EPYC), every bench run as many
+times and each about 0.55 times as long (`tools/ci_tally.py`: 51.4 minutes in all). The first circuit's last two
+runs took 139.0 and 153.5 CPU-minutes: a whole-IP transient of this revision takes ~35 % less (the mixer 6.0-6.8
+minutes a run, ~10 before).
 Minutes per bench in the run of 5deb203, the sum of each run folder's span (`tools/ci_tally.py`; one thread a run, so
 an upper bound of the CPU time; 93.5 in all):
 
